@@ -1,0 +1,55 @@
+"""calibration transient, then the filter's ac response at the code found, at the reset code 10000
+and at the codes around the one whose centre is nearest 4.092 mhz"""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import calibration  # noqa: E402
+import circuit  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+RESET_CODE = 0b10000
+SWEEP = "ac lin 536 0.506meg 12.276meg"
+
+
+def responses(vdd, codes, tag):
+    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for code in codes:
+        lines += [circuit.set_code(code, vdd), circuit.OPERATING_POINT]
+        for sign, name in ((1, "pos"), (-1, "neg")):
+            lines += [circuit.set_drive(sign), SWEEP, f"wrdata {name}_{code}.txt v(outip,outin) v(outqp,outqn)"]
+    log = spice.run(f"ac_{tag}", circuit.testbench(vdd, codes[0]) + "\n" + "\n".join(lines + [".endc"]), minutes=10)
+    problem = circuit.check_operating_points(log, len(codes))
+    if problem:
+        raise spice.SimulationError(problem)
+    folder = spice.setting()[0]
+    try:
+        return {code: measure.measure_ac(folder / f"pos_{code}.txt", folder / f"neg_{code}.txt") for code in codes}
+    except measure.MeasureError as error:
+        raise spice.SimulationError(str(error))
+
+
+def work():
+    vdd = spice.setting()[4]
+    found, done_us = calibration.calibrate(vdd)
+    codes = sorted({found, RESET_CODE, *range(max(found - 2, 0), min(found + 2, 31) + 1)})
+    figures = responses(vdd, codes, "first")
+    while True:
+        best = min(figures, key=lambda code: figures[code]["centre_error_pct"])
+        more = [code for code in (best - 1, best + 1) if 0 <= code <= 31 and code not in figures]
+        if not more:
+            break
+        figures |= responses(vdd, more, f"more{more[0]}")
+    result = dict(figures[found])
+    result["uncal_error_pct"] = figures[RESET_CODE]["centre_error_pct"]
+    result["code_found"] = found
+    result["code_best"] = best
+    result["code_offset_lsb"] = found - best
+    result["cal_done_us"] = done_us
+    return result
+
+
+if __name__ == "__main__":
+    spice.main(work)

@@ -1,0 +1,54 @@
+"""the calibration transient: replica, comparator and code drivers as transistors, cal_ctrl in icarus"""
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
+
+VVP = spice.ROOT / "build" / "rtl" / "cal_cosim.vvp"
+PERIOD = 1 / 16.368e6
+RELEASE = 1e-6
+
+
+def deck(vdd):
+    return f"""\
+.include $ROOT/benches/logic.inc
+.param period = {PERIOD:.9g}
+vdd vdd 0 {vdd}
+vclk clksource 0 pulse(0 {vdd} 0 1n 1n {PERIOD / 2 - 1e-9:.9g} {PERIOD:.9g})
+rclk clksource clk 100
+vrst rst_n 0 pwl(0 0 {RELEASE} 0 {RELEASE + 1e-9} {vdd})
+xcal c0 c1 c2 c3 c4 en dis chg stb b0 b1 b2 b3 b4 cmp vdd 0 calibrator
+* the code lines also reach the twelve filter banks
+xwb0 b0 0 cparasitic c=0.6p
+xwb1 b1 0 cparasitic c=0.6p
+xwb2 b2 0 cparasitic c=0.6p
+xwb3 b3 0 cparasitic c=0.6p
+xwb4 b4 0 cparasitic c=0.6p
+.control
+save v(rst_n) v(done) v(b0) v(b1) v(b2) v(b3) v(b4)
+tran 1n 8.5u 0 2n
+meas tran release when v(rst_n)={vdd / 2} rise=1
+meas tran finish when v(done)={vdd / 2} rise=1
+meas tran bit0 find v(b0) at=8.4u
+meas tran bit1 find v(b1) at=8.4u
+meas tran bit2 find v(b2) at=8.4u
+meas tran bit3 find v(b3) at=8.4u
+meas tran bit4 find v(b4) at=8.4u
+let cal_done_us = (finish - release)*1e6
+print cal_done_us bit0 bit1 bit2 bit3 bit4
+.endc
+"""
+
+
+def calibrate(vdd):
+    """the code that the search settles on, and the time it took"""
+    if not VVP.exists():
+        raise spice.SimulationError(f"{VVP} is missing: build the logic first (make rtl)")
+    found = spice.values(spice.run("calibration", deck(vdd), minutes=10))
+    done, *bits = spice.require(found, "cal_done_us", "bit0", "bit1", "bit2", "bit3", "bit4")
+    levels = [bit > vdd / 2 for bit in bits]
+    if any(min(bit, vdd - bit) > 0.1 * vdd for bit in bits):
+        raise spice.SimulationError(f"a code line sits between the rails: {bits}")
+    return sum(level << index for index, level in enumerate(levels)), done

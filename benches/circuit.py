@@ -1,0 +1,61 @@
+"""the filter as the benches drive it: quadrature sources of 1 kohm per leg, a code on the logic
+side of the code drivers, the replica off, and a comparator on each output with its clock low"""
+import re
+
+
+LEGS = {"ip": 0, "in": 180, "qp": -90, "qn": 90}
+
+
+def code_sources(code, vdd):
+    lines = [f"vc{bit} c{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(5)]
+    return "\n".join(lines + ["ven en 0 0", "vdis dis 0 0", "vchg chg 0 0", "vstb stb 0 0"])
+
+
+def drive(vdd, ac=0.5, tone=0.0, frequency=4.092e6):
+    """sources per leg: ac magnitude and a sine of amplitude tone, both in positive-frequency phase"""
+    lines = []
+    for leg, phase in LEGS.items():
+        sine = f" sin({0.29 * vdd:.6g} {tone:.6g} {frequency:.6g} 0 0 {phase + 90})" if tone else ""
+        lines.append(f"v{leg} s{leg} 0 dc {0.29 * vdd:.6g} ac {ac} {phase}{sine}")
+        lines.append(f"rs{leg} s{leg} in{leg} 1k")
+    return "\n".join(lines)
+
+
+def testbench(vdd, code, ac=0.5, tone=0.0, params=""):
+    return "\n".join([
+        f"vdd vdd 0 {vdd}",
+        "iref vdd iref dc 10u",
+        drive(vdd, ac, tone),
+        code_sources(code, vdd),
+        f"xdut inip inin inqp inqn outip outin outqp outqn iref c0 c1 c2 c3 c4 en dis chg stb cmp vdd 0 complexfilter {params}".strip(),
+        "vlclk lclk 0 0",
+        "xloadi outip outin lclk loadip loadin vdd 0 strongarm",
+        "xloadq outqp outqn lclk loadqp loadqn vdd 0 strongarm",
+    ])
+
+
+def set_code(code, vdd):
+    return "\n".join(f"alter vc{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(5))
+
+
+def set_drive(sign):
+    """positive (+1) or negative (-1) frequency drive of the ac sources"""
+    return f"alter vqp acphase={-90 * sign}\nalter vqn acphase={90 * sign}"
+
+
+OPERATING_POINT = """op
+let outcm = (v(outip) + v(outin) + v(outqp) + v(outqn))/4
+let vcmref = v(xdut.xfilter.vcm)
+print outcm vcmref"""
+
+
+def check_operating_points(log, count, limit=0.05):
+    """the outputs must sit at vcm in each of count operating points; a latched filter has them near a rail"""
+    outputs = [float(value) for value in re.findall(r"(?m)^outcm\s*=\s*(\S+)", log)]
+    references = [float(value) for value in re.findall(r"(?m)^vcmref\s*=\s*(\S+)", log)]
+    if len(outputs) != count or len(references) != count:
+        return f"the log holds {len(outputs)} operating points of the outputs, not {count}"
+    for output, reference in zip(outputs, references):
+        if abs(output - reference) > limit:
+            return f"the outputs sit at {output:.3f} V against vcm {reference:.3f} V"
+    return None

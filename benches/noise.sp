@@ -1,0 +1,40 @@
+noise of the filter at code 13, integrated over 3.092 to 5.092 mhz
+.include $ROOT/benches/filter.inc
+
+vdd vdd 0 {vdd}
+iref vdd iref dc 10u
+
+* quadrature drive, 1 kohm per leg
+vip sip 0 dc {0.29*vdd} ac 0.5 0
+vin sin 0 dc {0.29*vdd} ac 0.5 180
+vqp sqp 0 dc {0.29*vdd} ac 0.5 -90
+vqn sqn 0 dc {0.29*vdd} ac 0.5 90
+rsip sip inip 1k
+rsin sin inin 1k
+rsqp sqp inqp 1k
+rsqn sqn inqn 1k
+
+* code 01101, replica off
+vc0 c0 0 {vdd}
+vc1 c1 0 0
+vc2 c2 0 {vdd}
+vc3 c3 0 {vdd}
+vc4 c4 0 0
+ven en 0 0
+vdis dis 0 0
+vchg chg 0 0
+vstb stb 0 0
+xdut inip inin inqp inqn outip outin outqp outqn iref c0 c1 c2 c3 c4 en dis chg stb cmp vdd 0 complexfilter
+
+* next-stage comparators, clock held low
+vlclk lclk 0 0
+xloadi outip outin lclk loadip loadin vdd 0 strongarm
+xloadq outqp outqn lclk loadqp loadqn vdd 0 strongarm
+
+.control
+noise v(outip,outin) vip dec 100 3.092meg 5.092meg
+setplot noise2
+let output_noise_uvrms = onoise_total*1e6
+print output_noise_uvrms
+.endc
+.end

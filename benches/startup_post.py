@@ -1,0 +1,34 @@
+"""time after which every ota output stays within 50 mv of vcm, from the start-up run"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import measure  # noqa: E402
+
+TOLERANCE = 0.05
+
+
+def main():
+    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "startup.txt"
+    try:
+        table = measure.read_table(path, "time")
+    except measure.MeasureError as error:
+        sys.exit(f"error: {error}")
+    if table.shape[1] != 14:
+        sys.exit(f"error: {path} has {table.shape[1]} columns, not time, vcm and twelve outputs")
+    time, reference, outputs = table[:, 0], table[:, 1], table[:, 2:]
+    error = np.abs(outputs - reference[:, None]).max(axis=1)
+    outside = np.nonzero(error > TOLERANCE)[0]
+    settled = time[outside[-1] + 1] if len(outside) and outside[-1] + 1 < len(time) else (time[0] if not len(outside) else None)
+    if settled is None:
+        print(f"startup_error_mv = {error[-1] * 1e3:.6g}")
+        sys.exit(f"error: the outputs are still {error[-1] * 1e3:.3g} mV from vcm at the end of the run")
+    print(f"settle_us = {settled * 1e6:.6g}")
+    print(f"startup_error_mv = {error[-1] * 1e3:.6g}")
+
+
+if __name__ == "__main__":
+    main()

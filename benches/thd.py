@@ -1,0 +1,44 @@
+"""calibration transient, then a quadrature tone at 4.092 mhz scaled for 600 mv differential
+peak-to-peak at the i output, and the thd of that output over whole periods after 2.2 us"""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import calibration  # noqa: E402
+import circuit  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+TARGET_VPP = 0.6
+STOP = measure.SETTLE + 8 / measure.CENTRE
+
+
+def work():
+    vdd = spice.setting()[4]
+    code, _ = calibration.calibrate(vdd)
+    control = [circuit.OPERATING_POINT, "ac lin 1 4.092meg 4.092meg", "let gain = mag(v(outip,outin))", "print gain"]
+    log = spice.run("gain", circuit.testbench(vdd, code) + "\n.control\n" + "\n".join(control) + "\n.endc", minutes=5)
+    problem = circuit.check_operating_points(log, 1)
+    if problem:
+        raise spice.SimulationError(problem)
+    gain, = spice.require(spice.values(log), "gain")
+    if not 0.5 < gain < 2:
+        raise spice.SimulationError(f"the gain at 4.092 MHz is {gain:.3g}, so the operating point is off")
+
+    # each leg carries a quarter of the differential peak-to-peak input
+    tone = TARGET_VPP / gain / 4
+    control = ["set wr_singlescale", f"tran 0.2n {STOP:.9g} 0 0.5n", "wrdata tone.txt v(outip,outin)"]
+    spice.run("tone", circuit.testbench(vdd, code, ac=0, tone=tone) + "\n.control\n" + "\n".join(control) + "\n.endc",
+              minutes=15)
+    try:
+        figures = measure.measure_thd(spice.setting()[0] / "tone.txt")
+    except measure.MeasureError as error:
+        raise spice.SimulationError(str(error))
+    figures["code_found"] = code
+    figures["input_vpp_diff"] = 4 * tone
+    return figures
+
+
+if __name__ == "__main__":
+    spice.main(work)

@@ -1,0 +1,61 @@
+whole circuit: supply ramp, reset release, calibration, idle current, then tones at +4.092 and -4.092 mhz
+.include $ROOT/benches/filter.inc
+.include $ROOT/benches/logic.inc
+
+.param period = {1/16.368e6}
+.param ftone = 4.092e6
+.param ttone = {1/ftone}
+.param tplus = 9.5u
+.param tminus = {tplus + 13*ttone}
+.param tend = {tplus + 26*ttone}
+.param tone = 0.05
+
+* supply ramp and a reference current from its own bench supply
+vdd vdd 0 pwl(0 0 1u {vdd})
+vref vref 0 {vdd}
+iref vref iref dc 10u
+
+* clock and reset with 1 ns edges
+vclk clksource 0 pulse(0 {vdd} 1.5u 1n 1n {period/2 - 1n} {period})
+rclk clksource clk 100
+vrst rst_n 0 pwl(0 0 2u 0 2.001u {vdd})
+
+* quadrature tones, 1 kohm per leg; q lags i from tplus and leads it from tminus
+* each leg starts at a zero crossing, so the inputs carry no offset before the tones
+vip sip 0 dc {0.29*vdd} sin({0.29*vdd} {tone} {ftone} {tplus - 0.25*ttone} 0 0)
+vin sin 0 dc {0.29*vdd} sin({0.29*vdd} {tone} {ftone} {tplus - 0.75*ttone} 0 0)
+vqp sqp1 0 dc {0.29*vdd} sin({0.29*vdd} {tone} {ftone} {tplus} 0 0)
+vqpflip sqp sqp1 dc 0 sin(0 {2*tone} {ftone} {tminus - 0.5*ttone} 0 0)
+vqn sqn1 0 dc {0.29*vdd} sin({0.29*vdd} {tone} {ftone} {tplus - 0.5*ttone} 0 0)
+vqnflip sqn sqn1 dc 0 sin(0 {2*tone} {ftone} {tminus} 0 0)
+rsip sip inip 1k
+rsin sin inin 1k
+rsqp sqp inqp 1k
+rsqn sqn inqn 1k
+
+xdut inip inin inqp inqn outip outin outqp outqn iref c0 c1 c2 c3 c4 en dis chg stb cmp vdd 0 complexfilter
+
+* next-stage comparators on the bench clock
+xloadi outip outin clk loadip loadin vdd 0 strongarm
+xloadq outqp outqn clk loadqp loadqn vdd 0 strongarm
+
+.control
+save v(rst_n) v(done) i(vdd) v(sip) v(sin) v(sqp) v(sqn) v(outip) v(outin) v(outqp) v(outqn) v(c4) v(c3) v(c2) v(c1) v(c0)
+tran 1n 15.86u 0 2n
+set wr_singlescale
+set wr_vecnames
+let reset = v(rst_n)
+let ready = v(done)
+let idd = -i(vdd)
+let xi = v(sip) - v(sin)
+let xq = v(sqp) - v(sqn)
+let yi = v(outip) - v(outin)
+let yq = v(outqp) - v(outqn)
+let bit4 = v(c4)
+let bit3 = v(c3)
+let bit2 = v(c2)
+let bit1 = v(c1)
+let bit0 = v(c0)
+wrdata whole.txt reset ready idd xi xq yi yq bit4 bit3 bit2 bit1 bit0
+.endc
+.end

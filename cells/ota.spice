@@ -1,0 +1,57 @@
+.subckt ota inp inn outp outn vcm ibias vdd vss
+xcore inp inn outp outn cmsense vcm ibias vdd vss ota_core
+xsense outp outn cmsense vss ota_sense
+.ends ota
+
+.subckt ota_core inp inn outp outn cmsense vcm ibias vdd vss
+
+* bias
+Xmbias ibias ibias vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  $ two units for the 10 uA from the bias tree
+
+* input pair with split tail
+Xmtailp sourcep ibias vdd vdd sg13_lv_pmos w=120u l=1u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u  $ six units, 60 uA at 0.15 V vdsat, l=1 for ratio accuracy
+Xmtailn sourcen ibias vdd vdd sg13_lv_pmos w=120u l=1u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u  $ six units, 60 uA at 0.15 V vdsat, l=1 for ratio accuracy
+Xminp xp inp sourcep sourcep sg13_lv_pmos w=60u l=0.4u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u  $ 60/0.4 near weak inversion, 1 mS, little gate load
+Xminn xn inn sourcen sourcen sg13_lv_pmos w=60u l=0.4u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u  $ 60/0.4 near weak inversion, 1 mS, little gate load
+Xrdegen sourcep sourcen vss rppd w=1u l=3.598u  $ 1 kohm across the sources cuts pair gm by a third, so gbw leans on rppd and cmim
+
+* first stage loads
+Xmloadp foldp cmfb vss vss sg13_lv_nmos w=42u l=0.5u ng=7 as=8.88p ad=8.88p ps=50.96u pd=50.96u  $ seven units, 70 uA, mirrors the cmfb diode
+Xmloadn foldn cmfb vss vss sg13_lv_nmos w=42u l=0.5u ng=7 as=8.88p ad=8.88p ps=50.96u pd=50.96u  $ seven units, 70 uA, mirrors the cmfb diode
+Xmcascp xp cascode foldp vss sg13_lv_nmos w=20u l=0.3u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ 20/0.3, 0.1 V vdsat below the driver gate
+Xmcascn xn cascode foldn vss sg13_lv_nmos w=20u l=0.3u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ 20/0.3, 0.1 V vdsat below the driver gate
+Xmcasbias cascode ibias vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  $ two units, 10 uA for the cascode gate
+Xmcasdiode cascode cascode vss vss sg13_lv_nmos w=0.9u l=2u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u  $ 0.9/2 puts the cascode gate near 0.6 V
+
+* second stage
+Xmdrivep outp xp vss vss sg13_lv_nmos w=48u l=0.4u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u  $ 48/0.4, 2.5 mS at 140 uA against the 12 kohm load
+Xmdriven outn xn vss vss sg13_lv_nmos w=48u l=0.4u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u  $ 48/0.4, 2.5 mS at 140 uA against the 12 kohm load
+Xmsourcep outp ibias vdd vdd sg13_lv_pmos w=280u l=1u ng=28 as=56.2p ad=53.2p ps=311.2u pd=290.6u  $ fourteen units, 140 uA
+Xmsourcen outn ibias vdd vdd sg13_lv_pmos w=280u l=1u ng=28 as=56.2p ad=53.2p ps=311.2u pd=290.6u  $ fourteen units, 140 uA
+
+* miller compensation
+Xrzerop xp zerop vss rppd w=1u l=7.468u  $ 2 kohm puts the zero near the output pole
+Xrzeron xn zeron vss rppd w=1u l=7.468u  $ 2 kohm puts the zero near the output pole
+Xccompp zerop outp cap_cmim w=16.28u l=16.28u  $ 0.4 pF, 75 degrees at 180 MHz in the integrator loop
+Xccompn zeron outn cap_cmim w=16.28u l=16.28u  $ 0.4 pF, 75 degrees at 180 MHz in the integrator loop
+
+* common-mode error pair
+* the reference half drives the first-stage outputs directly, so outputs that start at vdd
+* still pull those nodes up and recover
+Xmerrtailsense errtailsense ibias vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ two units, 20 uA a side
+Xmerrtailref errtailref ibias vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ two units, 20 uA a side
+Xrerror errtailsense errtailref vss rppd w=0.5u l=194.3u  $ 100 kohm holds the cm loop crossing near 16 MHz
+Xmsense cmfb cmsense errtailsense errtailsense sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  $ 20/0.5 keeps the error tail drain near the pair tail drain
+Xmrefp xp vcm errtailref errtailref sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ half of the sense device, 10 uA into each first-stage output
+Xmrefn xn vcm errtailref errtailref sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ half of the sense device, 10 uA into each first-stage output
+Xmcmfbcasc cmfb cascode foldcmfb vss sg13_lv_nmos w=5.714u l=0.3u ng=1 as=1.943p ad=1.943p ps=12.11u pd=12.11u  $ cascode scaled to 20 uA, copies the load drain voltage
+Xmcmfb foldcmfb cmfb vss vss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u  $ two units, 20 uA, 1 to 3.5 into the loads
+
+.ends ota_core
+
+.subckt ota_sense outp outn cmsense vss
+Xrsensep outp cmsense vss rppd w=0.5u l=97.04u  $ 50 kohm, light beside the 12 kohm load
+Xrsensen outn cmsense vss rppd w=0.5u l=97.04u  $ 50 kohm, light beside the 12 kohm load
+Xcsensep outp cmsense cap_cmim w=5.111u l=5.111u  $ 40 fF lead keeps cm loop phase
+Xcsensen outn cmsense cap_cmim w=5.111u l=5.111u  $ 40 fF lead keeps cm loop phase
+.ends ota_sense

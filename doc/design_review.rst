@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and were given only the
+requirements and the plan. They worked by reading and by hand calculation and ran no circuit
+simulation. A second set of cases came from a later reading of the plan and the specification. Each
+finding below is kept with its failing case, its severity, the fix taken into the design and the test or
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Compensation in the cross paths alone. Every integrator path lags by w/GBW and every path of a
+       complex filter carries 3 to 5 MHz, so a phasor model at 100 MHz gives 1.2 to 1.4 dB of ripple at
+       typical and 2.2 dB at slow_hot.
+     - high
+     - Every resistor into a virtual ground is R(1 - eps) with a lead capacitor 1/(R' GBW_eff) across
+       it. GBW_eff is at least 140 MHz and stays within 0.8 to 1.35 of typical over the corners.
+     - ``make compare`` (every path, cross paths only, none at typical and slow_hot); row ripple
+   * - 2
+     - A bank copy that parks unused units at vcm, which the replica does not have. The units still
+       charge from vc, every trial reads low and the search ends at 00000.
+     - high
+     - An unused unit's switched plate is tied to its own top plate. The replica puts top on vc and bot
+       on vss, so the switches have full drive and unused units ride on the ramp.
+     - ``make blocks`` (replica ramp at codes 0, 1, 13 and 31, slow_cold and fast_cold); row centre_error
+   * - 3
+     - Capacitance on vc that the filter never sees (R_rep's own capacitance, the comparator gate),
+       4 to 22% of a 2 pF bank.
+     - high
+     - The replica is four bank copies (8 pF) with R_rep near 122 kOhm, and its fixed capacitance is
+       taken out of the replica's fixed part. The calibrated bench prints the code found minus the best code.
+     - calibrated bench, code_offset_lsb at every corner; row centre_error
+   * - 4
+     - StrongARM kickback into unequal sources: vth on an undecoupled divider dips by 120 to 180 mV at
+       the strobe.
+     - high
+     - vth is decoupled by a cap_cmim equal to the replica bank at code 13, the divider's Thevenin
+       resistance is at most 5 kOhm, vc and vth carry equal wire loads. Input pair at least 64 um2.
+     - ``make blocks`` (StrongARM offset with the real sources at slow_cold and fast_cold); row centre_error
+   * - 5
+     - The centre budget did not close (GBW drift, comparator, divider ratio, no spare bank range).
+     - medium
+     - Budget by line: quantization 1.05%, GBW 1.2%, replica fixed capacitance 0.2%, random 0.97%,
+       total 3.4%. One LSB of spare range at each end.
+     - row centre_error with 10 seeds at every corner; ``make blocks`` (OTA GBW at every corner)
+   * - 6
+     - The bank's design point was given twice and disagreed, so the search pinned at 31 at fast_cold.
+     - medium
+     - Resistors are sized for C_nom = 2 pF at code 13. The search starts at 10000.
+     - calibrated bench, code found at fast_cold and slow_cold inside 1 to 30
+   * - 7
+     - 0.40 mA per OTA reached 100 MHz only with unused units hanging on stage 3's output.
+     - medium
+     - Unused units no longer load the output (fix 2). The OTA budget is 0.50 mA.
+     - rows ota_phase_margin, cmfb_phase_margin, supply_current
+   * - 8
+     - CI time had no margin, and a fault on a sampled row would add an hour of CPU.
+     - medium
+     - Faults are aimed at rows without samples. Every bench sets its minutes.
+     - CPU time per bench in the datasheet; CI wall time of each landing
+   * - 9
+     - centre_error_pct had no sign convention, so a centre 6% low would print -6 and pass.
+     - low
+     - Both centre figures are 100 abs(f - 4.092 MHz)/4.092 MHz.
+     - measurement tests (a low centre gives a positive error)
+   * - 10
+     - Image rejection computed as (YI - j YQ)/2 under negative drive cancels the image that I/Q gain
+       mismatch moves onto the wanted band. A 10% gain error leaves the image 26 dB down, yet the
+       figure reads about 47 dB.
+     - high
+     - Under negative drive both parts are taken, and the wanted level is divided by the root sum
+       square of A+ = (YI + j YQ)/2 and A- = (YI - j YQ)/2. The whole bench uses the same definition.
+     - measurement tests (10% I/Q gain error gives 26 dB); rows image_rejection and function
+   * - 11
+     - The filter can latch with every OTA output at vdd. The virtual grounds follow, every PMOS input
+       pair is off, the first-stage outputs fall to vss and the second stages hold their outputs high.
+       A CMFB that only steers the first-stage NMOS loads cannot recover.
+     - high
+     - The CMFB error pair's reference side injects its current into the first-stage outputs, so an
+       output common mode near vdd pulls the first stage up and turns the second stage on.
+     - startup row of the project's own configuration: every node of the filter starts at vdd, at
+       every corner

@@ -1,0 +1,91 @@
+Design failures
+===============
+
+Each failure met while building the design is kept here with its cause and its fix.
+
+OTA
+---
+
+Low gain with simple first-stage loads
+   A0 was 36 dB, because the thin-oxide NMOS has a very low output resistance at the 0.2 to 0.35 V
+   drain voltage of the first stage. Cascoded first-stage loads, with a 0.9/2 diode that sets the
+   cascode gate near 0.6 V, raised it to 52 dB.
+
+Output common mode 24 mV low at slow_cold
+   The CMFB diode's drain voltage did not match the loads'. A cascode scaled to 20 uA was put in the
+   diode branch.
+
+Common-mode loop with 17 degrees of phase margin
+   The loop's transconductance was the error pair's gm/Id times the whole controlled load current.
+   Fixed loads were split off first, which broke start-up (50 uA of fixed load outweighed 20 uA of
+   injection and the outputs stayed at vdd). The error pair was instead given split tails with 100 kOhm
+   of degeneration between them.
+
+Output common-mode offset of 53 mV
+   The degeneration made the loop sensitive to a 3% tail ratio error of L = 0.5 um PMOS mirrors at
+   different drain voltages. The mirrors went to L = 1 um units and the error pair to 20/0.5, which left
+   1 to 5 mV.
+
+Differential phase margin of 44 degrees at Cc = 0.2 pF
+   A sign error in the current-injection ratio and a measure that caught the 20 kHz crossing of the DC
+   servo first reported 110 degrees. With both fixed, Cc went to 0.4 pF and Rz to 2 kOhm (74 degrees).
+
+Latch with every output at vdd
+   With the virtual grounds at vdd every PMOS input pair is off, the first-stage outputs fall to vss
+   and the second stages hold their outputs high. A CMFB that only steers the first-stage NMOS loads
+   cannot leave this state. The reference half of the error pair now feeds the first-stage outputs
+   directly, so a high output common mode pulls the first stage up.
+
+Start-up bench that locked up on its own loads
+   The first start-up bench tied 12 kOhm loads to vcm, which pulled the vcm divider to 1.04 V and held
+   the error pair off. The loads now go to the OTA's own outputs, as in the filter.
+
+Bank, replica and comparator
+----------------------------
+
+Slow latch flipped a 5 mV decision
+   Latch pairs of L = 1 um regenerated so slowly that both latch nodes sat near 0.5 V and kickback
+   turned the decision around. The latch pairs are short-channel (NMOS 16/0.5, PMOS 24/0.35).
+
+Common-mode kickback turned into an offset at the corners
+   The channel charge of the 64 um2 input pair kicks both inputs by about 40 mV. With the capacitance
+   on vc and vth differing by 20% at the code found over the corners, this became an offset of +3 to
+   -1.5 mV. A weak 0.5/2 tail keeps the pair near threshold until the latch commits, which leaves
+   about 0.75 mV.
+
+Repeated strobes spoiled the offset bench
+   Strobing at 16 MHz stacks kickback, which recovers in 35 ns on vth but in about 1 us on vc, and
+   left vth 14 mV high at each strobe. The bench bisects the strobe time on the real ramp instead,
+   one strobe a run.
+
+Set-reset latch stuck midway
+   The symmetric NAND latch stays metastable in the operating point (both outputs at 0.61 V) and
+   draws 26 uA. The outn gate has half the pull-up, so the latch settles.
+
+Strobe disturbed the ramp bench
+   With the comparator strobing during the crossing sweep, kickback delayed later crossings (code 31
+   at fast_cold read 1028.9 ns instead of 1010.5 ns). Crossings are measured unstrobed.
+
+First R_rep 2.1% short
+   The replica's capacitance is about 0.98 of four filter banks, because its fixed part is cut to
+   offset the junction capacitance on vc, and the search landed near code 14.8 at typical. R_rep was
+   trimmed to four segments of 120.2 um, which puts the crossing at code 13.48.
+
+Calibration logic and measurement
+---------------------------------
+
+Comparisons read as redirects
+   A ``>`` in a ``.control`` expression is an output redirect in ngspice. ``gt`` is used instead.
+
+Parameters invisible in ``.control``
+   ``.param`` values cannot be read in ``.control``. Levels are measured there, or written into the
+   deck by the bench script.
+
+Failures that passed silently
+   A failed measure keeps its earlier value, and a missing .vvp only prints "Unable to open input
+   file" while the run goes on with exit 0. The bench scripts fail on either, and every figure that
+   depends on a measure is checked.
+
+Grid end rounding
+   A sweep that ends exactly at 12.276 MHz could fail the grid check through rounding of the last
+   point. The grid checks allow a relative slack of 1e-9.

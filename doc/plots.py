@@ -1,0 +1,85 @@
+"""plots of the typical whole-circuit run and the calibrated ac response, from the folders that
+`signoff sim ... --corner typical` leaves; writes doc/calibration.png and doc/passband.png"""
+import sys
+from pathlib import Path
+
+import matplotlib
+import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+import whole_post  # noqa: E402
+
+SIM = ROOT / "build" / "signoff"
+
+
+def newest(pattern):
+    found = sorted(SIM.glob(pattern), key=lambda path: path.stat().st_mtime)
+    if not found:
+        sys.exit(f"error: no {pattern} under {SIM}; run the bench first (make)")
+    return found[-1]
+
+
+def calibration(corner):
+    path = newest(f"*/spec/whole/{corner}/whole.txt")
+    table = measure.read_table(path, "time")
+    time = table[:, 0] * 1e6
+    data = dict(zip(whole_post.COLUMNS, table[:, 1:].T))
+    vdd = max(data["reset"])
+    code = sum((data[f"bit{bit}"] > vdd / 2).astype(int) << bit for bit in range(5))
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(8, 5.5), sharex=True)
+    top.step(time, code, where="post", label="code")
+    top.plot(time, data["ready"] / vdd * 31, label="done (scaled)")
+    top.plot(time, data["reset"] / vdd * 31, label="rst_n (scaled)", alpha=0.6)
+    top.set_ylabel("code")
+    top.set_ylim(-1, 33)
+    top.legend(loc="center right")
+    top.set_title(f"whole circuit, schematic, {corner}")
+    bottom.plot(time, data["yi"], label="I output")
+    bottom.plot(time, data["yq"], label="Q output")
+    bottom.axvline(whole_post.PLUS * 1e6, color="0.5", linestyle=":")
+    bottom.axvline(whole_post.MINUS * 1e6, color="0.5", linestyle=":")
+    bottom.text(whole_post.PLUS * 1e6 + 0.1, 0.9 * max(data["yi"]), "+4.092 MHz")
+    bottom.text(whole_post.MINUS * 1e6 + 0.1, 0.9 * max(data["yi"]), "-4.092 MHz")
+    bottom.set_xlabel("time (us)")
+    bottom.set_ylabel("differential output (V)")
+    bottom.legend(loc="lower left")
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "calibration.png", dpi=80)
+
+
+def passband(corner):
+    folder = newest(f"*/spec/calibrated/{corner}/calibration.log").parent
+    code = int(measure_code(folder))
+    frequency, inphase, quadrature = measure.read_ac(folder / f"pos_{code}.txt")
+    _, negative_inphase, negative_quadrature = measure.read_ac(folder / f"neg_{code}.txt")
+    figure, axis = plt.subplots(figsize=(8, 4))
+    axis.plot(frequency / 1e6, measure.db(measure.positive_part(inphase, quadrature)), label="H(+f)")
+    axis.plot(frequency / 1e6, measure.db(measure.negative_part(negative_inphase, negative_quadrature)), label="H(-f), image")
+    axis.axvspan(3.092, 5.092, color="0.92")
+    axis.set_ylim(-70, 5)
+    axis.set_xlabel("|frequency| (MHz)")
+    axis.set_ylabel("gain (dB)")
+    axis.set_title(f"calibrated filter at code {code}, schematic, {corner}")
+    axis.grid(True, color="0.85")
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "passband.png", dpi=80)
+
+
+def measure_code(folder):
+    for line in (folder / "command.log").read_text().split("\n"):
+        if line.startswith("code_found = "):
+            return float(line.split("=")[1])
+    sys.exit(f"error: {folder / 'command.log'} names no code_found")
+
+
+if __name__ == "__main__":
+    corner = sys.argv[1] if len(sys.argv) > 1 else "typical"
+    calibration(corner)
+    passband(corner)

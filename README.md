@@ -1,0 +1,65 @@
+# wigglefree-complexfilter
+
+wigglefree-complexfilter is the low-IF channel filter of a GPS L1 receiver in IHP SG13G2 at 1.2 V. It is
+a self-calibrating third-order complex band-pass filter centred on 4.092 MHz, built at transistor level
+from the kit's devices. Two third-order Chebyshev-I active-RC ladders (0.25 dB ripple, 1.3 MHz ripple
+corner), one for I and one for Q, are shifted to 4.092 MHz by cross-coupling resistors, which gives a
+2.6 MHz complex passband. Every resistor into a virtual ground carries passive phase-lag compensation of
+the OTA's finite gain-bandwidth: it is sized R' = R(1 - 1/(R C A0 w0)) and has a lead capacitor
+1/(R' GBW_eff) across it, so the passband does not tilt. After reset a replica RC and a StrongARM latch
+time RC against the 16.368 MHz clock, and a successive-approximation search in SystemVerilog sets one
+5-bit capacitor code that all six integrators share.
+
+```
+ inip,inin ──►┌────────┐   ┌────────┐   ┌────────┐──► outip,outin ──► StrongARM load
+              │ stage1 │◄─►│ stage2 │◄─►│ stage3 │
+ inqp,inqn ──►└────────┘   └────────┘   └────────┘──► outqp,outqn ──► StrongARM load
+                   ▲ code[4:0] to six integrator banks and the replica bank
+ clk, rst_n ──► cal_ctrl (SV) ──► rep_en, rep_dis, rep_chg, strobe ──► replica RC ──► strongarm ──► cmp
+ iref ──► bias tree ──► six OTAs          vcm divider ──► OTA common-mode reference
+```
+
+## Results
+
+RESULTS
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make` | the whole circuit at typical (supply ramp, reset, calibration, tones at +4.092 and -4.092 MHz) and the plots of doc/ |
+| `make test` | the measurement unit tests, then `signoff run signoff/complexfilter.toml` over every corner and mismatch sample |
+| `make compare` | the calibrated filter with every path compensated, the cross paths only and none, at typical and slow_hot |
+| `make blocks` | block benches outside sign-off (OTA open loop and in place, bank codes, replica ramp, StrongARM offset) at every corner |
+
+`CORNER=slow_cold make` runs the whole circuit at another corner. Results of `make blocks` and
+`make compare` are written to doc/results/, failures included.
+
+## Requirements
+
+| Tool | Use |
+|---|---|
+| IHP SG13G2 kit under `PDK_ROOT` (ihp-sg13g2) | device models, standard cells |
+| ngspice 45 with XSPICE d_cosim and Icarus' libvvp (ivlng) | every bench |
+| Icarus Verilog 13 (iverilog, vvp) | cal_ctrl, compiled for co-simulation |
+| signoff | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
+| Python 3.11 with numpy, matplotlib, pytest (requirements.txt) | measurement code, bench scripts, plots, tests |
+
+A missing kit, tool or build product stops a bench with an error that names it. `.ci/run` installs the
+Python packages and runs `make test`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit a block: ota, capbank, strongarm, bias (the leaf cells that sign-off lists), and integrator, leadr, stage1 to stage3, filter, replica, calibrator, complexfilter above them |
+| rtl/ | cal_ctrl.sv (the search) and cal_cosim.sv (its wrapper for d_cosim) |
+| benches/ | sign-off benches (calibrated, thd, whole, loops, noise, startup) and block benches in benches/blocks/ |
+| tools/ | measurement code (measure.py), corner headers for plain decks |
+| tests/ | measurement tests, their cases, and planted faults in tests/faults/ |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | design review, design failures, plots and recorded results |
+
+## Open items
+
+Every figure not yet met and every part not yet built stands in signoff/pending, which CI prints.
