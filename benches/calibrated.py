@@ -15,7 +15,7 @@ SWEEP = "ac lin 536 0.506meg 12.276meg"
 
 
 def responses(vdd, codes, tag):
-    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
+    lines = [".control", circuit.SAVE, "set wr_singlescale", "set wr_vecnames"]
     for code in codes:
         lines += [circuit.set_code(code, vdd), circuit.OPERATING_POINT]
         for sign, name in ((1, "pos"), (-1, "neg")):
@@ -26,9 +26,12 @@ def responses(vdd, codes, tag):
         raise spice.SimulationError(problem)
     folder = spice.setting()[0]
     try:
-        return {code: measure.measure_ac(folder / f"pos_{code}.txt", folder / f"neg_{code}.txt") for code in codes}
+        figures = {code: measure.measure_ac(folder / f"pos_{code}.txt", folder / f"neg_{code}.txt") for code in codes}
     except measure.MeasureError as error:
         raise spice.SimulationError(str(error))
+    for code in codes:
+        figures[code]["output_offset_mv"] = circuit.output_offset_mv(log)
+    return figures
 
 
 def work():

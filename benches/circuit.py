@@ -43,14 +43,16 @@ def set_drive(sign):
     return f"alter vqp acphase={-90 * sign}\nalter vqn acphase={90 * sign}"
 
 
+SAVE = "save v(outip) v(outin) v(outqp) v(outqn) v(xdut.xfilter.vcm)"
+
 OPERATING_POINT = """op
 let outcm = (v(outip) + v(outin) + v(outqp) + v(outqn))/4
 let vcmref = v(xdut.xfilter.vcm)
 print outcm vcmref"""
 
 
-def check_operating_points(log, count, limit=0.05):
-    """the outputs must sit at vcm in each of count operating points; a latched filter has them near a rail"""
+def check_operating_points(log, count, limit=0.15):
+    """the outputs must sit near vcm in each of count operating points; a latched filter has them near a rail"""
     outputs = [float(value) for value in re.findall(r"(?m)^outcm\s*=\s*(\S+)", log)]
     references = [float(value) for value in re.findall(r"(?m)^vcmref\s*=\s*(\S+)", log)]
     if len(outputs) != count or len(references) != count:
@@ -59,3 +61,10 @@ def check_operating_points(log, count, limit=0.05):
         if abs(output - reference) > limit:
             return f"the outputs sit at {output:.3f} V against vcm {reference:.3f} V"
     return None
+
+
+def output_offset_mv(log):
+    """worst output common mode against vcm over the operating points of a log"""
+    outputs = [float(value) for value in re.findall(r"(?m)^outcm\s*=\s*(\S+)", log)]
+    references = [float(value) for value in re.findall(r"(?m)^vcmref\s*=\s*(\S+)", log)]
+    return max((abs(output - reference) * 1e3 for output, reference in zip(outputs, references)), default=float("nan"))

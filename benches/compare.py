@@ -24,7 +24,7 @@ def corner_run():
     code, _ = calibration.calibrate(vdd)
     curves, rows = {}, []
     for index, (mode, params) in enumerate(MODES.items()):
-        control = [".control", "set wr_singlescale", "set wr_vecnames"]
+        control = [".control", circuit.SAVE, "set wr_singlescale", "set wr_vecnames"]
         for sign, name in ((1, "pos"), (-1, "neg")):
             control += [circuit.set_drive(sign), SWEEP, f"wrdata {name}_{index}.txt v(outip,outin) v(outqp,outqn)"]
         spice.run(f"mode{index}", circuit.testbench(vdd, code, params=params) + "\n" + "\n".join(control + [".endc"]))

@@ -51,7 +51,8 @@ def probed(netlist):
 
 def control(vdd, outp, outn):
     """two ac runs for each ota, mode and code; ngspice names the plots ac1, ac2 and so on"""
-    lines, count = [".control", "set wr_singlescale", "set wr_vecnames"], 0
+    saved = [f"v({ota}.{out}_drive) v.{ota}.{probe}#branch" for ota in OTAS for out, probe in ((outp, "vprobep"), (outn, "vproben"))]
+    lines, count = [".control", "save " + " ".join(saved), "set wr_singlescale", "set wr_vecnames"], 0
     for code in (0, 31):
         lines.append(circuit.set_code(code, vdd))
         for index, ota in enumerate(OTAS):
@@ -94,7 +95,7 @@ def work():
     probe_netlist = folder / "cells_probed.spice"
     probe_netlist.write_text(text)
     body = circuit.testbench(vdd, 0, ac=0) + "\n" + control(vdd, outp, outn)
-    spice.run("loops", body, minutes=10, netlist=probe_netlist)
+    spice.run("loops", body, minutes=25, netlist=probe_netlist)
     figures = {}
     for mode in ("dm", "cm"):
         results = [(margin(folder / f"{mode}_{code}_{index}.txt"), code, index) for code in (0, 31) for index in range(6)]

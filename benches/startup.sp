@@ -30,6 +30,8 @@ vlclk lclk 0 0
 xloadi outip outin lclk loadip loadin vdd 0 strongarm
 xloadq outqp outqn lclk loadqp loadqn vdd 0 strongarm
 
+* the operating point with the outputs held at vdd needs more iterations than the default at slow_cold
+.options itl1=1000
 * the latch-up state: all twelve outputs and twelve virtual grounds at vdd
 .ic v(xdut.xfilter.x1ip)={vdd} v(xdut.xfilter.x1in)={vdd} v(xdut.xfilter.x1qp)={vdd} v(xdut.xfilter.x1qn)={vdd}
 .ic v(xdut.xfilter.x2ip)={vdd} v(xdut.xfilter.x2in)={vdd} v(xdut.xfilter.x2qp)={vdd} v(xdut.xfilter.x2qn)={vdd}

@@ -21,6 +21,8 @@ def main():
         sys.exit(f"error: {path} has {table.shape[1]} columns, not time, vcm and twelve outputs")
     time, reference, outputs = table[:, 0], table[:, 1], table[:, 2:]
     error = np.abs(outputs - reference[:, None]).max(axis=1)
+    if error[0] < 0.5:
+        sys.exit(f"error: the run starts {error[0] * 1e3:.3g} mV from vcm, not from the latch-up state at vdd")
     outside = np.nonzero(error > TOLERANCE)[0]
     settled = time[outside[-1] + 1] if len(outside) and outside[-1] + 1 < len(time) else (time[0] if not len(outside) else None)
     if settled is None:

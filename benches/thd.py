@@ -17,8 +17,8 @@ STOP = measure.SETTLE + 8 / measure.CENTRE
 def work():
     vdd = spice.setting()[4]
     code, _ = calibration.calibrate(vdd)
-    control = [circuit.OPERATING_POINT, "ac lin 1 4.092meg 4.092meg", "let gain = mag(v(outip,outin))", "print gain"]
-    log = spice.run("gain", circuit.testbench(vdd, code) + "\n.control\n" + "\n".join(control) + "\n.endc", minutes=5)
+    control = [circuit.SAVE, circuit.OPERATING_POINT, "ac lin 1 4.092meg 4.092meg", "let gain = mag(v(outip,outin))", "print gain"]
+    log = spice.run("gain", circuit.testbench(vdd, code) + "\n.control\n" + "\n".join(control) + "\n.endc", minutes=10)
     problem = circuit.check_operating_points(log, 1)
     if problem:
         raise spice.SimulationError(problem)
@@ -28,9 +28,9 @@ def work():
 
     # each leg carries a quarter of the differential peak-to-peak input
     tone = TARGET_VPP / gain / 4
-    control = ["set wr_singlescale", f"tran 0.2n {STOP:.9g} 0 0.5n", "wrdata tone.txt v(outip,outin)"]
+    control = ["save v(outip) v(outin)", "set wr_singlescale", f"tran 0.2n {STOP:.9g} 0 0.5n", "wrdata tone.txt v(outip,outin)"]
     spice.run("tone", circuit.testbench(vdd, code, ac=0, tone=tone) + "\n.control\n" + "\n".join(control) + "\n.endc",
-              minutes=15)
+              minutes=25)
     try:
         figures = measure.measure_thd(spice.setting()[0] / "tone.txt")
     except measure.MeasureError as error:

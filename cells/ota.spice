@@ -21,7 +21,7 @@ Xmloadn foldn cmfb vss vss sg13_lv_nmos w=42u l=0.5u ng=7 as=8.88p ad=8.88p ps=5
 Xmcascp xp cascode foldp vss sg13_lv_nmos w=20u l=0.3u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ 20/0.3, 0.1 V vdsat below the driver gate
 Xmcascn xn cascode foldn vss sg13_lv_nmos w=20u l=0.3u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ 20/0.3, 0.1 V vdsat below the driver gate
 Xmcasbias cascode ibias vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  $ two units, 10 uA for the cascode gate
-Xmcasdiode cascode cascode vss vss sg13_lv_nmos w=0.9u l=2u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u  $ 0.9/2 puts the cascode gate near 0.6 V
+Xmcasdiode cascode cascode vss vss sg13_lv_nmos w=1.2u l=2u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ 1.2/2 splits the headroom under the driver gate between load and cascode
 
 * second stage
 Xmdrivep outp xp vss vss sg13_lv_nmos w=48u l=0.4u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u  $ 48/0.4, 2.5 mS at 140 uA against the 12 kohm load
@@ -35,15 +35,32 @@ Xrzeron xn zeron vss rppd w=1u l=7.468u  $ 2 kohm puts the zero near the output 
 Xccompp zerop outp cap_cmim w=16.28u l=16.28u  $ 0.4 pF, 75 degrees at 180 MHz in the integrator loop
 Xccompn zeron outn cap_cmim w=16.28u l=16.28u  $ 0.4 pF, 75 degrees at 180 MHz in the integrator loop
 
-* common-mode error pair
+* fast common-mode error pair
 * the reference half drives the first-stage outputs directly, so outputs that start at vdd
 * still pull those nodes up and recover
-Xmerrtailsense errtailsense ibias vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ two units, 20 uA a side
-Xmerrtailref errtailref ibias vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ two units, 20 uA a side
-Xrerror errtailsense errtailref vss rppd w=0.5u l=194.3u  $ 100 kohm holds the cm loop crossing near 16 MHz
+Xmerrtailsense errtailsense ibias vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ one unit, 5 uA a side, the 50 kohm sets the gain
+Xmerrtailref errtailref ibias vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ one unit, 5 uA a side, the 50 kohm sets the gain
+Xrerror errtailsense errtailref vss rppd w=0.5u l=97.15u  $ 50 kohm holds the fast cm loop crossing near 19 MHz
 Xmsense cmfb cmsense errtailsense errtailsense sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  $ 20/0.5 keeps the error tail drain near the pair tail drain
-Xmrefp xp vcm errtailref errtailref sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ half of the sense device, 10 uA into each first-stage output
-Xmrefn xn vcm errtailref errtailref sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ half of the sense device, 10 uA into each first-stage output
+Xmrefp xp vcm errtailref errtailref sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ half of the sense device, 2.5 uA into each first-stage output
+Xmrefn xn vcm errtailref errtailref sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ half of the sense device, 2.5 uA into each first-stage output
+
+* slow common-mode error pair
+* left undegenerated to hold the output common mode within a few mV of vcm against mirror mismatch,
+* and the rc on its sense gate hands the loop to the fast pair well below the crossing
+Xmslowtail slowtail ibias vdd vdd sg13_lv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u  $ six units, 30 uA
+Xmslowsense cmfb slowgate slowtail slowtail sg13_lv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  $ 80/1 near weak inversion for gm, 0.25 mV sigma
+Xmslowrefp xp vcm slowtail slowtail sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ half of the sense device, 7.5 uA into each first-stage output
+Xmslowrefn xn vcm slowtail slowtail sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ half of the sense device, 7.5 uA into each first-stage output
+Xrslow cmsense slowgate vss rppd w=0.5u l=777.2u  $ 400 kohm with 2 pF, 200 kHz corner
+Xcslow slowgate vss cap_cmim w=36.48u l=36.48u  $ 2 pF, short enough a time constant for start-up within 2 us
+
+* clamp the filtered gate to within a threshold of the sense node, so that a supply ramp or
+* outputs at a rail cannot leave the slow pair pulling against the start-up path
+Xmclampup slowgate slowgate cmsense cmsense sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ own well, off within a threshold, gigaohms beside the 400 kohm
+Xmclampdown cmsense cmsense slowgate slowgate sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ own well, off within a threshold, gigaohms beside the 400 kohm
+
+* cmfb diode
 Xmcmfbcasc cmfb cascode foldcmfb vss sg13_lv_nmos w=5.714u l=0.3u ng=1 as=1.943p ad=1.943p ps=12.11u pd=12.11u  $ cascode scaled to 20 uA, copies the load drain voltage
 Xmcmfb foldcmfb cmfb vss vss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u  $ two units, 20 uA, 1 to 3.5 into the loads
 

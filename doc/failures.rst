@@ -36,6 +36,20 @@ Latch with every output at vdd
    cannot leave this state. The reference half of the error pair now feeds the first-stage outputs
    directly, so a high output common mode pulls the first stage up.
 
+Output common mode 60 to 130 mV from vcm under mismatch
+   The degenerated error pair turned a mirror-ratio error of about 1 uA into 50 to 100 mV of output
+   common-mode error, which the calibrated bench caught at mismatch seeds 2, 5 and 10. The error pair
+   was split in two: a fast pair at 5 uA a side with 50 kOhm between its tails sets the loop crossing
+   and keeps the start-up path, and an undegenerated slow pair whose sense gate is filtered by
+   400 kOhm and 2 pF gives about twelve times the DC gain. Two small PMOS clamps keep the filtered gate
+   near the sense node at power-up. The error is now within 9 mV over 40 seeds at every corner.
+
+Slow pair doublet near the crossing
+   A strong slow pair with the fast pair still at 100 kOhm put the doublet's zero near the crossing,
+   with 51.5 degrees of common-mode margin at slow_cold. 50 kOhm in the fast pair raised the crossing
+   to 19 MHz and the margin to at least 61.8 degrees. A 4 pF filter capacitor on the slow gate failed
+   start-up at slow_hot and was cut to 2 pF.
+
 Start-up bench that locked up on its own loads
    The first start-up bench tied 12 kOhm loads to vcm, which pulled the vcm divider to 1.04 V and held
    the error pair off. The loads now go to the OTA's own outputs, as in the filter.
@@ -85,6 +99,17 @@ Failures that passed silently
    A failed measure keeps its earlier value, and a missing .vvp only prints "Unable to open input
    file" while the run goes on with exit 0. The bench scripts fail on either, and every figure that
    depends on a measure is checked.
+
+Start-up state lost at slow_cold
+   The operating point with the OTA outputs and virtual grounds held at vdd fell back to gmin
+   stepping at slow_cold and came out at the normal state, so the start-up row first read a settling
+   time of zero. The operating point now gets 1000 iterations, and the start-up post fails any run
+   that does not begin at the latch-up state.
+
+Capacitor charge under uic
+   ``.ic`` on a node held by cap_cmim does not set the capacitor's charge, because the kit's model has
+   a 55 mOhm series resistor to an inner node that starts at 0 V under ``uic``. The start-up bench
+   uses ``.ic`` without ``uic``, so the held nodes and every capacitor start from one operating point.
 
 Grid end rounding
    A sweep that ends exactly at 12.276 MHz could fail the grid check through rounding of the last

@@ -1,0 +1,102 @@
+Design
+======
+
+Filter
+------
+
+Each path is a leapfrog realisation of a doubly terminated third-order LC ladder with Chebyshev-I
+coefficients for 0.25 dB of ripple (g1 = g3 = 1.3034, g2 = 1.1463) and a ripple corner of
+w_p = 2 pi 1.3 MHz. Integrator k has the time constant g_k/w_p on the nominal bank capacitance
+C_nom = 2 pF, which the bank gives at code 13. The unity-coefficient resistors are 79.8 kOhm
+(integrators 1 and 3) and 70.2 kOhm (integrator 2). Integrator 1 takes the input through 39.9 kOhm,
+of which 1 kOhm is the source leg, so the passband gain is 0 dB.
+
+The shift to 4.092 MHz replaces s by s - j w_c in every integrator. Each I integrator takes +Q and each
+Q integrator takes -I through R_x = 1/(w_c C_nom) = 19.45 kOhm, which puts the passband at positive
+frequency (Q lagging I by 90 degrees). All signs are set by the choice of differential wires, so every
+integrator is the same inverting Miller integrator.
+
+.. list-table:: Integrator inputs (coefficient, resistor before compensation)
+   :header-rows: 1
+
+   * - Integrator
+     - Inputs
+     - Cross-coupling
+   * - 1
+     - +2 in (39.9 kOhm), -x1 (79.8 kOhm), -x2 (79.8 kOhm)
+     - 19.45 kOhm
+   * - 2
+     - +x1 (70.2 kOhm), -x3 (70.2 kOhm)
+     - 19.45 kOhm
+   * - 3
+     - +x2 (79.8 kOhm), -x3 (79.8 kOhm)
+     - 19.45 kOhm
+
+The resistors are rppd of 1 um width (256.9 Ohm/um plus 72 Ohm of heads at typical), so every resistor
+of the filter and R_rep of the replica share one sheet and one width error.
+
+Phase-lag compensation
+----------------------
+
+With a finite gain-bandwidth every integrator becomes -(sum G_j V_j)/(s C) times
+1/(1 + eps + s/GBW_eff), where eps = G_sum/(C GBW_eff) and G_sum is the total conductance at the virtual
+ground. The lag of w/GBW_eff rotates the poles and tilts the passband. Every resistor into a virtual
+ground, the cross-coupling resistors included, is therefore R' = R(1 - eps), which restores the gain to
+first order, and carries a lead capacitor C_j = 1/(R' GBW_eff) in parallel, which cancels the lag. With the design value GBW_eff = 190 MHz, eps is 0.043, 0.033 and 0.032 for integrators 1 to 3. The
+lead capacitors are 11 to 12 fF on the 70 to 80 kOhm resistors, 22 fF on the input resistor and 45 fF
+(C_C) on the cross-coupling resistors.
+cells/leadr.spice holds these equations, so the netlist reads like them.
+
+The differential loop of each OTA crosses unity at 222 to 241 MHz in place (loops bench, typical,
+codes 0 and 31). The higher poles of the two-stage OTA add lag beyond that of a single pole, and the
+design value GBW_eff = 190 MHz is the one at which the typical passband keeps its 0.25 dB design ripple.
+It also holds the ripple near 0.3 dB at slow_hot and fast_cold, where the OTA's gain-bandwidth is
+0.81 and 1.20 of typical.
+
+.. figure:: compensation.png
+
+   The calibrated filter with every path compensated, with the cross paths alone and with none, at
+   typical and slow_hot (``make compare``, schematic).
+
+Calibration
+-----------
+
+cal_ctrl holds the code at 10000 during reset. After release it enables the replica for 4 cycles, then
+tries each bit from b4 down: 2 cycles of discharge, exactly 16 cycles of charge through R_rep, a strobe
+on the 16th edge and a decision 2 cycles later. A high comparator output (the ramp crossed vth early,
+RC too short) keeps the bit. done rises 105 cycles after release (6.41 us at 16.368 MHz), when the code
+is held and the replica is off.
+
+The replica is four bank copies on the shared code (8 pF at code 13), top plate on vc and bottom plate
+on vss, charged from vdd through R_rep (four rppd segments of 1 um by 120.2 um). The threshold divider
+(19 equal rppd units, k = 12/19) is ratiometric to vdd, so RC_rep = T_N/ln(1/(1 - k)) with T_N = 16
+clock periods. R_rep carries half an LSB so that the truncating search centres its quantization error,
+and the replica's fixed capacitance is cut by the junction and wire capacitance on vc.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Design
+   * - ota
+     - PMOS input pair with split tails and 1 kOhm of rppd degeneration, cascoded NMOS first-stage loads,
+       NMOS common-source second stage with PMOS current sources, Miller compensation of 0.4 pF with a
+       2 kOhm nulling resistor, resistive CMFB (2 x 50 kOhm with 40 fF lead) into a PMOS error pair whose
+       reference half feeds the first-stage outputs. 0.47 mA at typical.
+   * - capbank
+     - 1.58 pF fixed part and 31 units of 32.4 fF (cap_cmim, one instance each), an NMOS switch on the bottom
+       side of each bit and a transmission gate that ties an unused unit to its own top plate.
+   * - replica
+     - Four banks, R_rep with a PMOS charge switch, an NMOS discharge switch, the threshold divider with an
+       NMOS foot switch and 8 pF of decoupling on vth. No static current while rep_en is low.
+   * - strongarm
+     - NMOS input pair of 32/2 um, latch pairs of 8 um2, NAND set-reset latch. No static current.
+   * - bias
+     - NMOS diode on the 10 uA reference with six 1:1 mirrors, and the vcm divider at 0.29 vdd with
+       4 pF of decoupling.
+   * - calibrator
+     - sg13g2_buf_4 on each code bit and sg13g2_buf_2 on each replica control, the replica and the
+       comparator.
