@@ -11,7 +11,7 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 
 RESET_CODE = 0b10000
-SWEEP = "ac lin 536 0.506meg 12.276meg"
+SWEEP = "ac lin 268 0.528meg 12.276meg"
 
 
 def responses(vdd, codes, tag):
@@ -37,7 +37,7 @@ def responses(vdd, codes, tag):
 def work():
     vdd = spice.setting()[4]
     found, done_us = calibration.calibrate(vdd)
-    codes = sorted({found, RESET_CODE, *range(max(found - 2, 0), min(found + 2, 31) + 1)})
+    codes = sorted({found, RESET_CODE, *range(max(found - 1, 0), min(found + 1, 31) + 1)})
     figures = responses(vdd, codes, "first")
     while True:
         best = min(figures, key=lambda code: figures[code]["centre_error_pct"])

@@ -1,5 +1,9 @@
-"""the filter as the benches drive it: quadrature sources of 1 kohm per leg, a code on the logic
-side of the code drivers, the replica off, and a comparator on each output with its clock low"""
+"""the filter as the ac, noise and distortion benches drive it: quadrature sources of 1 kohm per leg,
+a code on the bank lines at the rails, as the code drivers hold it once calibration is done, and a
+comparator on each output with its clock low
+
+the idle calibrator is left out here: with its comparator and replica at rest the operating point of
+the whole circuit needs ngspice's transient fallback at slow_cold, about a minute for every code"""
 import re
 
 
@@ -7,8 +11,7 @@ LEGS = {"ip": 0, "in": 180, "qp": -90, "qn": 90}
 
 
 def code_sources(code, vdd):
-    lines = [f"vc{bit} c{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(5)]
-    return "\n".join(lines + ["ven en 0 0", "vdis dis 0 0", "vchg chg 0 0", "vstb stb 0 0"])
+    return "\n".join(f"vc{bit} b{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(5))
 
 
 def drive(vdd, ac=0.5, tone=0.0, frequency=4.092e6):
@@ -27,7 +30,7 @@ def testbench(vdd, code, ac=0.5, tone=0.0, params=""):
         "iref vdd iref dc 10u",
         drive(vdd, ac, tone),
         code_sources(code, vdd),
-        f"xdut inip inin inqp inqn outip outin outqp outqn iref c0 c1 c2 c3 c4 en dis chg stb cmp vdd 0 complexfilter {params}".strip(),
+        f"xdut inip inin inqp inqn outip outin outqp outqn b0 b1 b2 b3 b4 iref vdd 0 filter {params}".strip(),
         "vlclk lclk 0 0",
         "xloadi outip outin lclk loadip loadin vdd 0 strongarm",
         "xloadq outqp outqn lclk loadqp loadqn vdd 0 strongarm",
@@ -43,11 +46,11 @@ def set_drive(sign):
     return f"alter vqp acphase={-90 * sign}\nalter vqn acphase={90 * sign}"
 
 
-SAVE = "save v(outip) v(outin) v(outqp) v(outqn) v(xdut.xfilter.vcm)"
+SAVE = "save v(outip) v(outin) v(outqp) v(outqn) v(xdut.vcm)"
 
 OPERATING_POINT = """op
 let outcm = (v(outip) + v(outin) + v(outqp) + v(outqn))/4
-let vcmref = v(xdut.xfilter.vcm)
+let vcmref = v(xdut.vcm)
 print outcm vcmref"""
 
 

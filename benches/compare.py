@@ -16,7 +16,7 @@ import spice  # noqa: E402
 # a lead capacitor scaled to 1e-6 stands for none: a zero multiplier leaves its inner node floating
 MODES = {"every path": "lead=1 cross=1", "cross paths only": "lead=1e-6 cross=1", "none": "lead=1e-6 cross=1e-6"}
 CORNERS = ["typical", "slow_hot"]
-SWEEP = "ac lin 536 0.506meg 12.276meg"
+SWEEP = "ac lin 268 0.528meg 12.276meg"
 
 
 def corner_run():

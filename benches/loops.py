@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import circuit  # noqa: E402
 import spice  # noqa: E402
 
-OTAS = [f"xdut.xfilter.xs{stage}.xint_{path}.xota" for stage in (1, 2, 3) for path in "iq"]
+OTAS = [f"xdut.xs{stage}.xint_{path}.xota" for stage in (1, 2, 3) for path in "iq"]
 SENSE = "ota_sense"
 
 

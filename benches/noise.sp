@@ -14,17 +14,13 @@ rsin sin inin 1k
 rsqp sqp inqp 1k
 rsqn sqn inqn 1k
 
-* code 01101, replica off
-vc0 c0 0 {vdd}
-vc1 c1 0 0
-vc2 c2 0 {vdd}
-vc3 c3 0 {vdd}
-vc4 c4 0 0
-ven en 0 0
-vdis dis 0 0
-vchg chg 0 0
-vstb stb 0 0
-xdut inip inin inqp inqn outip outin outqp outqn iref c0 c1 c2 c3 c4 en dis chg stb cmp vdd 0 complexfilter
+* code 01101 on the bank lines
+vb0 b0 0 {vdd}
+vb1 b1 0 0
+vb2 b2 0 {vdd}
+vb3 b3 0 {vdd}
+vb4 b4 0 0
+xdut inip inin inqp inqn outip outin outqp outqn b0 b1 b2 b3 b4 iref vdd 0 filter
 
 * next-stage comparators, clock held low
 vlclk lclk 0 0

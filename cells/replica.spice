@@ -27,6 +27,15 @@ xrep3 rep3 vc vss rppd w=1u l=120.2u
 * 2 um empties 8 pF to below 0.1 mV in two cycles at slow_cold
 xdischarge vc rep_dis vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 
+* park
+* vc is held at vss while the replica is off, so the ramp node never floats
+* minimum inverter, static gate load only
+xparkinvn enable_n rep_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* minimum inverter, static gate load only
+xparkinvp enable_n rep_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* minimum switch, it only holds the discharged ramp, 0.3 fF of junction on vc
+xpark vc enable_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
 * threshold divider, 12 of 19 units below vth for k = 0.6316
 * 1 kohm units of 62 um2 keep each leg above 400 um2 and 4.5 kohm thevenin
 xdivider0 vdd divider1 vss rppd w=4u l=15.4u

@@ -111,6 +111,19 @@ Capacitor charge under uic
    a 55 mOhm series resistor to an inner node that starts at 0 V under ``uic``. The start-up bench
    uses ``.ic`` without ``uic``, so the held nodes and every capacitor start from one operating point.
 
+Floating ramp node and slow operating points
+   With the replica off, vc was connected only to capacitors and switch junctions, and every
+   operating point of the whole circuit at slow_cold fell back to ngspice's transient method (about
+   a minute each, so an ac bench over seven codes ran past its time-out). The replica now parks vc at
+   vss through a minimum NMOS while rep_en is low. The operating point of the whole circuit with
+   its idle comparators still needs gmin or source stepping at slow_cold, so the ac, noise,
+   distortion, loop and start-up benches drive the filter level with the code on its bank lines, and
+   only the whole-circuit bench, a transient from a supply ramp, carries the calibrator.
+
+Timestep too small at slow_cold
+   The whole-circuit and calibration transients stopped with a timestep too small at slow_cold and
+   slow_hot under the default tolerance. Every run uses gear integration with reltol = 1e-4.
+
 Grid end rounding
    A sweep that ends exactly at 12.276 MHz could fail the grid check through rounding of the last
    point. The grid checks allow a relative slack of 1e-9.

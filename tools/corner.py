@@ -6,6 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "complexfilter.limits.toml"
+CONFIG = ROOT / "signoff" / "complexfilter.toml"
 
 
 def pdk_root():
@@ -22,6 +23,11 @@ def corners():
     return {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
 
 
+def options():
+    """the simulator options that the sign-off configuration gives every run"""
+    return tomllib.loads(CONFIG.read_text()).get("spice", {}).get("options", "")
+
+
 def header(name, seed=None):
     table = corners()
     if name not in table:
@@ -36,7 +42,7 @@ def header(name, seed=None):
                 "DIO": f"dio_{process if process in ('ss', 'ff') else 'tt'}"}
     lines = [f".lib {models}/corner{part}.lib {section}" for part, section in sections.items()]
     lines += [f".include {models}/sg13g2_bondpad.lib",
-              f".option seed={seed or 1}", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+              f".option seed={seed or 1} {options()}".rstrip(), f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
     return "\n".join(lines) + "\n"
 
 

@@ -24,7 +24,7 @@ def one(deck, corner):
 
 def main(corners):
     decks = sorted(path for path in (ROOT / "benches" / "blocks").glob("*.sp"))
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(lambda job: one(*job), [(deck, corner) for deck in decks for corner in corners]))
     lines, failed = [], 0
     for deck, corner, values, problem in results:
