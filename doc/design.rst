@@ -84,7 +84,7 @@ Blocks
    * - ota
      - PMOS input pair with split tails and 1 kOhm of rppd degeneration, cascoded NMOS first-stage loads,
        NMOS common-source second stage with PMOS current sources, Miller compensation of 0.4 pF with a
-       2 kOhm nulling resistor, resistive CMFB (2 x 50 kOhm with 40 fF lead) into a PMOS error pair whose
+       2 kOhm nulling resistor, resistive CMFB (2 x 50 kOhm with 150 fF lead) into a PMOS error pair whose
        reference half feeds the first-stage outputs. 0.47 mA at typical.
    * - capbank
      - 1.58 pF fixed part and 31 units of 32.4 fF (cap_cmim, one instance each), an NMOS switch on the bottom

@@ -50,6 +50,12 @@ Slow pair doublet near the crossing
    to 19 MHz and the margin to at least 61.8 degrees. A 4 pF filter capacitor on the slow gate failed
    start-up at slow_hot and was cut to 2 pF.
 
+Common-mode margin of 52.9 degrees at fast_cold in place
+   With the OTA in the filter the common-mode loop crossed at 24 MHz with 52.9 degrees at fast_cold
+   (loops bench, ten mismatch-free runs of the sign-off), below the 55 of the specification, although
+   the block bench had shown 61.8. The lead capacitors across the 50 kOhm sense resistors went from
+   40 fF to 150 fF, which gave 58.9 degrees at fast_cold in the same bench.
+
 Start-up bench that locked up on its own loads
    The first start-up bench tied 12 kOhm loads to vcm, which pulled the vcm divider to 1.04 V and held
    the error pair off. The loads now go to the OTA's own outputs, as in the filter.

@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import run_deck  # noqa: E402
 
 VALUE = re.compile(r"(?m)^\s*([a-z]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+FIGURE = re.compile(r"_(ns|us|mv|pct|pf|db|dbc|mhz|deg|ma)$|^(code|code_found|recovered)$")
 
 
 def one(deck, corner):
@@ -19,7 +20,7 @@ def one(deck, corner):
         return deck.stem, corner, [], str(error)
     problem = None if code == 0 else f"ngspice exit {code}"
     problem = problem or next((line.strip() for line in log.split("\n") if re.match(r"\s*(error|fatal)\b", line, re.I)), None)
-    return deck.stem, corner, VALUE.findall(log), problem
+    return deck.stem, corner, [(name, value) for name, value in VALUE.findall(log) if FIGURE.search(name)], problem
 
 
 def main(corners):

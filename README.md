@@ -21,7 +21,24 @@ time RC against the 16.368 MHz clock, and a successive-approximation search in S
 
 ## Results
 
-RESULTS
+Figures from `signoff run signoff/complexfilter.toml` on the schematic (no layout is drawn yet), at
+the four corners of the locked limits (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -20 C;
+slow_hot: ss, 1.08 V, 85 C; fast_cold: ff, 1.32 V, -20 C), with ten mismatch seeds for the calibrated
+response and four for THD. The worst value over corners and seeds is given. doc/results/signoff.md is
+the full table of that run.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+WORST_ROWS
+
+The filter with its compensation switched off in parts (`make compare`, schematic, calibrated code):
+
+| Corner | Every path | Cross paths only | None |
+|---|---|---|---|
+| typical, ripple | 0.25 dB | 0.77 dB | 2.10 dB |
+| slow_hot, ripple | 0.30 dB | 1.10 dB | 2.99 dB |
+
+![passband with and without compensation](doc/compensation.png)
 
 ## Use
 
