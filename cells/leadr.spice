@@ -2,7 +2,7 @@
 * unit rppd at w = 1 um: 256.9 ohm/um plus 72 ohm of heads (kit model, typical)
 * cap_cmim: 1.5 fF/um2 plus 0.04 fF/um of edge
 .param cnom = 2p
-* gbw_eff of the otas in place: the dm loop crosses unity at 222 to 241 mhz (loops bench, typical),
+* gbw_eff of the otas in place: the dm loop crosses unity near 230 mhz (loops bench, typical),
 * but the higher poles add lag, and 190 mhz holds the 0.25 db design ripple at typical, slow_hot and fast_cold
 .param fgbw = 190e6
 .param gbw = {2*3.14159265*fgbw}

@@ -47,8 +47,8 @@ lead capacitors are 11 to 12 fF on the 70 to 80 kOhm resistors, 22 fF on the inp
 (C_C) on the cross-coupling resistors.
 cells/leadr.spice holds these equations, so the netlist reads like them.
 
-The differential loop of each OTA crosses unity at 222 to 241 MHz in place (loops bench, typical,
-codes 0 and 31). The higher poles of the two-stage OTA add lag beyond that of a single pole, and the
+The differential loop of each OTA crosses unity at about 232 MHz in place (loops bench, typical,
+worst of codes 0 and 31). The higher poles of the two-stage OTA add lag beyond that of a single pole, and the
 design value GBW_eff = 190 MHz is the one at which the typical passband keeps its 0.25 dB design ripple.
 It also holds the ripple near 0.3 dB at slow_hot and fast_cold, where the OTA's gain-bandwidth is
 0.81 and 1.20 of typical.
@@ -100,3 +100,32 @@ Blocks
    * - calibrator
      - sg13g2_buf_4 on each code bit and sg13g2_buf_2 on each replica control, the replica and the
        comparator.
+
+Budgets not met
+---------------
+
+The block budgets of the plan are not rows of the specification, and three of them are missed by the
+first cut. The filter rows hold with these figures, but the margins they leave are smaller than
+planned.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Budget
+     - Plan
+     - First cut (block benches, schematic)
+   * - OTA open-loop gain A0
+     - at least 55 dB
+     - 50.2 dB (slow_hot) to 54.4 dB (fast_cold), 52.6 dB at typical; the thin-oxide NMOS has little
+       output resistance at the 0.2 to 0.35 V drain voltages of both stages
+   * - OTA HD3 at +-200 mV per output
+     - below -50 dBc
+     - -59 to -73 dBc after the common-mode change, from -48 to -50 dBc before it
+   * - GBW_eff spread over the corners
+     - 0.8 to 1.35 of typical
+     - 0.81 (slow_hot) to 1.20 (fast_cold) in the integrator bench, but 0.76 to 1.28 by the unity
+       frequency of the differential loop in place (177, 232 and 296 MHz at slow_hot, typical and
+       fast_cold, loops bench of the sign-off run)
+
+The common-mode loop margin in place is 58.9 to 62.8 degrees (loops bench of the sign-off run),
+against 60 planned at typical and 55 at every corner.

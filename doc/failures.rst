@@ -52,7 +52,7 @@ Slow pair doublet near the crossing
 
 Common-mode margin of 52.9 degrees at fast_cold in place
    With the OTA in the filter the common-mode loop crossed at 24 MHz with 52.9 degrees at fast_cold
-   (loops bench, ten mismatch-free runs of the sign-off), below the 55 of the specification, although
+   (loops bench of the sign-off run, no mismatch), below the 55 of the specification, although
    the block bench had shown 61.8. The lead capacitors across the 50 kOhm sense resistors went from
    40 fF to 150 fF, which gave 58.9 degrees at fast_cold in the same bench.
 

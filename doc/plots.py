@@ -54,7 +54,7 @@ def calibration(corner):
 
 
 def passband(corner):
-    folder = newest(f"*/spec/calibrated/{corner}/calibration.log").parent
+    folder = newest(f"*/spec/calibrated/{corner}*/calibration.log").parent
     code = int(measure_code(folder))
     frequency, inphase, quadrature = measure.read_ac(folder / f"pos_{code}.txt")
     _, negative_inphase, negative_quadrature = measure.read_ac(folder / f"neg_{code}.txt")

@@ -24,19 +24,33 @@ time RC against the 16.368 MHz clock, and a successive-approximation search in S
 Figures from `signoff run signoff/complexfilter.toml` on the schematic (no layout is drawn yet), at
 the four corners of the locked limits (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -20 C;
 slow_hot: ss, 1.08 V, 85 C; fast_cold: ff, 1.32 V, -20 C), with ten mismatch seeds for the calibrated
-response and four for THD. The worst value over corners and seeds is given. doc/results/signoff.md is
-the full table of that run.
+response and four for THD, run by .ci/run in a clean clone with an empty HOME. The worst value over
+corners and seeds is given. doc/results/signoff.md is the full table of that run, and
+doc/results/runtimes.txt the run time of each bench (50 minutes of wall time on 8 cores, most of it
+the whole-circuit runs). The rows of the model, the logic bench and the flow are not built yet.
 
-| Row | Limit | Worst | Where |
+| Row | Limit | Worst over corners and seeds | Where |
 |---|---|---|---|
-WORST_ROWS
+| Passband ripple, 3.092 to 5.092 MHz, after calibration | at most 1.0 dB (stretch 0.5) | 0.354 dB | slow_hot, seed 8 |
+| Centre frequency error after calibration | at most 4 % | 1.28 % | slow_hot, seed 8 |
+| Centre frequency error before calibration (code 10000) | reported | 4.3 % (typical) to 22.0 % (slow_hot) | |
+| Image rejection at -4.092 MHz | at least 30 dB (stretch 40) | 46.9 dB | fast_cold, seed 1 |
+| Attenuation at 12.276 MHz below the centre | at least 35 dB | 47.0 dB | fast_cold, seed 1 |
+| THD, 4.092 MHz at 600 mV differential peak-to-peak | at most -40 dBc | -77.5 dBc | slow_hot, seed 1 |
+| Whole circuit, image rejection of its own tones | at least 30 dB | 47.3 dB at typical, slow_hot and fast_cold; no figure at slow_cold (pending) | typical |
+| Calibration time after reset release | at most 10 us | 6.41 us at typical, slow_hot and fast_cold; no figure at slow_cold (pending) | |
+| Supply current, 1.2 V, 27 C, typical, replica off | at most 3.6 mA | 3.11 mA | typical |
+| Differential loop phase margin, worst of six OTAs | at least 55 deg | 73.1 deg | fast_cold |
+| Common-mode loop phase margin, worst of six OTAs | at least 55 deg | 58.9 deg | fast_cold |
+| Start-up from every output at vdd, settled within 50 mV | at most 3 us (own row) | 1.85 us | slow_cold |
+| Output noise over the band, estimate from .noise | reported | 131 to 177 uVrms | |
 
 The filter with its compensation switched off in parts (`make compare`, schematic, calibrated code):
 
 | Corner | Every path | Cross paths only | None |
 |---|---|---|---|
-| typical, ripple | 0.25 dB | 0.77 dB | 2.10 dB |
-| slow_hot, ripple | 0.30 dB | 1.10 dB | 2.99 dB |
+| typical, ripple | 0.26 dB | 0.78 dB | 2.12 dB |
+| slow_hot, ripple | 0.32 dB | 1.12 dB | 3.03 dB |
 
 ![passband with and without compensation](doc/compensation.png)
 
@@ -79,4 +93,8 @@ Python packages and runs `make test`.
 
 ## Open items
 
-Every figure not yet met and every part not yet built stands in signoff/pending, which CI prints.
+Every figure not yet met and every part not yet built stands in signoff/pending, which CI prints:
+the drawn stage2 with its configuration of kind analog, the real-number model, the logic bench and
+reset test, the OpenROAD flow of cal_ctrl, the fifth-order version, the three planted faults that
+come with those parts, the datasheet, and the rows of these parts. Until every such row is gone,
+`signoff run` ends with SIGNOFF OPEN at best, which is not a sign-off.
