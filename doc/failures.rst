@@ -130,6 +130,12 @@ Timestep too small at slow_cold
    The whole-circuit and calibration transients stopped with a timestep too small at slow_cold and
    slow_hot under the default tolerance. Every run uses gear integration with reltol = 1e-4.
 
+Whole-circuit run stopped at slow_cold
+   With the bench clock starting at 1.5 us, ngspice stopped the whole-circuit run at slow_cold with a
+   timestep too small at 10.0 us, 0.9 ns after a clock edge and half a microsecond into the first
+   tone, where the clocked output comparators decide on an input near zero. The rows function and
+   cal_time have no slow_cold figure from that run and stand in the pending list.
+
 Grid end rounding
    A sweep that ends exactly at 12.276 MHz could fail the grid check through rounding of the last
    point. The grid checks allow a relative slack of 1e-9.
