@@ -104,7 +104,7 @@ Blocks
 Budgets not met
 ---------------
 
-The block budgets of the plan are not rows of the specification, and three of them are missed by the
+The block budgets of the plan are not rows of the specification, and two of them are missed by the
 first cut. The filter rows hold with these figures, but the margins they leave are smaller than
 planned.
 
@@ -118,9 +118,6 @@ planned.
      - at least 55 dB
      - 50.2 dB (slow_hot) to 54.4 dB (fast_cold), 52.6 dB at typical; the thin-oxide NMOS has little
        output resistance at the 0.2 to 0.35 V drain voltages of both stages
-   * - OTA HD3 at +-200 mV per output
-     - below -50 dBc
-     - -59 to -73 dBc after the common-mode change, from -48 to -50 dBc before it
    * - GBW_eff spread over the corners
      - 0.8 to 1.35 of typical
      - 0.81 (slow_hot) to 1.20 (fast_cold) in the integrator bench, but 0.76 to 1.28 by the unity
@@ -128,4 +125,5 @@ planned.
        fast_cold, loops bench of the sign-off run)
 
 The common-mode loop margin in place is 58.9 to 62.8 degrees (loops bench of the sign-off run),
-against 60 planned at typical and 55 at every corner.
+against 60 planned at typical and 55 at every corner. The OTA's HD3 at 400 mV differential is -59 to
+-72 dBc (``make blocks``), inside its -50 dBc budget.
