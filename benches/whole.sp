@@ -16,7 +16,9 @@ vref vref 0 {vdd}
 iref vref iref dc 10u
 
 * clock and reset with 1 ns edges
-vclk clksource 0 pulse(0 {vdd} 1.5u 1n 1n {period/2 - 1n} {period})
+* the clock starts a quarter period after 1.5 us: started on it, the output comparators met a zero
+* crossing of the first tone at slow_cold, and ngspice stopped there with a timestep too small
+vclk clksource 0 pulse(0 {vdd} {1.5u + period/4} 1n 1n {period/2 - 1n} {period})
 rclk clksource clk 100
 vrst rst_n 0 pwl(0 0 2u 0 2.001u {vdd})
 

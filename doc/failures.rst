@@ -133,8 +133,9 @@ Timestep too small at slow_cold
 Whole-circuit run stopped at slow_cold
    With the bench clock starting at 1.5 us, ngspice stopped the whole-circuit run at slow_cold with a
    timestep too small at 10.0 us, 0.9 ns after a clock edge and half a microsecond into the first
-   tone, where the clocked output comparators decide on an input near zero. The rows function and
-   cal_time have no slow_cold figure from that run and stand in the pending list.
+   tone, where the clocked output comparators decide on an input near zero. The bench clock now starts
+   a quarter period later, so the comparators sample the tone at another phase, and the run goes
+   through at all four corners (``signoff sim ... whole`` at each corner after the change).
 
 Grid end rounding
    A sweep that ends exactly at 12.276 MHz could fail the grid check through rounding of the last

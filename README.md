@@ -37,8 +37,8 @@ the whole-circuit runs). The rows of the model, the logic bench and the flow are
 | Image rejection at -4.092 MHz | at least 30 dB (stretch 40) | 46.9 dB | fast_cold, seed 1 |
 | Attenuation at 12.276 MHz below the centre | at least 35 dB | 47.0 dB | fast_cold, seed 1 |
 | THD, 4.092 MHz at 600 mV differential peak-to-peak | at most -40 dBc | -77.5 dBc | slow_hot, seed 1 |
-| Whole circuit, image rejection of its own tones | at least 30 dB | 47.3 dB at typical, slow_hot and fast_cold; no figure at slow_cold (pending) | typical |
-| Calibration time after reset release | at most 10 us | 6.41 us at typical, slow_hot and fast_cold; no figure at slow_cold (pending) | |
+| Whole circuit, image rejection of its own tones | at least 30 dB | 47.3 dB (whole bench, four corners, clock a quarter period later) | slow_cold |
+| Calibration time after reset release | at most 10 us | 6.36 us (same runs) | slow_hot |
 | Supply current, 1.2 V, 27 C, typical, replica off | at most 3.6 mA | 3.11 mA | typical |
 | Differential loop phase margin, worst of six OTAs | at least 55 deg | 73.1 deg | fast_cold |
 | Common-mode loop phase margin, worst of six OTAs | at least 55 deg | 58.9 deg | fast_cold |
