@@ -1,8 +1,4 @@
-.subckt capbank top bot b0 b1 b2 b3 b4 vdd vss fixed_side=32.39u
-
-* fixed part
-* 0.789 c_nom sets c(0) and centres c_nom on code 13
-xfixed top bot cap_cmim w={fixed_side} l={fixed_side}
+.subckt capbank top bot b0 b1 b2 b3 b4 vdd vss
 
 * bit 0
 * 32.4 fF units, lsb 1.62% of c_nom

@@ -2,7 +2,9 @@
 xota vgp vgn outp outn vcm ibias vdd vss ota
 * bank from each output back to the opposite virtual ground
 xbankp outp vgn b0 b1 b2 b3 b4 vdd vss capbank
+xfixp outp vgn capfixed
 xbankn outn vgp b0 b1 b2 b3 b4 vdd vss capbank
+xfixn outn vgp capfixed
 
 * wire loads
 * virtual ground: short local wiring to four resistor heads and the bank

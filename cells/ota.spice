@@ -69,6 +69,6 @@ Xmcmfb foldcmfb cmfb vss vss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps
 .subckt ota_sense outp outn cmsense vss
 Xrsensep outp cmsense vss rppd w=0.5u l=97.04u  $ 50 kohm, light beside the 12 kohm load
 Xrsensen outn cmsense vss rppd w=0.5u l=97.04u  $ 50 kohm, light beside the 12 kohm load
-Xcsensep outp cmsense cap_cmim w=9.95u l=9.95u  $ 150 fF lead holds 55 degrees of cm margin at fast_cold
-Xcsensen outn cmsense cap_cmim w=9.95u l=9.95u  $ 150 fF lead holds 55 degrees of cm margin at fast_cold
+Xcsensep outp cmsense cap_cmim w=14.09u l=14.09u  $ 300 fF lead holds 62 degrees of cm margin at fast_cold
+Xcsensen outn cmsense cap_cmim w=14.09u l=14.09u  $ 300 fF lead holds 62 degrees of cm margin at fast_cold
 .ends ota_sense

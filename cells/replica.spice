@@ -1,11 +1,17 @@
 .subckt replica b0 b1 b2 b3 b4 rep_en rep_dis rep_chg vc vth vdd vss
 
 * four filter banks on the ramp
-* the fixed part is cut by the ramp node's own capacitance, so that the ramp tracks the filter bank
-xbank0 vc vss b0 b1 b2 b3 b4 vdd vss capbank fixed_side=31.45u
-xbank1 vc vss b0 b1 b2 b3 b4 vdd vss capbank fixed_side=31.45u
-xbank2 vc vss b0 b1 b2 b3 b4 vdd vss capbank fixed_side=31.45u
-xbank3 vc vss b0 b1 b2 b3 b4 vdd vss capbank fixed_side=31.45u
+xbank0 vc vss b0 b1 b2 b3 b4 vdd vss capbank
+xbank1 vc vss b0 b1 b2 b3 b4 vdd vss capbank
+xbank2 vc vss b0 b1 b2 b3 b4 vdd vss capbank
+xbank3 vc vss b0 b1 b2 b3 b4 vdd vss capbank
+
+* fixed parts
+* each is the filter's 49 units less 90 fF, a quarter of the ramp node's own capacitance, so the ramp tracks the filter bank at every code
+xfixed0 vc vss cap_cmim w=31.55u l=31.55u
+xfixed1 vc vss cap_cmim w=31.55u l=31.55u
+xfixed2 vc vss cap_cmim w=31.55u l=31.55u
+xfixed3 vc vss cap_cmim w=31.55u l=31.55u
 
 * charge path
 * minimum inverter, static gate load only
