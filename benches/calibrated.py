@@ -20,7 +20,8 @@ def responses(vdd, codes, tag):
         lines += [circuit.set_code(code, vdd), circuit.OPERATING_POINT]
         for sign, name in ((1, "pos"), (-1, "neg")):
             lines += [circuit.set_drive(sign), SWEEP, f"wrdata {name}_{code}.txt v(outip,outin) v(outqp,outqn)"]
-    log = spice.run(f"ac_{tag}", circuit.testbench(vdd, codes[0]) + "\n" + "\n".join(lines + [".endc"]), minutes=10)
+    body = "\n".join([circuit.testbench(vdd, codes[0]), circuit.FAST_OPERATING_POINT] + lines + [".endc"])
+    log = spice.run(f"ac_{tag}", body, minutes=10)
     problem = circuit.check_operating_points(log, len(codes))
     if problem:
         raise spice.SimulationError(problem)

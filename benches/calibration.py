@@ -8,7 +8,9 @@ import spice  # noqa: E402
 
 VVP = spice.ROOT / "build" / "rtl" / "cal_cosim.vvp"
 PERIOD = 1 / 16.368e6
-RELEASE = 1e-6
+RELEASE = 5.4 * PERIOD
+DONE_CYCLES = 105
+STOP = RELEASE + (DONE_CYCLES + 2.5) * PERIOD
 
 
 def deck(vdd):
@@ -26,16 +28,18 @@ xwb1 b1 0 cparasitic c=0.6p
 xwb2 b2 0 cparasitic c=0.6p
 xwb3 b3 0 cparasitic c=0.6p
 xwb4 b4 0 cparasitic c=0.6p
+* the ramp is smooth between clock edges, whose breakpoints set the step anyway
+.options reltol=1e-3
 .control
 save v(rst_n) v(done) v(b0) v(b1) v(b2) v(b3) v(b4)
-tran 1n 8.5u 0 2n
+tran 1n {STOP:.9g} 0 10n
 meas tran release when v(rst_n)={vdd / 2} rise=1
 meas tran finish when v(done)={vdd / 2} rise=1
-meas tran bit0 find v(b0) at=8.4u
-meas tran bit1 find v(b1) at=8.4u
-meas tran bit2 find v(b2) at=8.4u
-meas tran bit3 find v(b3) at=8.4u
-meas tran bit4 find v(b4) at=8.4u
+meas tran bit0 find v(b0) at={STOP - PERIOD:.9g}
+meas tran bit1 find v(b1) at={STOP - PERIOD:.9g}
+meas tran bit2 find v(b2) at={STOP - PERIOD:.9g}
+meas tran bit3 find v(b3) at={STOP - PERIOD:.9g}
+meas tran bit4 find v(b4) at={STOP - PERIOD:.9g}
 let cal_done_us = (finish - release)*1e6
 print cal_done_us bit0 bit1 bit2 bit3 bit4
 .endc

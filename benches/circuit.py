@@ -48,6 +48,10 @@ def set_drive(sign):
 
 SAVE = "save v(outip) v(outin) v(outqp) v(outqn) v(xdut.vcm)"
 
+# the direct newton iteration never converges from zero on the filter, so each operating point goes
+# straight to gmin stepping, which takes half the time; the outputs are checked against vcm after each
+FAST_OPERATING_POINT = ".options noopiter"
+
 OPERATING_POINT = """op
 let outcm = (v(outip) + v(outin) + v(outqp) + v(outqn))/4
 let vcmref = v(xdut.vcm)

@@ -1,6 +1,6 @@
 .subckt capfixed top bot
 
-* 49 units of the bank's 32.4 fF, 0.794 c_nom, which sets c(0) and centres c_nom on code 13
+* 48 units of 32.4 fF, 0.78 c_nom, which puts c_nom at code 14 and leaves two codes spare at each end over the corners
 * separate instances, so that each unit draws its own mismatch as it does in the drawn array
 xunit0 top bot cap_cmim w=4.595u l=4.595u
 xunit1 top bot cap_cmim w=4.595u l=4.595u
@@ -50,6 +50,5 @@ xunit44 top bot cap_cmim w=4.595u l=4.595u
 xunit45 top bot cap_cmim w=4.595u l=4.595u
 xunit46 top bot cap_cmim w=4.595u l=4.595u
 xunit47 top bot cap_cmim w=4.595u l=4.595u
-xunit48 top bot cap_cmim w=4.595u l=4.595u
 
 .ends capfixed

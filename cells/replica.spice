@@ -7,11 +7,11 @@ xbank2 vc vss b0 b1 b2 b3 b4 vdd vss capbank
 xbank3 vc vss b0 b1 b2 b3 b4 vdd vss capbank
 
 * fixed parts
-* each is the filter's 49 units less 90 fF, a quarter of the ramp node's own capacitance, so the ramp tracks the filter bank at every code
-xfixed0 vc vss cap_cmim w=31.55u l=31.55u
-xfixed1 vc vss cap_cmim w=31.55u l=31.55u
-xfixed2 vc vss cap_cmim w=31.55u l=31.55u
-xfixed3 vc vss cap_cmim w=31.55u l=31.55u
+* each is the filter's 48 units less 90 fF, a quarter of the ramp node's own capacitance, so the ramp tracks the filter bank at every code
+xfixed0 vc vss cap_cmim w=31.20u l=31.20u
+xfixed1 vc vss cap_cmim w=31.20u l=31.20u
+xfixed2 vc vss cap_cmim w=31.20u l=31.20u
+xfixed3 vc vss cap_cmim w=31.20u l=31.20u
 
 * charge path
 * minimum inverter, static gate load only
@@ -20,13 +20,13 @@ xchargeinvn chargen rep_chg vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as
 xchargeinvp chargen rep_chg vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * 120 ohm, 0.1% of r_rep, on the supply side to keep its junctions off vc
 xcharge head chargen vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
-* a quarter of r_rep at the filter resistor width, trimmed so code 13.5 crosses at 16 cycles
+* a quarter of r_rep at the filter resistor width, trimmed so code 14.5 crosses at 16 cycles
 xrep0 head rep1 vss rppd w=1u l=120.2u
-* a quarter of r_rep at the filter resistor width, trimmed so code 13.5 crosses at 16 cycles
+* a quarter of r_rep at the filter resistor width, trimmed so code 14.5 crosses at 16 cycles
 xrep1 rep1 rep2 vss rppd w=1u l=120.2u
-* a quarter of r_rep at the filter resistor width, trimmed so code 13.5 crosses at 16 cycles
+* a quarter of r_rep at the filter resistor width, trimmed so code 14.5 crosses at 16 cycles
 xrep2 rep2 rep3 vss rppd w=1u l=120.2u
-* a quarter of r_rep at the filter resistor width, trimmed so code 13.5 crosses at 16 cycles
+* a quarter of r_rep at the filter resistor width, trimmed so code 14.5 crosses at 16 cycles
 xrep3 rep3 vc vss rppd w=1u l=120.2u
 
 * discharge
@@ -84,7 +84,7 @@ xdivider18 divider18 foot vss rppd w=4u l=15.4u
 * 16 ohm, 0.13% of the lower leg, taken up in the r_rep trim
 xdividerswitch foot rep_en vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
 
-* vth decoupling, one c_nom per bank so both comparator inputs see 8 pF at code 13
+* vth decoupling, one c_nom per bank so both comparator inputs see 8 pF at code 14
 * 2.0 pF, a c_nom
 xdecouple0 vth vss cap_cmim w=36.46u l=36.46u
 * 2.0 pF, a c_nom
