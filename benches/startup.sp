@@ -14,9 +14,9 @@ rsin sin inin 1k
 rsqp sqp inqp 1k
 rsqn sqn inqn 1k
 
-* code 01101 on the bank lines
-vb0 b0 0 {vdd}
-vb1 b1 0 0
+* code 01110 on the bank lines
+vb0 b0 0 0
+vb1 b1 0 {vdd}
 vb2 b2 0 {vdd}
 vb3 b3 0 {vdd}
 vb4 b4 0 0
