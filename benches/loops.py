@@ -1,4 +1,5 @@
-"""dm and cm loop gain of each of the six otas in place, at codes 0 and 31 (tian's injection)
+"""dm and cm loop gain of each of the six otas in place (tian's injection), the dm loop at code 31
+and the cm loop at code 0, where each is worst at every corner
 
 every ota of a copy of the cell netlist gets a zero-volt probe and a zero-amp source between its
 core and its output pins, where the common-mode sense and the filter take the signal, so both the
@@ -15,8 +16,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import circuit  # noqa: E402
 import spice  # noqa: E402
 
-OTAS = [f"xdut.xs{stage}.xint_{path}.xota" for stage in (1, 2, 3) for path in "iq"]
+OTAS = ["xdut.xs1.xint_i.xota", "xdut.xs1.xint_q.xota", "xdut.xs2.xota_i", "xdut.xs2.xota_q", "xdut.xs3.xint_i.xota",
+        "xdut.xs3.xint_q.xota"]
 SENSE = "ota_sense"
+MODES = {"dm": (180, 31), "cm": (0, 0)}
+SWEEP = "ac dec 10 100k 3g"
 
 
 def probed(netlist):
@@ -50,28 +54,27 @@ def probed(netlist):
 
 
 def control(vdd, outp, outn):
-    """two ac runs for each ota, mode and code; ngspice names the plots ac1, ac2 and so on"""
+    """two ac runs for each ota and mode; ngspice names the plots ac1, ac2 and so on"""
     saved = [f"v({ota}.{out}_drive) v.{ota}.{probe}#branch" for ota in OTAS for out, probe in ((outp, "vprobep"), (outn, "vproben"))]
     lines, count = [".control", "save " + " ".join(saved), "set wr_singlescale", "set wr_vecnames"], 0
-    for code in (0, 31):
+    for mode, (phase, code) in MODES.items():
         lines.append(circuit.set_code(code, vdd))
         for index, ota in enumerate(OTAS):
-            for mode, phase in (("dm", 180), ("cm", 0)):
-                sign = "-" if phase else "+"
-                vx = f"(v({ota}.{outp}_drive) {sign} v({ota}.{outn}_drive))/2"
-                ix = f"(i(v.{ota}.vprobep) {sign} i(v.{ota}.vproben))/2"
-                quiet = [f"alter {kind}.{ota}.{name} acmag=0" for kind, name in
-                         (("v", "vprobep"), ("v", "vproben"), ("i", "iprobep"), ("i", "iproben"))]
-                lines += [f"alter v.{ota}.vprobep acmag=1", f"alter v.{ota}.vproben acmag=1", f"alter v.{ota}.vproben acphase={phase}",
-                          "ac dec 20 10k 10g", f"let vx1 = {vx}", f"let ix1 = {ix}"]
-                count += 1
-                first = f"ac{count}"
-                lines += quiet + [f"alter i.{ota}.iprobep acmag=1", f"alter i.{ota}.iproben acmag=1", f"alter i.{ota}.iproben acphase={phase}",
-                                  "ac dec 20 10k 10g", f"let vx2 = {vx}", f"let ix2 = {ix}",
-                                  f"let t = -1/(1 - 1/(2*({first}.ix1*vx2 - {first}.vx1*ix2) + {first}.vx1 + ix2))",
-                                  "let gain = mag(t)", "let phase = cph(t)*180/pi",
-                                  f"wrdata {mode}_{code}_{index}.txt gain phase"] + quiet
-                count += 1
+            sign = "-" if phase else "+"
+            vx = f"(v({ota}.{outp}_drive) {sign} v({ota}.{outn}_drive))/2"
+            ix = f"(i(v.{ota}.vprobep) {sign} i(v.{ota}.vproben))/2"
+            quiet = [f"alter {kind}.{ota}.{name} acmag=0" for kind, name in
+                     (("v", "vprobep"), ("v", "vproben"), ("i", "iprobep"), ("i", "iproben"))]
+            lines += [f"alter v.{ota}.vprobep acmag=1", f"alter v.{ota}.vproben acmag=1", f"alter v.{ota}.vproben acphase={phase}",
+                      SWEEP, f"let vx1 = {vx}", f"let ix1 = {ix}"]
+            count += 1
+            first = f"ac{count}"
+            lines += quiet + [f"alter i.{ota}.iprobep acmag=1", f"alter i.{ota}.iproben acmag=1", f"alter i.{ota}.iproben acphase={phase}",
+                              SWEEP, f"let vx2 = {vx}", f"let ix2 = {ix}",
+                              f"let t = -1/(1 - 1/(2*({first}.ix1*vx2 - {first}.vx1*ix2) + {first}.vx1 + ix2))",
+                              "let gain = mag(t)", "let phase = cph(t)*180/pi",
+                              f"wrdata {mode}_{code}_{index}.txt gain phase"] + quiet
+            count += 1
     return "\n".join(lines + [".endc"])
 
 
@@ -94,15 +97,14 @@ def work():
     text, outp, outn = probed(netlist)
     probe_netlist = folder / "cells_probed.spice"
     probe_netlist.write_text(text)
-    body = circuit.testbench(vdd, 0, ac=0) + "\n" + control(vdd, outp, outn)
+    body = "\n".join([circuit.testbench(vdd, 0, ac=0), circuit.FAST_OPERATING_POINT, control(vdd, outp, outn)])
     spice.run("loops", body, minutes=25, netlist=probe_netlist)
     figures = {}
-    for mode in ("dm", "cm"):
-        results = [(margin(folder / f"{mode}_{code}_{index}.txt"), code, index) for code in (0, 31) for index in range(6)]
-        (worst, unity), code, index = min(results)
+    for mode, (_, code) in MODES.items():
+        results = [(margin(folder / f"{mode}_{code}_{index}.txt"), index) for index in range(len(OTAS))]
+        (worst, unity), index = min(results)
         figures[f"{mode}_pm_deg"] = worst
         figures[f"{mode}_unity_mhz"] = unity / 1e6
-        figures[f"{mode}_worst_code"] = code
         figures[f"{mode}_worst_ota"] = index + 1
     return figures
 

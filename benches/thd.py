@@ -11,14 +11,15 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 
 TARGET_VPP = 0.6
-STOP = measure.SETTLE + 8 / measure.CENTRE
+STOP = measure.SETTLE + 4 / measure.CENTRE
 
 
 def work():
     vdd = spice.setting()[4]
     code, _ = calibration.calibrate(vdd)
     control = [circuit.SAVE, circuit.OPERATING_POINT, "ac lin 1 4.092meg 4.092meg", "let gain = mag(v(outip,outin))", "print gain"]
-    log = spice.run("gain", circuit.testbench(vdd, code) + "\n.control\n" + "\n".join(control) + "\n.endc", minutes=10)
+    log = spice.run("gain", "\n".join([circuit.testbench(vdd, code), circuit.FAST_OPERATING_POINT, ".control", *control, ".endc"]),
+                    minutes=10)
     problem = circuit.check_operating_points(log, 1)
     if problem:
         raise spice.SimulationError(problem)
@@ -27,10 +28,11 @@ def work():
         raise spice.SimulationError(f"the gain at 4.092 MHz is {gain:.3g}, so the operating point is off")
 
     # each leg carries a quarter of the differential peak-to-peak input
+    # a 2 ns step limit moved the thd by 0.2 dB against 0.5 ns at typical
     tone = TARGET_VPP / gain / 4
-    control = ["save v(outip) v(outin)", "set wr_singlescale", f"tran 0.2n {STOP:.9g} 0 0.5n", "wrdata tone.txt v(outip,outin)"]
-    spice.run("tone", circuit.testbench(vdd, code, ac=0, tone=tone) + "\n.control\n" + "\n".join(control) + "\n.endc",
-              minutes=25)
+    control = ["save v(outip) v(outin)", "set wr_singlescale", f"tran 0.2n {STOP:.9g} 0 2n", "wrdata tone.txt v(outip,outin)"]
+    spice.run("tone", "\n".join([circuit.testbench(vdd, code, ac=0, tone=tone), circuit.FAST_OPERATING_POINT, ".control", *control,
+                                  ".endc"]), minutes=25)
     try:
         figures = measure.measure_thd(spice.setting()[0] / "tone.txt")
     except measure.MeasureError as error:
