@@ -6,10 +6,20 @@ export MPLCONFIGDIR := $(CURDIR)/build/mpl
 export XDG_CACHE_HOME := $(CURDIR)/build/cache
 
 VVP = build/rtl/cal_cosim.vvp
+PACKAGES = build/python.stamp
 
 .PHONY: all rtl whole calibrated plots test unit signoff blocks compare clean
 
-all: plots
+all: $(PACKAGES)
+	@echo "make runs the whole circuit at $(CORNER) (about 10 CPU minutes on one core), then the calibrated response over"
+	@echo "its ten mismatch samples (about 10 CPU minutes on the cores there are), and draws doc/calibration.png and doc/passband.png"
+	@$(MAKE) --no-print-directory plots
+
+# python packages that the benches and plots import, installed once
+$(PACKAGES): requirements.txt
+	@mkdir -p $(dir $@)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 rtl: $(VVP)
 
@@ -18,10 +28,10 @@ $(VVP): rtl/cal_ctrl.sv rtl/cal_cosim.sv
 	iverilog -g2012 -o $@ -s cal_cosim rtl/cal_ctrl.sv rtl/cal_cosim.sv
 
 # whole circuit and calibrated response at one corner, then their plots
-whole: $(VVP)
+whole: $(VVP) $(PACKAGES)
 	signoff sim signoff/complexfilter.toml whole --corner $(CORNER)
 
-calibrated: $(VVP)
+calibrated: $(VVP) $(PACKAGES)
 	signoff sim signoff/complexfilter.toml calibrated --corner $(CORNER)
 
 plots: whole calibrated
@@ -29,10 +39,10 @@ plots: whole calibrated
 
 test: unit signoff
 
-unit: $(VVP)
+unit: $(VVP) $(PACKAGES)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: $(VVP)
+signoff: $(VVP) $(PACKAGES)
 	signoff run signoff/complexfilter.toml
 
 # block benches at every corner, results kept in doc/results
