@@ -14,13 +14,13 @@ RESET_CODE = 0b10000
 SWEEP = "ac lin 268 0.528meg 12.276meg"
 
 
-def responses(vdd, codes, tag):
+def responses(vdd, codes, tag, seeds):
     lines = [".control", circuit.SAVE, "set wr_singlescale", "set wr_vecnames"]
     for code in codes:
         lines += [circuit.set_code(code, vdd), circuit.OPERATING_POINT]
         for sign, name in ((1, "pos"), (-1, "neg")):
             lines += [circuit.set_drive(sign), SWEEP, f"wrdata {name}_{code}.txt v(outip,outin) v(outqp,outqn)"]
-    body = "\n".join([circuit.testbench(vdd, codes[0]), circuit.FAST_OPERATING_POINT] + lines + [".endc"])
+    body = "\n".join([circuit.testbench(vdd, codes[0]), seeds] + lines + [".endc"])
     log = spice.run(f"ac_{tag}", body, minutes=10)
     problem = circuit.check_operating_points(log, len(codes))
     if problem:
@@ -39,13 +39,14 @@ def work():
     vdd = spice.setting()[4]
     found, done_us = calibration.calibrate(vdd)
     codes = sorted({found, RESET_CODE, *range(max(found - 1, 0), min(found + 1, 31) + 1)})
-    figures = responses(vdd, codes, "first")
+    seeds = circuit.seeded("ac", circuit.testbench(vdd, found))
+    figures = responses(vdd, codes, "first", seeds)
     while True:
         best = min(figures, key=lambda code: figures[code]["centre_error_pct"])
         more = [code for code in (best - 1, best + 1) if 0 <= code <= 31 and code not in figures]
         if not more:
             break
-        figures |= responses(vdd, more, f"more{more[0]}")
+        figures |= responses(vdd, more, f"more{more[0]}", seeds)
     result = dict(figures[found])
     result["uncal_error_pct"] = figures[RESET_CODE]["centre_error_pct"]
     result["code_found"] = found

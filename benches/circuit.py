@@ -6,6 +6,8 @@ the idle calibrator is left out here: with its comparator and replica at rest th
 the whole circuit needs ngspice's transient fallback at slow_cold, about a minute for every code"""
 import re
 
+import spice
+
 
 LEGS = {"ip": 0, "in": 180, "qp": -90, "qn": 90}
 
@@ -48,9 +50,22 @@ def set_drive(sign):
 
 SAVE = "save v(outip) v(outin) v(outqp) v(outqn) v(xdut.vcm)"
 
-# the direct newton iteration never converges from zero on the filter, so each operating point goes
-# straight to gmin stepping, which takes half the time; the outputs are checked against vcm after each
+# the direct newton iteration never converges from zero on the filter, so the first operating point
+# goes straight to gmin stepping
 FAST_OPERATING_POINT = ".options noopiter"
+
+
+def seeded(name, body, netlist=None):
+    """nodesets at one operating point of the same circuit, so that every later operating point of a
+    deck converges in a few newton iterations instead of hundreds of gmin steps; each later point is
+    still solved in full and checked against vcm"""
+    log = spice.run(f"{name}_seed", "\n".join([body, FAST_OPERATING_POINT, ".control", "op", "print all", ".endc"]),
+                    netlist=netlist)
+    values = re.findall(r"(?m)^([a-z][\w.]*) = (\S+)$", log)
+    nodes = [(node, value) for node, value in values if not re.fullmatch(r"b\d", node)]
+    if len(nodes) < 100:
+        raise spice.SimulationError(f"{name}: the seed operating point printed {len(nodes)} node voltages")
+    return "\n".join(f".nodeset v({node})={value}" for node, value in nodes)
 
 OPERATING_POINT = """op
 let outcm = (v(outip) + v(outin) + v(outqp) + v(outqn))/4

@@ -97,7 +97,8 @@ def work():
     text, outp, outn = probed(netlist)
     probe_netlist = folder / "cells_probed.spice"
     probe_netlist.write_text(text)
-    body = "\n".join([circuit.testbench(vdd, 0, ac=0), circuit.FAST_OPERATING_POINT, control(vdd, outp, outn)])
+    seeds = circuit.seeded("loops", circuit.testbench(vdd, 0, ac=0), netlist=probe_netlist)
+    body = "\n".join([circuit.testbench(vdd, 0, ac=0), seeds, control(vdd, outp, outn)])
     spice.run("loops", body, minutes=25, netlist=probe_netlist)
     figures = {}
     for mode, (_, code) in MODES.items():

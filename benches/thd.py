@@ -18,8 +18,8 @@ def work():
     vdd = spice.setting()[4]
     code, _ = calibration.calibrate(vdd)
     control = [circuit.SAVE, circuit.OPERATING_POINT, "ac lin 1 4.092meg 4.092meg", "let gain = mag(v(outip,outin))", "print gain"]
-    log = spice.run("gain", "\n".join([circuit.testbench(vdd, code), circuit.FAST_OPERATING_POINT, ".control", *control, ".endc"]),
-                    minutes=10)
+    seeds = circuit.seeded("gain", circuit.testbench(vdd, code))
+    log = spice.run("gain", "\n".join([circuit.testbench(vdd, code), seeds, ".control", *control, ".endc"]), minutes=10)
     problem = circuit.check_operating_points(log, 1)
     if problem:
         raise spice.SimulationError(problem)
@@ -31,8 +31,8 @@ def work():
     # a 2 ns step limit moved the thd by 0.2 dB against 0.5 ns at typical
     tone = TARGET_VPP / gain / 4
     control = ["save v(outip) v(outin)", "set wr_singlescale", f"tran 0.2n {STOP:.9g} 0 2n", "wrdata tone.txt v(outip,outin)"]
-    spice.run("tone", "\n".join([circuit.testbench(vdd, code, ac=0, tone=tone), circuit.FAST_OPERATING_POINT, ".control", *control,
-                                  ".endc"]), minutes=25)
+    spice.run("tone", "\n".join([circuit.testbench(vdd, code, ac=0, tone=tone), seeds, ".control", *control, ".endc"]),
+              minutes=25)
     try:
         figures = measure.measure_thd(spice.setting()[0] / "tone.txt")
     except measure.MeasureError as error:
