@@ -45,9 +45,16 @@ def setting():
     return folder, header, netlist, name, corners.corners()[name]["vdd"]
 
 
+def defined(text):
+    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+
+
 def includes(netlist):
-    lines = [f'.include "{ROOT / "cells" / level}.spice"' for level in LEVELS]
-    if "sg13g2_buf_4" not in Path(netlist).read_text():
+    """the project's levels above the cells, less those that the netlist defines: ngspice takes the later
+    of two definitions, so an included schematic would replace a drawn cell's extraction"""
+    text = Path(netlist).read_text()
+    lines = [f'.include "{ROOT / "cells" / level}.spice"' for level in LEVELS if level not in defined(text)]
+    if "sg13g2_buf_4" not in text:
         lines.insert(0, f'.include "{corners.pdk_root() / STDCELLS}"')
     return "\n".join(lines)
 
