@@ -56,6 +56,14 @@ Common-mode margin of 52.9 degrees at fast_cold in place
    the block bench had shown 61.8. The lead capacitors across the 50 kOhm sense resistors went from
    40 fF to 150 fF, which gave 58.9 degrees at fast_cold in the same bench.
 
+Common-mode margin of 58.9 degrees at fast_cold, too little for the extraction
+   The 150 fF sense lead left 58.9 degrees in place at fast_cold, 3.9 above the specification's 55,
+   and the drawn stage adds capacitance at every node of its two OTAs. More degeneration of the fast
+   error pair (65 kOhm) lowered the crossing and lost a degree. Leads of 200, 250, 300 and 400 fF gave
+   60.5, 61.7, 62.5 and 63.4 degrees (one OTA, code 0, fast_cold). The lead is 300 fF, which gives 62.5
+   to 65.9 degrees over the corners on the schematic and costs 3 degrees of differential margin
+   (doc/results/loops_codes.txt).
+
 Start-up bench that locked up on its own loads
    The first start-up bench tied 12 kOhm loads to vcm, which pulled the vcm divider to 1.04 V and held
    the error pair off. The loads now go to the OTA's own outputs, as in the filter.
@@ -90,6 +98,12 @@ First R_rep 2.1% short
    The replica's capacitance is about 0.98 of four filter banks, because its fixed part is cut to
    offset the junction capacitance on vc, and the search landed near code 14.8 at typical. R_rep was
    trimmed to four segments of 120.2 um, which puts the crossing at code 13.48.
+
+Search one code from the bottom of the bank
+   With the fixed part drawn as 49 equal units (0.56% more than the single capacitor it replaced), the
+   search found code 1 at slow_hot and 2 at slow_cold, so a mismatch draw could pin it at 0. The fixed
+   part is 48 units, which moves every corner up one code (3 at slow_cold, 14 at typical) and keeps C_nom
+   at 2 pF, and the replica's fixed part moved with it.
 
 Calibration logic and measurement
 ---------------------------------
@@ -140,3 +154,18 @@ Whole-circuit run stopped at slow_cold
 Grid end rounding
    A sweep that ends exactly at 12.276 MHz could fail the grid check through rounding of the last
    point. The grid checks allow a relative slack of 1e-9.
+
+Operating points of hundreds of gmin steps
+   The direct Newton iteration never converged from zero on the filter, so every operating point of the
+   ac, loop and distortion benches fell back to gmin stepping: 283 iterations at typical and 870 at
+   slow_cold, three times for each code of the calibrated bench (op, then one inside each of the two ac
+   runs). Each bench now solves one operating point with the direct iteration skipped and sets every
+   node voltage of it as a nodeset for its later decks, whose operating points then converge in six
+   iterations to the same figures. A calibrated run at slow_cold went from 83 to 47 s.
+
+Schematic of the drawn stage simulated under its extraction's name
+   A bench that included the project's levels after the netlist simulated the schematic stage2, since
+   ngspice takes the later of two definitions, and the loop bench could not find the probes it had put
+   into the extraction. Levels that the netlist defines are no longer included, and each bench of the
+   filter stops unless stage2 in its netlist carries wiring capacitors.
+
