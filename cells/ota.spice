@@ -40,7 +40,9 @@ Xccompn zeron outn cap_cmim w=16.28u l=16.28u  $ 0.4 pF, 75 degrees at 180 MHz i
 * still pull those nodes up and recover
 Xmerrtailsense errtailsense ibias vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ one unit, 5 uA a side, the 50 kohm sets the gain
 Xmerrtailref errtailref ibias vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ one unit, 5 uA a side, the 50 kohm sets the gain
-Xrerror errtailsense errtailref vss rppd w=0.5u l=97.15u  $ 50 kohm holds the fast cm loop crossing near 19 MHz
+* 50 kohm holds the fast cm loop crossing near 19 MHz, drawn as two segments
+Xrerror0 errtailsense rerror1 vss rppd w=0.5u l=48.44u
+Xrerror1 rerror1 errtailref vss rppd w=0.5u l=48.44u
 Xmsense cmfb cmsense errtailsense errtailsense sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  $ 20/0.5 keeps the error tail drain near the pair tail drain
 Xmrefp xp vcm errtailref errtailref sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ half of the sense device, 2.5 uA into each first-stage output
 Xmrefn xn vcm errtailref errtailref sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ half of the sense device, 2.5 uA into each first-stage output
@@ -52,7 +54,23 @@ Xmslowtail slowtail ibias vdd vdd sg13_lv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p
 Xmslowsense cmfb slowgate slowtail slowtail sg13_lv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  $ 80/1 near weak inversion for gm, 0.25 mV sigma
 Xmslowrefp xp vcm slowtail slowtail sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ half of the sense device, 7.5 uA into each first-stage output
 Xmslowrefn xn vcm slowtail slowtail sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ half of the sense device, 7.5 uA into each first-stage output
-Xrslow cmsense slowgate vss rppd w=0.5u l=777.2u  $ 400 kohm with 2 pF, 200 kHz corner
+* 400 kohm with 2 pF, 200 kHz corner, drawn as sixteen segments
+Xrslow0 cmsense rslow1 vss rppd w=0.5u l=48.315u
+Xrslow1 rslow1 rslow2 vss rppd w=0.5u l=48.315u
+Xrslow2 rslow2 rslow3 vss rppd w=0.5u l=48.315u
+Xrslow3 rslow3 rslow4 vss rppd w=0.5u l=48.315u
+Xrslow4 rslow4 rslow5 vss rppd w=0.5u l=48.315u
+Xrslow5 rslow5 rslow6 vss rppd w=0.5u l=48.315u
+Xrslow6 rslow6 rslow7 vss rppd w=0.5u l=48.315u
+Xrslow7 rslow7 rslow8 vss rppd w=0.5u l=48.315u
+Xrslow8 rslow8 rslow9 vss rppd w=0.5u l=48.315u
+Xrslow9 rslow9 rslow10 vss rppd w=0.5u l=48.315u
+Xrslow10 rslow10 rslow11 vss rppd w=0.5u l=48.315u
+Xrslow11 rslow11 rslow12 vss rppd w=0.5u l=48.315u
+Xrslow12 rslow12 rslow13 vss rppd w=0.5u l=48.315u
+Xrslow13 rslow13 rslow14 vss rppd w=0.5u l=48.315u
+Xrslow14 rslow14 rslow15 vss rppd w=0.5u l=48.315u
+Xrslow15 rslow15 slowgate vss rppd w=0.5u l=48.315u
 Xcslow slowgate vss cap_cmim w=36.48u l=36.48u  $ 2 pF, short enough a time constant for start-up within 2 us
 
 * clamp the filtered gate to within a threshold of the sense node, so that a supply ramp or
@@ -67,8 +85,12 @@ Xmcmfb foldcmfb cmfb vss vss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps
 .ends ota_core
 
 .subckt ota_sense outp outn cmsense vss
-Xrsensep outp cmsense vss rppd w=0.5u l=97.04u  $ 50 kohm, light beside the 12 kohm load
-Xrsensen outn cmsense vss rppd w=0.5u l=97.04u  $ 50 kohm, light beside the 12 kohm load
+* 50 kohm in two segments, light beside the 12 kohm load
+Xrsensep0 outp rsensep1 vss rppd w=0.5u l=48.38u
+Xrsensep1 rsensep1 cmsense vss rppd w=0.5u l=48.38u
+* 50 kohm in two segments, light beside the 12 kohm load
+Xrsensen0 outn rsensen1 vss rppd w=0.5u l=48.38u
+Xrsensen1 rsensen1 cmsense vss rppd w=0.5u l=48.38u
 Xcsensep outp cmsense cap_cmim w=14.09u l=14.09u  $ 300 fF lead holds 62 degrees of cm margin at fast_cold
 Xcsensen outn cmsense cap_cmim w=14.09u l=14.09u  $ 300 fF lead holds 62 degrees of cm margin at fast_cold
 .ends ota_sense

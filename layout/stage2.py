@@ -1,0 +1,543 @@
+import os
+import sys
+
+
+
+def fail(message):
+    # klayout -b ends with status 0 on SystemExit, so stop the process outright
+    sys.stderr.write(f"error: {message}\n")
+    sys.stderr.flush()
+    os._exit(1)
+
+
+root = os.environ.get("PDK_ROOT", "")
+kit = os.path.join(root, "ihp-sg13g2", "libs.tech", "klayout", "python")
+if not os.path.isdir(os.path.join(kit, "sg13g2_pycell_lib")):
+    fail(f"the ihp-sg13g2 kit's KLayout PCells are missing (looked in {kit}); set PDK_ROOT")
+sys.path[:0] = [kit, os.path.join(kit, "pycell4klayout-api", "source", "python")]
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+OUT = "build/layout/stage2.gds"
+
+# sizes in um, as in cells/ota.spice and cells/stage2.spice
+UNIT = 4.595
+LEAD = 2.817
+LEAD_CROSS = 5.398
+NETWORK = (26.12, 10)
+NETWORK_CROSS = (24.11, 3)
+COMP = 16.28
+SLOW_CAP = 36.48
+SENSE_CAP = 14.09
+DEGEN = 3.598
+ZERO = 7.468
+ERROR = (48.44, 2)
+SENSE = (48.38, 2)
+SLOW = (48.315, 16)
+
+LAYERS = {"Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Via1": 19, "Metal2": 10, "Via2": 29, "Metal3": 30,
+          "Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67, "TopVia1": 125, "TopMetal1": 126, "TopVia2": 133,
+          "TopMetal2": 134, "NWell": 31}
+STACK = ["GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+# cut above each layer: name, size, pitch, enclosure below, enclosure above
+CUTS = {"GatPoly": ("Cont", 0.16, 0.36, 0.07, 0.07), "Metal1": ("Via1", 0.19, 0.48, 0.1, 0.1),
+        "Metal2": ("Via2", 0.19, 0.48, 0.1, 0.1), "Metal3": ("Via3", 0.19, 0.48, 0.1, 0.1),
+        "Metal4": ("Via4", 0.19, 0.48, 0.1, 0.1), "Metal5": ("TopVia1", 0.42, 0.84, 0.1, 0.61),
+        "TopMetal1": ("TopVia2", 0.9, 1.96, 0.5, 0.55)}
+WIRE = 0.3
+BUS = 0.4
+PITCH = 0.7
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layer = {name: layout.layer(number, 0) for name, number in LAYERS.items()}
+pcells = {}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer[name]).insert(pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+
+
+def wire(cell, name, points, width=WIRE):
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        rect(cell, name, min(x1, x2) - width / 2, min(y1, y2) - width / 2, max(x1, x2) + width / 2, max(y1, y2) + width / 2)
+
+
+def via(cell, x, y, lower, upper):
+    x, y = snap(x), snap(y)
+    for below in STACK[STACK.index(lower):STACK.index(upper)]:
+        cut, size, _, inner, outer = CUTS[below]
+        above = STACK[STACK.index(below) + 1]
+        rect(cell, cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        rect(cell, below, x - size / 2 - inner, y - size / 2 - inner, x + size / 2 + inner, y + size / 2 + inner)
+        rect(cell, above, x - size / 2 - outer, y - size / 2 - outer, x + size / 2 + outer, y + size / 2 + outer)
+
+
+def label(cell, name, text, x, y):
+    cell.shapes(layout.layer(LAYERS[name], 25)).insert(pya.DText(text, snap(x), snap(y)))
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in pcells:
+        values = {k: f"{snap(v):.3f}u" if isinstance(v, float) else v for k, v in params.items()}
+        pcells[key] = layout.create_cell(name, "SG13_dev", values)
+        if pcells[key] is None:
+            fail(f"the kit's library SG13_dev has no PCell {name}")
+    return pcells[key]
+
+
+def boxes(cell, name):
+    region = pya.Region(cell.begin_shapes_rec(layer[name])).merged()
+    return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()), key=lambda box: (box.left, box.bottom))
+
+
+class Part:
+    """A cell with its pins, each (x, y, layer), in the cell's own coordinates."""
+
+    def __init__(self, cell, pins):
+        self.cell, self.pins = cell, pins
+        self.box = cell.dbbox()
+
+
+def place(parent, part, x, y, flip=False, mirror=False):
+    """Place part with its origin at (x, y), upside down (flip) or left to right (mirror); returns its pins."""
+    trans = pya.DTrans(pya.DVector(snap(x), snap(y))) * pya.DTrans(pya.DTrans.M90 if mirror else pya.DTrans.R0) \
+        * pya.DTrans(pya.DTrans.M0 if flip else pya.DTrans.R0)
+    parent.insert(pya.DCellInstArray(part.cell.cell_index(), trans))
+    return {name: (*(lambda p: (p.x, p.y))(trans * pya.DPoint(px, py)), kind) for name, (px, py, kind) in part.pins.items()}
+
+
+parts = {}
+
+
+def mos(kind, w, l, ng=1, tap=False):
+    """A transistor with its gates joined on Metal1 above, sources on Metal1 below and drains on Metal2 above
+    the gates: pin g on the left, d on top, s on the right (on its own well or substrate tap where it has one)."""
+    key = (kind, w, l, ng, tap)
+    if key in parts:
+        return parts[key]
+    cell = layout.create_cell(f"{kind}{len(parts)}")
+    device = pcell(kind, w=w, l=l, ng=ng)
+    cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
+    h = snap(w / ng)
+    strips = [box for box in boxes(device, "Metal1") if box.height() > h - 0.01]
+    gates = boxes(device, "GatPoly")
+    sources, drains = strips[0::2], strips[1::2]
+    right = strips[-1].right + 0.07
+
+    # gates
+    first, last = gates[0].left, gates[-1].right
+    if last - first < 0.3:
+        first, last = (first + last) / 2 - 0.15, (first + last) / 2 + 0.15
+    rect(cell, "GatPoly", first, h + 0.18, last, h + 0.64)
+    count = int((last - first + 0.06) / 0.36 + 1e-6)
+    start = (first + last) / 2 - (count - 1) * 0.18
+    for i in range(count):
+        rect(cell, "Cont", start + i * 0.36 - 0.08, h + 0.38, start + i * 0.36 + 0.08, h + 0.54)
+    rect(cell, "Metal1", -0.9, h + 0.33, last, h + 0.59)
+
+    # sources
+    for box in sources:
+        rect(cell, "Metal1", box.left, -0.7, box.right, box.bottom)
+    rect(cell, "Metal1", sources[0].left, -0.7, right + 0.9, -0.4)
+
+    # drains
+    for box in drains:
+        x = box.center().x
+        levels = [h / 2] if h < 1 else [0.25 + i * (h - 0.5) / int((h - 0.5) / 0.6) for i in range(int((h - 0.5) / 0.6) + 1)]
+        for y in levels:
+            rect(cell, "Metal1", x - 0.125, y - 0.21, x + 0.125, y + 0.21)
+            rect(cell, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        rect(cell, "Metal2", x - 0.15, levels[0] - 0.15, x + 0.15, h + 1.05)
+    middle = (drains[0].center().x + drains[-1].center().x) / 2
+    rect(cell, "Metal2", drains[0].center().x - 0.15, h + 0.65, drains[-1].center().x + 0.15, h + 1.05)
+
+    if tap:
+        cell.insert(pya.DCellInstArray(pcell("ntap1" if kind == "pmos" else "ptap1", w=1.0, l=1.0).cell_index(),
+                                       pya.DTrans(pya.DVector(snap(right + 0.6), -1.05))))
+        if kind == "pmos":
+            # the well reaches 1 um past the tap's own nBuLay, so that the nBuLay which the deck derives under
+            # a wide well swallows it instead of leaving a notch (NBL.a)
+            rect(cell, "NWell", -0.31, -2.29, right + 2.84, h + 0.31)
+    parts[key] = Part(cell, {"g": (-0.75, h + 0.46, "Metal1"), "d": (middle, h + 0.85, "Metal2"),
+                             "s": (right + 0.75, -0.55, "Metal1")})
+    return parts[key]
+
+
+def ptap():
+    """A substrate tap, pin s."""
+    if "ptap" not in parts:
+        cell = layout.create_cell("ptap")
+        cell.insert(pya.DCellInstArray(pcell("ptap1", w=1.0, l=1.0).cell_index(), pya.DTrans()))
+        parts["ptap"] = Part(cell, {"s": (0.5, 0.5, "Metal1")})
+    return parts["ptap"]
+
+
+def chain(w, l, count):
+    """count rppd segments in series side by side; pins a and b below the first and the last one."""
+    key = ("rppd", w, l, count)
+    if key in parts:
+        return parts[key]
+    cell = layout.create_cell(f"rppd{len(parts)}")
+    pitch = 2.0 if w >= 1 else 1.5
+    segment = pcell("rppd", w=w, l=l)
+    for i in range(count):
+        cell.insert(pya.DCellInstArray(segment.cell_index(), pya.DTrans(pya.DVector(i * pitch, 0))))
+    for i in range(count - 1):
+        y = l + 0.28 if i % 2 == 0 else -0.28
+        rect(cell, "Metal1", i * pitch + 0.02, y - 0.15, (i + 1) * pitch + w - 0.02, y + 0.15)
+    end = (count - 1) * pitch + w / 2
+    if count % 2:
+        via(cell, end, l + 0.28, "Metal1", "Metal2")
+        wire(cell, "Metal2", [(end, l + 0.28), (end + w / 2 + 0.7, l + 0.28), (end + w / 2 + 0.7, -0.28)])
+        b = (end + w / 2 + 0.7, -0.28, "Metal2")
+    else:
+        b = (end, -0.28, "Metal1")
+    parts[key] = Part(cell, {"a": (w / 2, -0.28, "Metal1"), "b": b})
+    return parts[key]
+
+
+def cap(size):
+    """A cap_cmim with both plates brought down to Metal2 below it: pin t (top plate) and b (bottom plate)."""
+    key = ("cmim", size)
+    if key in parts:
+        return parts[key]
+    cell = layout.create_cell(f"cmim{len(parts)}")
+    cell.insert(pya.DCellInstArray(pcell("cmim", w=size, l=size).cell_index(), pya.DTrans()))
+    middle = snap(size / 2)
+    wire(cell, "Metal5", [(-0.3, 0), (-0.3, -1.2)])
+    via(cell, -0.3, -1.2, "Metal2", "Metal5")
+    rect(cell, "TopMetal1", middle - 1, 1.0, middle + 1, -3.02)
+    via(cell, middle, -2.2, "Metal2", "TopMetal1")
+    parts[key] = Part(cell, {"t": (middle, -2.2, "Metal2"), "b": (-0.3, -1.2, "Metal2")})
+    return parts[key]
+
+
+class Field:
+    """Parallel buses, one a net, that pins reach by straight stubs at right angles to them. Buses run along x on
+    Metal3, reached on Metal2 from below and on Metal4 from above, or along y (vertical) on Metal4, reached on
+    Metal3 from the left and on Metal5 from the right."""
+
+    def __init__(self, cell, start, nets, vertical=False):
+        self.cell, self.vertical = cell, vertical
+        self.at = {net: snap(start + i * PITCH) for i, net in enumerate(nets)}
+        self.end = start + (len(nets) - 1) * PITCH
+        self.layers = ("Metal3", "Metal4", "Metal5") if vertical else ("Metal2", "Metal3", "Metal4")
+        self.ends, self.stubs = {}, []
+
+    def xy(self, along, across):
+        return (across, along) if self.vertical else (along, across)
+
+    def tap(self, net, pin, stub=None):
+        x, y, kind = pin
+        along, across = (y, x) if self.vertical else (x, y)
+        bus = self.at[net]
+        stub = stub or (self.layers[0] if across < bus else self.layers[2])
+        if kind != stub:
+            via(self.cell, x, y, *sorted((kind, stub), key=STACK.index))
+        wire(self.cell, stub, [(x, y), self.xy(along, bus)])
+        via(self.cell, *self.xy(along, bus), *sorted((stub, self.layers[1]), key=STACK.index))
+        for low, high, other, place, used in self.stubs:
+            if used == stub and net != other and abs(place - along) < 0.65 and min(high, max(across, bus)) > max(low, min(across, bus)):
+                fail(f"stubs of {net} and {other} cross at {self.xy(along, across)}")
+        self.stubs.append((min(across, bus), max(across, bus), net, along, stub))
+        self.reach(net, along)
+
+    def reach(self, net, along):
+        low, high = self.ends.get(net, (along, along))
+        self.ends[net] = (min(low, along), max(high, along))
+        return (*self.xy(along, self.at[net]), self.layers[1])
+
+    def draw(self):
+        for net, (low, high) in self.ends.items():
+            wire(self.cell, self.layers[1], [self.xy(low, self.at[net]), self.xy(high, self.at[net])], BUS)
+
+
+def group(items, gap):
+    """Parts side by side in one well; pins get the index of their part (g0, d1, ...)."""
+    cell = layout.create_cell(f"group{len(parts)}")
+    parts[cell.name] = None
+    pins, x, well = {}, 0.0, pya.DBox()
+    for i, part in enumerate(items):
+        x -= part.box.left
+        pins.update({f"{name}{i}": pin for name, pin in place(cell, part, x, 0).items()})
+        for box in boxes(part.cell, "NWell"):
+            well += box.moved(x, 0)
+        x += part.box.right + gap
+    rect(cell, "NWell", well.left, well.bottom, well.right, well.top)
+    return Part(cell, pins)
+
+
+def trunk(cell, net, fields, x):
+    """Join the buses of net in horizontal fields by a Metal4 line at x."""
+    ys = [field.at[net] for field in fields]
+    for field in fields:
+        field.reach(net, x)
+        via(cell, x, field.at[net], "Metal3", "Metal4")
+    wire(cell, "Metal4", [(x, min(ys)), (x, max(ys))])
+
+
+def row(parent, items, x, y, field, flip=False, gap=0.6):
+    """Place (part, {pin: net}) items left to right from x with their origins at height y, facing field."""
+    for part, nets in items:
+        x -= part.box.left
+        pins = place(parent, part, x, y, flip)
+        for name, net in nets.items():
+            field.tap(net, pins[name])
+        x += part.box.right + gap
+    return x
+
+
+def ota():
+    """The OTA of cells/ota.spice with its pins inp inn outp outn vcm ibias vdd vss on Metal3 at its left edge."""
+    cell = layout.create_cell("amplifier")
+    pmos = lambda w, l, ng=1: mos("pmos", w, l, ng, tap=True)  # noqa: E731
+    nmos = lambda w, l, ng=1, tap=False: mos("nmos", w, l, ng, tap)  # noqa: E731
+    chains = [chain(1.0, ZERO, 1), chain(1.0, DEGEN, 1), chain(0.5, *SENSE), chain(0.5, *ERROR), chain(0.5, *SLOW)]
+    passives = [(cap(COMP), {"t": "zerop", "b": "outp"}), (chains[0], {"a": "xp", "b": "zerop"}),
+                (chains[1], {"a": "sourcep", "b": "sourcen"}), (chains[0], {"a": "xn", "b": "zeron"}),
+                (cap(COMP), {"t": "zeron", "b": "outn"}),
+                (cap(SENSE_CAP), {"t": "outp", "b": "cmsense"}), (chains[2], {"a": "outp", "b": "cmsense"}),
+                (chains[2], {"a": "outn", "b": "cmsense"}), (cap(SENSE_CAP), {"t": "outn", "b": "cmsense"}),
+                (chains[3], {"a": "errtailsense", "b": "errtailref"}),
+                (chains[4], {"a": "cmsense", "b": "slowgate"}), (cap(SLOW_CAP), {"t": "slowgate", "b": "vss"})]
+    load = {"p": (nmos(6.0, 0.5), {"g": "cmfb", "s": "vss", "d": "foldp"}),
+            "n": (nmos(6.0, 0.5), {"g": "cmfb", "s": "vss", "d": "foldn"})}
+    tap = (ptap(), {"s": "vss"})
+    lower = [tap]
+    for i, side in enumerate("pnnppnnppnnppn"):
+        lower += [load[side]] + [tap] * (i % 4 == 3)
+    lower += [tap,
+        (nmos(20.0, 0.3, 4), {"g": "cascode", "s": "foldp", "d": "xp"}),
+        (nmos(20.0, 0.3, 4), {"g": "cascode", "s": "foldn", "d": "xn"}),
+        (nmos(1.2, 2.0, 1, True), {"g": "cascode", "s": "vss", "d": "cascode"}),
+        (nmos(48.0, 0.4, 8, True), {"g": "xp", "s": "vss", "d": "outp"}),
+        (nmos(48.0, 0.4, 8, True), {"g": "xn", "s": "vss", "d": "outn"}),
+        (nmos(5.714, 0.3), {"g": "cascode", "s": "foldcmfb", "d": "cmfb"}),
+        (nmos(12.0, 0.5, 2, True), {"g": "cmfb", "s": "vss", "d": "foldcmfb"})]
+    mirror = lambda drain: {"g": "ibias", "s": "vdd", "d": drain}  # noqa: E731
+    upper = [(pmos(20.0, 1.0, 2), mirror("ibias")), (pmos(20.0, 1.0, 2), mirror("cascode")),
+             (pmos(120.0, 1.0, 12), mirror("sourcep")), (pmos(120.0, 1.0, 12), mirror("sourcen"))]
+    upper += [(pmos(70.0, 1.0, 7), mirror("out" + side)) for side in "pnpnpnpn"]
+    upper += [(pmos(10.0, 1.0), mirror("errtailsense")), (pmos(10.0, 1.0), mirror("errtailref")),
+              (pmos(60.0, 1.0, 6), mirror("slowtail"))]
+    pair = {side: (pmos(30.0, 0.4, 6), {"g": "in" + side, "s": "source" + side, "d": "x" + side}) for side in "pn"}
+    sense = (pmos(10.0, 0.5), {"g": "cmsense", "s": "errtailsense", "d": "cmfb"})
+    middle = [pair["p"], pair["n"], pair["n"], pair["p"], sense,
+              (pmos(10.0, 0.5), {"g": "vcm", "s": "errtailref", "d": "xp"}),
+              (pmos(10.0, 0.5), {"g": "vcm", "s": "errtailref", "d": "xn"}), sense,
+              (pmos(40.0, 1.0, 4), {"g": "vcm", "s": "slowtail", "d": "xp"}),
+              (pmos(80.0, 1.0, 8), {"g": "slowgate", "s": "slowtail", "d": "cmfb"}),
+              (pmos(40.0, 1.0, 4), {"g": "vcm", "s": "slowtail", "d": "xn"}),
+              (pmos(2.0, 0.5), {"g": "slowgate", "s": "cmsense", "d": "slowgate"}),
+              (pmos(2.0, 0.5), {"g": "cmsense", "s": "slowgate", "d": "cmsense"})]
+
+    # passives at the bottom, facing up into the lower field
+    top = max(part.box.top for part, _ in passives) + 0.5
+    lower_field = Field(cell, top + 4.0, ["zerop", "zeron", "sourcep", "sourcen", "cmsense", "slowgate", "errtailsense",
+                                          "errtailref", "xp", "xn", "outp", "outn", "vss", "cmfb", "foldp", "foldn",
+                                          "cascode", "foldcmfb"])
+    x = 2.0
+    for part, nets in passives:
+        pins = place(cell, part, x - part.box.left, top, flip=True)
+        for name, net in nets.items():
+            lower_field.tap(net, pins[name])
+        x += part.box.width() + 1.0
+    width = x
+
+    # nmos, upside down above the lower field
+    height = max(part.box.top for part, _ in lower)
+    base = lower_field.end + 1.0 + height
+    width = max(width, row(cell, lower, 2.0, base, lower_field, flip=True, gap=0.5))
+
+    # pmos with their own wells, facing up into the upper field
+    base += max(-part.box.bottom for part, _ in lower) + 2.0 + max(-part.box.bottom for part, _ in middle)
+    upper_field = Field(cell, base + max(part.box.top for part, _ in middle) + 1.0,
+                        ["inp", "inn", "vcm", "xp", "xn", "cmfb", "cmsense", "slowgate", "sourcep", "sourcen",
+                         "errtailsense", "errtailref", "slowtail", "cascode", "outp", "outn", "ibias", "vdd"])
+    width = max(width, row(cell, middle, 2.0, base, upper_field, gap=2.9))
+    base = upper_field.end + 1.0 + max(part.box.top for part, _ in upper)
+    width = max(width, row(cell, upper, 2.0, base, upper_field, flip=True, gap=1.2))
+
+    # buses shared by the two fields, then the pins
+    for i, net in enumerate(["sourcep", "sourcen", "xp", "xn", "cascode", "outp", "outn", "errtailsense", "errtailref",
+                             "cmfb", "cmsense", "slowgate"]):
+        trunk(cell, net, [lower_field, upper_field], width + 1.0 + i * PITCH)
+    pins = {net: upper_field.reach(net, 0.0) for net in ["inp", "inn", "outp", "outn", "vcm", "ibias", "vdd"]}
+    pins["vss"] = lower_field.reach("vss", 0.0)
+    lower_field.draw()
+    upper_field.draw()
+    return Part(cell, pins)
+
+
+def bank(reach, below):
+    """The switches, ties and inverters of one bank of cells/capbank.spice above its field, or below it. The buses
+    of top, bot, b0 to b4, vss and vdd end at the left edge; reach gives the places {net: [x]} where the array lands."""
+    cell = layout.create_cell(f"bank{len(parts)}")
+    parts[cell.name] = None
+    nets = ["top", "bot"] + [f"plate{k}" for k in range(5)] + [f"b{k}" for k in range(5)] + [f"bn{k}" for k in range(5)]
+    field = Field(cell, 0.0, nets + ["vss", "vdd"])
+    items = []
+    for k in range(5):
+        items += [(mos("nmos", 0.8 * 2 ** k, 0.13, 2 ** k), {"g": f"b{k}", "d": f"plate{k}", "s": "bot"}),
+                  (mos("nmos", 0.3, 0.13), {"g": f"bn{k}", "d": f"plate{k}", "s": "top"}),
+                  (mos("nmos", 0.3, 0.13, tap=True), {"g": f"b{k}", "d": f"bn{k}", "s": "vss"}),
+                  (group([mos("pmos", 0.3, 0.13), mos("pmos", 0.6, 0.13, tap=True)], 0.6),
+                   {"g0": f"b{k}", "d0": f"plate{k}", "s0": "top", "g1": f"b{k}", "d1": f"bn{k}", "s1": "vdd"})]
+    if below:
+        row(cell, items, 2.0, -1.0 - max(part.box.top for part, _ in items), field, gap=0.6)
+    else:
+        row(cell, items, 2.0, field.end + 1.0 + max(part.box.top for part, _ in items), field, flip=True, gap=0.6)
+    for net, places in reach.items():
+        for x in places:
+            field.reach(net, x)
+    pins = {net: field.reach(net, 0.0) for net in ["top", "bot", "b0", "b1", "b2", "b3", "b4", "vss", "vdd"]}
+    field.draw()
+    part = Part(cell, pins)
+    part.at = field.at
+    return part
+
+
+def network():
+    """The six input and cross-coupling resistors of one integrator with their lead capacitors above a field whose
+    buses end at the left edge: vgp, vgn, and the far ends p1 n1 p2 n2 px nx."""
+    cell = layout.create_cell("network")
+    field = Field(cell, 0.0, ["vgp", "vgn", "p1", "n1", "p2", "n2", "px", "nx"])
+    items = []
+    for side, resistor, lead in [("1", NETWORK, LEAD), ("2", NETWORK, LEAD), ("x", NETWORK_CROSS, LEAD_CROSS)]:
+        segments = chain(1.0, *resistor)
+        items += [(cap(lead), {"t": "p" + side, "b": "vgp"}), (segments, {"a": "p" + side, "b": "vgp"}),
+                  (segments, {"a": "n" + side, "b": "vgn"}), (cap(lead), {"t": "n" + side, "b": "vgn"})]
+    row(cell, items, 2.0, field.end + 1.0 + max(-part.box.bottom for part, _ in items), field, gap=1.0)
+    pins = {net: field.reach(net, 0.0) for net in field.at}
+    field.draw()
+    return Part(cell, pins)
+
+
+# capacitor array: sixteen columns of twenty units (ABCD DCBA twice) in a ring of dummies
+PX, PY = 7.0, 6.205
+COLUMNS = "ABCDDCBAABCDDCBA"
+BANKS = {"A": ("outip", "vgin"), "B": ("outin", "vgip"), "C": ("outqp", "vgqn"), "D": ("outqn", "vgqp")}
+TRACKS = {"bot": -0.3, "plate0": 0.45, "plate1": 1.2, "plate2": 3.4, "plate3": 4.15, "plate4": 4.9}
+
+
+def roles():
+    """{(column slot 0 to 3, row 0 to 19): bottom plate net} for each bank. Bits and the fixed part take units in
+    pairs placed point-symmetrically about the array's centre; bit 0 pairs with a fixed unit."""
+    pairs = sorted(((slot, r) for slot in (0, 1) for r in range(20)), key=lambda unit: (abs(unit[1] - 9.5), unit[0]))
+    order = ["plate0", "plate1", "plate2", "plate2"] + ["plate3"] * 4 + ["plate4", "bot", "bot", "bot"] * 8
+    table = {}
+    for (slot, r), net in zip(pairs, order):
+        table[slot, r] = net
+        table[3 - slot, 19 - r] = "bot" if net == "plate0" else net
+    return table
+
+
+def array(cell, x0, y0):
+    """Draw the units with their top-plate straps and bottom-plate tracks; returns the columns of each bank as
+    (x of the column's left edge, {net: [y of its units]})."""
+    unit = pcell("cmim", w=UNIT, l=UNIT)
+    table, columns = roles(), {name: [] for name in BANKS}
+    middle = snap(UNIT / 2)
+    for c in range(18):
+        for r in range(22):
+            cell.insert(pya.DCellInstArray(unit.cell_index(), pya.DTrans(pya.DVector(x0 + c * PX, y0 + r * PY))))
+    for c, name in enumerate(COLUMNS, start=1):
+        x = x0 + c * PX
+        slot = [i for i, other in enumerate(COLUMNS) if other == name].index(c - 1)
+        units = {}
+        for r in range(1, 21):
+            net = table[slot, r - 1]
+            y = y0 + r * PY + middle
+            via(cell, x + TRACKS[net], y, "Metal4", "Metal5")
+            units.setdefault(net, []).append(y)
+        rect(cell, "TopMetal1", x + middle - 1, y0 + PY + 0.405, x + middle + 1, y0 + 20 * PY + UNIT - 0.405)
+        columns[name].append((x, units))
+
+    # dummies: both plates on a ring, tied together below the corner
+    for r in (0, 21):
+        rect(cell, "TopMetal1", x0 + middle - 1, y0 + r * PY + middle - 1, x0 + 17 * PX + middle + 1, y0 + r * PY + middle + 1)
+        rect(cell, "Metal5", x0, y0 + r * PY + middle - 1, x0 + 17 * PX + UNIT, y0 + r * PY + middle + 1)
+    height = 21 * PY + UNIT
+    for c, reach in ((0, -middle + 1), (17, 3.02)):
+        rect(cell, "TopMetal1", x0 + c * PX + middle - 1, y0 - reach, x0 + c * PX + middle + 1, y0 + height + reach)
+        rect(cell, "Metal5", x0 + c * PX + middle - 1, y0 - reach, x0 + c * PX + middle + 1, y0 + height + reach)
+    for y in (y0 - 2.2, y0 + height + 2.2):
+        via(cell, x0 + 17 * PX + middle, y, "Metal5", "TopMetal1")
+    for y in (y0 - 0.95, y0 + height + 0.95):
+        via(cell, x0 + 17 * PX + middle, y, "Metal3", "Metal5")
+    return columns
+
+
+def stage():
+    top = layout.create_cell("stage2")
+    channel = Field(top, 0.0, ["vss", "vdd", "vcm", "b0", "b1", "b2", "b3", "b4", "outip", "outin", "outqp", "outqn",
+                               "vgip", "vgin", "vgqp", "vgqn"], vertical=True)
+    left = channel.end + 3.0
+    height = 21 * PY + UNIT
+    x0 = left + 2.6
+    columns = array(top, x0, -height / 2)
+    amplifier, resistors = ota(), network()
+
+    # each half, away from the array: track exits, top-plate buses, the near bank with its row above its field,
+    # the far bank with its row below, the OTA and its networks; the Q half mirrors the I half
+    for sign, near, far, i, o, side in [(1, "A", "B", "vgip", "vgin", "i"), (-1, "C", "D", "vgqp", "vgqn", "q")]:
+        flip = sign < 0
+        exit = height / 2 + 1.6
+        channel.tap("vss", (x0 + 17 * PX + snap(UNIT / 2), sign * (height / 2 + 0.95), "Metal3"), stub="Metal3")
+        base = height / 2 + 9.5
+        for name, plates, down in [(near, height / 2 + 3.5, "Metal2"), (far, height / 2 + 7.14, "Metal5")]:
+            reach = {net: [x + TRACKS[net] - left for x, units in columns[name] if net in units] for net in TRACKS}
+            part = bank(reach, name == far)
+            base -= part.box.bottom
+            pins = place(top, part, left, sign * base, flip=flip)
+            bus = {net: sign * (base + y) for net, y in part.at.items()}
+            base += part.box.top + 2.0
+            for x, units in columns[name]:
+                for net, ys in units.items():
+                    start = max(ys) if flip else min(ys)
+                    wire(top, "Metal4", [(x + TRACKS[net], start), (x + TRACKS[net], sign * exit)])
+                    via(top, x + TRACKS[net], sign * exit, *sorted(("Metal4", down), key=STACK.index))
+                    wire(top, down, [(x + TRACKS[net], sign * exit), (x + TRACKS[net], bus[net])])
+                    via(top, x + TRACKS[net], bus[net], *sorted(("Metal3", down), key=STACK.index))
+                centre = x + snap(UNIT / 2)
+                via(top, centre, sign * (height / 2 - UNIT / 2 - PY), "TopMetal1", "TopMetal2")
+                wire(top, "TopMetal2", [(centre, sign * (height / 2 - UNIT / 2 - PY)), (centre, sign * plates)], 2.0)
+                via(top, centre, sign * plates, "TopMetal1", "TopMetal2")
+            wire(top, "TopMetal1", [(left, sign * plates), (max(x for x, _ in columns[name]) + snap(UNIT / 2), sign * plates)], 2.0)
+            out, vg = BANKS[name]
+            channel.tap(out, (left, sign * plates, "TopMetal1"))
+            for net, target in [("top", out), ("bot", vg), ("vss", "vss"), ("vdd", "vdd")] + [(f"b{k}", f"b{k}") for k in range(5)]:
+                channel.tap(target, pins[net])
+
+        # amplifier and networks
+        y = base + 1.0 - amplifier.box.bottom
+        pins = place(top, amplifier, left, sign * y, flip=flip)
+        for net, target in [("inp", i), ("inn", o), ("outp", f"out{side}p"), ("outn", f"out{side}n"), ("vcm", "vcm"),
+                            ("vdd", "vdd"), ("vss", "vss")]:
+            channel.tap(target, pins[net])
+        label(top, "Metal3", f"ib{side}", *pins["ibias"][:2])
+        y += amplifier.box.top + 3.0 - resistors.box.bottom
+        pins = place(top, resistors, left, sign * y, flip=flip)
+        other = "q" if side == "i" else "i"
+        cross = {"px": f"out{other}n" if side == "i" else f"out{other}p", "nx": f"out{other}p" if side == "i" else f"out{other}n"}
+        for net, target in [("vgp", i), ("vgn", o)] + list(cross.items()):
+            channel.tap(target, pins[net])
+        ports = {"p1": f"a{side}p", "n1": f"a{side}n", "p2": f"b{side}n", "n2": f"b{side}p"}
+        for net, port in ports.items():
+            label(top, "Metal3", port, *pins[net][:2])
+
+    channel.draw()
+    for net in ["vss", "vdd", "vcm", "b0", "b1", "b2", "b3", "b4", "outip", "outin", "outqp", "outqn"]:
+        label(top, "Metal4", net, channel.at[net], channel.ends[net][1])
+    return top
+
+
+stage()
+os.makedirs(os.path.dirname(OUT), exist_ok=True)
+layout.write(OUT)
