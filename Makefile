@@ -7,7 +7,7 @@ export XDG_CACHE_HOME := $(CURDIR)/build/cache
 
 VVP = build/rtl/cal_cosim.vvp
 
-.PHONY: all rtl whole calibrated plots test unit signoff blocks compare clean
+.PHONY: all rtl whole calibrated plots test unit signoff blocks compare layout layout-plot clean
 
 all: plots
 
@@ -42,6 +42,17 @@ blocks: $(VVP)
 # the filter with every path compensated, cross paths only and none
 compare: $(VVP)
 	$(PYTHON) benches/compare.py
+
+# the drawn stage2, build/layout/stage2.gds, and its picture in doc/
+KLAYOUT = klayout
+
+layout:
+	@command -v $(KLAYOUT) >/dev/null || { echo "error: $(KLAYOUT) not found; make layout needs KLayout" >&2; exit 1; }
+	$(KLAYOUT) -b -r layout/stage2.py
+
+layout-plot:
+	@command -v $(KLAYOUT) >/dev/null || { echo "error: $(KLAYOUT) not found; make layout-plot needs KLayout" >&2; exit 1; }
+	$(KLAYOUT) -b -rd png=doc/stage2_layout.png -r layout/stage2.py
 
 clean:
 	rm -rf build spec

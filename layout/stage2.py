@@ -221,12 +221,12 @@ def cap(size):
 class Field:
     """Parallel buses, one a net, that pins reach by straight stubs at right angles to them. Buses run along x on
     Metal3, reached on Metal2 from below and on Metal4 from above, or along y (vertical) on Metal4, reached on
-    Metal3 from the left and on Metal5 from the right."""
+    Metal3 from the left and on Metal5 from the right. An empty name leaves a track free."""
 
-    def __init__(self, cell, start, nets, vertical=False):
+    def __init__(self, cell, start, nets, vertical=False, pitch=PITCH):
         self.cell, self.vertical = cell, vertical
-        self.at = {net: snap(start + i * PITCH) for i, net in enumerate(nets)}
-        self.end = start + (len(nets) - 1) * PITCH
+        self.at = {net: snap(start + i * pitch) for i, net in enumerate(nets) if net}
+        self.end = start + (len(nets) - 1) * pitch
         self.layers = ("Metal3", "Metal4", "Metal5") if vertical else ("Metal2", "Metal3", "Metal4")
         self.ends, self.stubs = {}, []
 
@@ -339,9 +339,9 @@ def ota():
 
     # passives at the bottom, facing up into the lower field
     top = max(part.box.top for part, _ in passives) + 0.5
-    lower_field = Field(cell, top + 4.0, ["zerop", "zeron", "sourcep", "sourcen", "cmsense", "slowgate", "errtailsense",
-                                          "errtailref", "xp", "xn", "outp", "outn", "vss", "cmfb", "foldp", "foldn",
-                                          "cascode", "foldcmfb"])
+    lower_field = Field(cell, top + 4.0, ["zerop", "vss", "zeron", "foldp", "cascode", "foldn", "xp", "cmfb", "xn",
+                                          "outp", "foldcmfb", "outn", "sourcep", "cmsense", "sourcen", "errtailsense",
+                                          "slowgate", "errtailref"])
     x = 2.0
     for part, nets in passives:
         pins = place(cell, part, x - part.box.left, top, flip=True)
@@ -358,8 +358,8 @@ def ota():
     # pmos with their own wells, facing up into the upper field
     base += max(-part.box.bottom for part, _ in lower) + 2.0 + max(-part.box.bottom for part, _ in middle)
     upper_field = Field(cell, base + max(part.box.top for part, _ in middle) + 1.0,
-                        ["inp", "inn", "vcm", "xp", "xn", "cmfb", "cmsense", "slowgate", "sourcep", "sourcen",
-                         "errtailsense", "errtailref", "slowtail", "cascode", "outp", "outn", "ibias", "vdd"])
+                        ["vdd", "", "inp", "", "vcm", "", "inn", "", "slowtail", "xp", "cmsense", "xn", "cmfb", "sourcep", "slowgate",
+                         "sourcen", "errtailsense", "cascode", "errtailref", "outp", "ibias", "outn"])
     width = max(width, row(cell, middle, 2.0, base, upper_field, gap=2.9))
     base = upper_field.end + 1.0 + max(part.box.top for part, _ in upper)
     width = max(width, row(cell, upper, 2.0, base, upper_field, flip=True, gap=1.2))
@@ -380,8 +380,8 @@ def bank(reach, below):
     of top, bot, b0 to b4, vss and vdd end at the left edge; reach gives the places {net: [x]} where the array lands."""
     cell = layout.create_cell(f"bank{len(parts)}")
     parts[cell.name] = None
-    nets = ["top", "bot"] + [f"plate{k}" for k in range(5)] + [f"b{k}" for k in range(5)] + [f"bn{k}" for k in range(5)]
-    field = Field(cell, 0.0, nets + ["vss", "vdd"])
+    nets = ["top", "vdd", "", "bot", "", "vss"] + [f"plate{k}" for k in range(5)] + [f"b{k}" for k in range(5)]
+    field = Field(cell, 0.0, nets + [f"bn{k}" for k in range(5)])
     items = []
     for k in range(5):
         items += [(mos("nmos", 0.8 * 2 ** k, 0.13, 2 ** k), {"g": f"b{k}", "d": f"plate{k}", "s": "bot"}),
@@ -407,13 +407,17 @@ def network():
     """The six input and cross-coupling resistors of one integrator with their lead capacitors above a field whose
     buses end at the left edge: vgp, vgn, and the far ends p1 n1 p2 n2 px nx."""
     cell = layout.create_cell("network")
-    field = Field(cell, 0.0, ["vgp", "vgn", "p1", "n1", "p2", "n2", "px", "nx"])
+    field = Field(cell, 0.0, ["p1", "n1", "p2", "n2", "px", "nx", "vss0", "", "vgn", "", "vss1", "", "vgp", "", "vss2"])
     items = []
     for side, resistor, lead in [("1", NETWORK, LEAD), ("2", NETWORK, LEAD), ("x", NETWORK_CROSS, LEAD_CROSS)]:
         segments = chain(1.0, *resistor)
-        items += [(cap(lead), {"t": "p" + side, "b": "vgp"}), (segments, {"a": "p" + side, "b": "vgp"}),
-                  (segments, {"a": "n" + side, "b": "vgn"}), (cap(lead), {"t": "n" + side, "b": "vgn"})]
-    row(cell, items, 2.0, field.end + 1.0 + max(-part.box.bottom for part, _ in items), field, gap=1.0)
+        items += [(segments, {"a": "p" + side, "b": "vgp"}), (cap(lead), {"t": "p" + side, "b": "vgp"}),
+                  (cap(lead), {"t": "n" + side, "b": "vgn"}), (segments, {"a": "n" + side, "b": "vgn"})]
+    x = 2.0
+    for group in range(0, len(items), 4):
+        x = row(cell, items[group:group + 4], x, field.end + 1.0 + max(-part.box.bottom for part, _ in items), field, gap=1.0) + 2.0
+    for net in ("vss0", "vss1", "vss2"):
+        field.reach(net, x)
     pins = {net: field.reach(net, 0.0) for net in field.at}
     field.draw()
     return Part(cell, pins)
@@ -476,8 +480,8 @@ def array(cell, x0, y0):
 
 def stage():
     top = layout.create_cell("stage2")
-    channel = Field(top, 0.0, ["vss", "vdd", "vcm", "b0", "b1", "b2", "b3", "b4", "outip", "outin", "outqp", "outqn",
-                               "vgip", "vgin", "vgqp", "vgqn"], vertical=True)
+    channel = Field(top, 0.0, ["vss", "outip", "b0", "outin", "b1", "", "vgip", "", "b2", "", "vgin", "", "vdd", "outqp",
+                               "b3", "outqn", "b4", "", "vgqp", "", "vcm", "", "vgqn"], vertical=True, pitch=1.0)
     left = channel.end + 3.0
     height = 21 * PY + UNIT
     x0 = left + 2.6
@@ -526,7 +530,7 @@ def stage():
         pins = place(top, resistors, left, sign * y, flip=flip)
         other = "q" if side == "i" else "i"
         cross = {"px": f"out{other}n" if side == "i" else f"out{other}p", "nx": f"out{other}p" if side == "i" else f"out{other}n"}
-        for net, target in [("vgp", i), ("vgn", o)] + list(cross.items()):
+        for net, target in [("vgp", i), ("vgn", o), ("vss0", "vss"), ("vss1", "vss"), ("vss2", "vss")] + list(cross.items()):
             channel.tap(target, pins[net])
         ports = {"p1": f"a{side}p", "n1": f"a{side}n", "p2": f"b{side}n", "n2": f"b{side}p"}
         for net, port in ports.items():
@@ -538,6 +542,24 @@ def stage():
     return top
 
 
-stage()
+top = stage()
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 layout.write(OUT)
+
+# klayout -rd png=FILE also draws a picture of the drawing layers
+if "png" in globals():
+    view = pya.LayoutView()
+    view.load_layout(OUT, False)
+    view.set_config("background-color", "#ffffff")
+    view.set_config("text-visible", "false")
+    shown = {LAYERS[name] for name in ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1",
+                                       "TopMetal2", "NWell")} | {36, 128}
+    item = view.begin_layers()
+    while not item.at_end():
+        properties = item.current()
+        properties.visible = properties.source_layer in shown and properties.source_datatype == 0
+        view.set_layer_properties(item, properties)
+        item.next()
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, round(1100 * top.dbbox().width() / top.dbbox().height()), 1100)
