@@ -32,8 +32,9 @@ test: unit signoff
 unit: $(VVP)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: $(VVP)
+signoff: $(VVP) layout
 	signoff run signoff/complexfilter.toml
+	signoff run signoff/stage2.toml
 
 # block benches at every corner, results kept in doc/results
 blocks: $(VVP)
@@ -48,6 +49,7 @@ KLAYOUT = klayout
 
 layout:
 	@command -v $(KLAYOUT) >/dev/null || { echo "error: $(KLAYOUT) not found; make layout needs KLayout" >&2; exit 1; }
+	rm -f build/layout/stage2.gds
 	$(KLAYOUT) -b -r layout/stage2.py
 
 layout-plot:

@@ -140,3 +140,47 @@ Whole-circuit run stopped at slow_cold
 Grid end rounding
    A sweep that ends exactly at 12.276 MHz could fail the grid check through rounding of the last
    point. The grid checks allow a relative slack of 1e-9.
+
+Drawn stage
+-----------
+
+Gates of a multi-finger transistor left open
+   The kit's MOS PCell takes w as the total width and draws each gate finger on its own, with no gate
+   contact. LVS found one transistor per finger with floating gates. Each device now joins its fingers
+   with a poly bar above the 0.18 um end caps (a first bar on the active edge broke Gat.d and Cnt.f),
+   contacted to a Metal1 bar.
+
+Sizes off the 5 nm grid
+   The lead capacitors of 2.817 and 5.398 um, the 3.598 and 7.468 um resistors and the 5.714 um
+   cascode are no multiples of 5 nm. The PCells draw them as given and DRC flags every edge. The layout
+   script rounds each size to the grid, which changes no dimension by more than 0.07% and no capacitance
+   by more than 0.15%, well inside the 1% that LVS allows, and rounds every placement the same way.
+
+Buried-layer notch at the well taps
+   ntap1 draws its own nBuLay, and under a well wider than 3 um the deck derives nBuLay 1 um inside the
+   well's edge. The two met at a 0.48 um neck (NBL.a). Each tapped well now reaches 1 um past the tap's
+   nBuLay, so that the derived layer covers it. Wells of different nets, as in the input and error
+   quads, are 3.4 um apart, since NBL.c and NBL.d (3.2 and 2.2 um) apply once the derived layer exists,
+   not only the 1.8 um of NW.b1.
+
+Via pads notching 0.3 um bars
+   A 0.39 um via pad on a 0.3 um drain bar or bus left notches of 0.15 um next to the drain straps and
+   the neighbouring pads (M2.b, M3.b). Drain bars and buses are 0.4 um wide.
+
+Far bank's stubs across the array's landings
+   With both banks of a half facing their fields from the array's side, the far bank's Metal4 stubs
+   crossed the via stacks where the array's tracks and top-plate straps land (M4.b, V3.a). The far
+   bank now has its row below its field, reached on Metal2, the top plates come out on TopMetal1 buses
+   beside the array, and the dummy ring is tied to vss on Metal3.
+
+Differential buses side by side
+   The extraction gave 191 fF between outip and outin and 61 fF between the virtual grounds, because
+   adjacent 0.3 um-spaced buses couple about 0.15 fF/um and the channel runs 500 um. Every differential
+   pair now has a quiet net between its buses, the virtual grounds have free tracks beside them and
+   vss shields in the networks, and the channel pitch is 1 um: 74 to 78 fF between the outputs, 15 to
+   17 fF between the virtual grounds, and under 2 fF from any network input to a virtual ground.
+
+Layout script errors that passed
+   ``sys.exit`` in a script run by ``klayout -b`` ends with status 0, so a failed build left an old
+   GDS in place with make reporting success. The script stops the process with status 1 and an error,
+   and make layout deletes the old GDS first.

@@ -2,7 +2,6 @@ import os
 import sys
 
 
-
 def fail(message):
     # klayout -b ends with status 0 on SystemExit, so stop the process outright
     sys.stderr.write(f"error: {message}\n")
@@ -39,11 +38,10 @@ LAYERS = {"Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Via1": 19, "Metal2"
           "Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67, "TopVia1": 125, "TopMetal1": 126, "TopVia2": 133,
           "TopMetal2": 134, "NWell": 31}
 STACK = ["GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-# cut above each layer: name, size, pitch, enclosure below, enclosure above
-CUTS = {"GatPoly": ("Cont", 0.16, 0.36, 0.07, 0.07), "Metal1": ("Via1", 0.19, 0.48, 0.1, 0.1),
-        "Metal2": ("Via2", 0.19, 0.48, 0.1, 0.1), "Metal3": ("Via3", 0.19, 0.48, 0.1, 0.1),
-        "Metal4": ("Via4", 0.19, 0.48, 0.1, 0.1), "Metal5": ("TopVia1", 0.42, 0.84, 0.1, 0.61),
-        "TopMetal1": ("TopVia2", 0.9, 1.96, 0.5, 0.55)}
+# cut above each layer: name, size, enclosure below, enclosure above
+CUTS = {"GatPoly": ("Cont", 0.16, 0.07, 0.07), "Metal1": ("Via1", 0.19, 0.1, 0.1), "Metal2": ("Via2", 0.19, 0.1, 0.1),
+        "Metal3": ("Via3", 0.19, 0.1, 0.1), "Metal4": ("Via4", 0.19, 0.1, 0.1), "Metal5": ("TopVia1", 0.42, 0.1, 0.61),
+        "TopMetal1": ("TopVia2", 0.9, 0.5, 0.55)}
 WIRE = 0.3
 BUS = 0.4
 PITCH = 0.7
@@ -70,7 +68,7 @@ def wire(cell, name, points, width=WIRE):
 def via(cell, x, y, lower, upper):
     x, y = snap(x), snap(y)
     for below in STACK[STACK.index(lower):STACK.index(upper)]:
-        cut, size, _, inner, outer = CUTS[below]
+        cut, size, inner, outer = CUTS[below]
         above = STACK[STACK.index(below) + 1]
         rect(cell, cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
         rect(cell, below, x - size / 2 - inner, y - size / 2 - inner, x + size / 2 + inner, y + size / 2 + inner)
@@ -104,12 +102,15 @@ class Part:
         self.box = cell.dbbox()
 
 
-def place(parent, part, x, y, flip=False, mirror=False):
-    """Place part with its origin at (x, y), upside down (flip) or left to right (mirror); returns its pins."""
-    trans = pya.DTrans(pya.DVector(snap(x), snap(y))) * pya.DTrans(pya.DTrans.M90 if mirror else pya.DTrans.R0) \
-        * pya.DTrans(pya.DTrans.M0 if flip else pya.DTrans.R0)
+def place(parent, part, x, y, flip=False):
+    """Place part with its origin at (x, y), upside down if flip; returns its pins."""
+    trans = pya.DTrans(pya.DTrans.M0 if flip else pya.DTrans.R0, pya.DVector(snap(x), snap(y)))
     parent.insert(pya.DCellInstArray(part.cell.cell_index(), trans))
-    return {name: (*(lambda p: (p.x, p.y))(trans * pya.DPoint(px, py)), kind) for name, (px, py, kind) in part.pins.items()}
+    pins = {}
+    for name, (px, py, kind) in part.pins.items():
+        point = trans * pya.DPoint(px, py)
+        pins[name] = (point.x, point.y, kind)
+    return pins
 
 
 parts = {}
@@ -121,7 +122,7 @@ def mos(kind, w, l, ng=1, tap=False):
     key = (kind, w, l, ng, tap)
     if key in parts:
         return parts[key]
-    cell = layout.create_cell(f"{kind}{len(parts)}")
+    cell = layout.create_cell(kind + "_device")
     device = pcell(kind, w=w, l=l, ng=ng)
     cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
     h = snap(w / ng)
@@ -183,7 +184,7 @@ def chain(w, l, count):
     key = ("rppd", w, l, count)
     if key in parts:
         return parts[key]
-    cell = layout.create_cell(f"rppd{len(parts)}")
+    cell = layout.create_cell("chain")
     pitch = 2.0 if w >= 1 else 1.5
     segment = pcell("rppd", w=w, l=l)
     for i in range(count):
@@ -207,7 +208,7 @@ def cap(size):
     key = ("cmim", size)
     if key in parts:
         return parts[key]
-    cell = layout.create_cell(f"cmim{len(parts)}")
+    cell = layout.create_cell("capacitor")
     cell.insert(pya.DCellInstArray(pcell("cmim", w=size, l=size).cell_index(), pya.DTrans()))
     middle = snap(size / 2)
     wire(cell, "Metal5", [(-0.3, 0), (-0.3, -1.2)])
@@ -260,8 +261,7 @@ class Field:
 
 def group(items, gap):
     """Parts side by side in one well; pins get the index of their part (g0, d1, ...)."""
-    cell = layout.create_cell(f"group{len(parts)}")
-    parts[cell.name] = None
+    cell = layout.create_cell("group")
     pins, x, well = {}, 0.0, pya.DBox()
     for i, part in enumerate(items):
         x -= part.box.left
@@ -312,14 +312,13 @@ def ota():
     lower = [tap]
     for i, side in enumerate("pnnppnnppnnppn"):
         lower += [load[side]] + [tap] * (i % 4 == 3)
-    lower += [tap,
-        (nmos(20.0, 0.3, 4), {"g": "cascode", "s": "foldp", "d": "xp"}),
-        (nmos(20.0, 0.3, 4), {"g": "cascode", "s": "foldn", "d": "xn"}),
-        (nmos(1.2, 2.0, 1, True), {"g": "cascode", "s": "vss", "d": "cascode"}),
-        (nmos(48.0, 0.4, 8, True), {"g": "xp", "s": "vss", "d": "outp"}),
-        (nmos(48.0, 0.4, 8, True), {"g": "xn", "s": "vss", "d": "outn"}),
-        (nmos(5.714, 0.3), {"g": "cascode", "s": "foldcmfb", "d": "cmfb"}),
-        (nmos(12.0, 0.5, 2, True), {"g": "cmfb", "s": "vss", "d": "foldcmfb"})]
+    lower += [tap, (nmos(20.0, 0.3, 4), {"g": "cascode", "s": "foldp", "d": "xp"}),
+              (nmos(20.0, 0.3, 4), {"g": "cascode", "s": "foldn", "d": "xn"}),
+              (nmos(1.2, 2.0, 1, True), {"g": "cascode", "s": "vss", "d": "cascode"}),
+              (nmos(48.0, 0.4, 8, True), {"g": "xp", "s": "vss", "d": "outp"}),
+              (nmos(48.0, 0.4, 8, True), {"g": "xn", "s": "vss", "d": "outn"}),
+              (nmos(5.714, 0.3), {"g": "cascode", "s": "foldcmfb", "d": "cmfb"}),
+              (nmos(12.0, 0.5, 2, True), {"g": "cmfb", "s": "vss", "d": "foldcmfb"})]
     mirror = lambda drain: {"g": "ibias", "s": "vdd", "d": drain}  # noqa: E731
     upper = [(pmos(20.0, 1.0, 2), mirror("ibias")), (pmos(20.0, 1.0, 2), mirror("cascode")),
              (pmos(120.0, 1.0, 12), mirror("sourcep")), (pmos(120.0, 1.0, 12), mirror("sourcen"))]
@@ -378,8 +377,7 @@ def ota():
 def bank(reach, below):
     """The switches, ties and inverters of one bank of cells/capbank.spice above its field, or below it. The buses
     of top, bot, b0 to b4, vss and vdd end at the left edge; reach gives the places {net: [x]} where the array lands."""
-    cell = layout.create_cell(f"bank{len(parts)}")
-    parts[cell.name] = None
+    cell = layout.create_cell("bank")
     nets = ["top", "vdd", "", "bot", "", "vss"] + [f"plate{k}" for k in range(5)] + [f"b{k}" for k in range(5)]
     field = Field(cell, 0.0, nets + [f"bn{k}" for k in range(5)])
     items = []
@@ -433,8 +431,9 @@ TRACKS = {"bot": -0.3, "plate0": 0.45, "plate1": 1.2, "plate2": 3.4, "plate3": 4
 def roles():
     """{(column slot 0 to 3, row 0 to 19): bottom plate net} for each bank. Bits and the fixed part take units in
     pairs placed point-symmetrically about the array's centre; bit 0 pairs with a fixed unit."""
-    pairs = sorted(((slot, r) for slot in (0, 1) for r in range(20)), key=lambda unit: (abs(unit[1] - 9.5), unit[0]))
-    order = ["plate0", "plate1", "plate2", "plate2"] + ["plate3"] * 4 + ["plate4", "bot", "bot", "bot"] * 8
+    pairs = sorted(((slot, r) for slot in (0, 1) for r in range(20)), key=lambda unit: (abs(unit[1] - 9.5), -unit[0]))
+    order = ["plate0", "plate1", "plate2", "plate2"] + ["plate3"] * 4
+    order += ["plate4" if j % 4 == j // 4 % 4 else "bot" for j in range(32)]
     table = {}
     for (slot, r), net in zip(pairs, order):
         table[slot, r] = net
@@ -450,7 +449,7 @@ def array(cell, x0, y0):
     middle = snap(UNIT / 2)
     for c in range(18):
         for r in range(22):
-            cell.insert(pya.DCellInstArray(unit.cell_index(), pya.DTrans(pya.DVector(x0 + c * PX, y0 + r * PY))))
+            cell.insert(pya.DCellInstArray(unit.cell_index(), pya.DTrans(pya.DVector(snap(x0 + c * PX), snap(y0 + r * PY)))))
     for c, name in enumerate(COLUMNS, start=1):
         x = x0 + c * PX
         slot = [i for i, other in enumerate(COLUMNS) if other == name].index(c - 1)
@@ -463,7 +462,7 @@ def array(cell, x0, y0):
         rect(cell, "TopMetal1", x + middle - 1, y0 + PY + 0.405, x + middle + 1, y0 + 20 * PY + UNIT - 0.405)
         columns[name].append((x, units))
 
-    # dummies: both plates on a ring, tied together below the corner
+    # dummies: both plates on a ring, joined past the last column and brought out on Metal3
     for r in (0, 21):
         rect(cell, "TopMetal1", x0 + middle - 1, y0 + r * PY + middle - 1, x0 + 17 * PX + middle + 1, y0 + r * PY + middle + 1)
         rect(cell, "Metal5", x0, y0 + r * PY + middle - 1, x0 + 17 * PX + UNIT, y0 + r * PY + middle + 1)
