@@ -322,7 +322,7 @@ def ota():
     mirror = lambda drain: {"g": "ibias", "s": "vdd", "d": drain}  # noqa: E731
     upper = [(pmos(20.0, 1.0, 2), mirror("ibias")), (pmos(20.0, 1.0, 2), mirror("cascode")),
              (pmos(120.0, 1.0, 12), mirror("sourcep")), (pmos(120.0, 1.0, 12), mirror("sourcen"))]
-    upper += [(pmos(70.0, 1.0, 7), mirror("out" + side)) for side in "pnpnpnpn"]
+    upper += [(pmos(70.0, 1.0, 7), mirror("out" + side)) for side in "pnpnpn"]
     upper += [(pmos(10.0, 1.0), mirror("errtailsense")), (pmos(10.0, 1.0), mirror("errtailref")),
               (pmos(60.0, 1.0, 6), mirror("slowtail"))]
     pair = {side: (pmos(30.0, 0.4, 6), {"g": "in" + side, "s": "source" + side, "d": "x" + side}) for side in "pn"}
@@ -334,7 +334,8 @@ def ota():
               (pmos(80.0, 1.0, 8), {"g": "slowgate", "s": "slowtail", "d": "cmfb"}),
               (pmos(40.0, 1.0, 4), {"g": "vcm", "s": "slowtail", "d": "xn"}),
               (pmos(2.0, 0.5), {"g": "slowgate", "s": "cmsense", "d": "slowgate"}),
-              (pmos(2.0, 0.5), {"g": "cmsense", "s": "slowgate", "d": "cmsense"})]
+              (pmos(2.0, 0.5), {"g": "cmsense", "s": "slowgate", "d": "cmsense"}),
+              (pmos(70.0, 1.0, 7), mirror("outp")), (pmos(70.0, 1.0, 7), mirror("outn"))]
 
     # passives at the bottom, facing up into the lower field
     top = max(part.box.top for part, _ in passives) + 0.5
