@@ -177,8 +177,8 @@ Differential buses side by side
    The extraction gave 191 fF between outip and outin and 61 fF between the virtual grounds, because
    adjacent 0.3 um-spaced buses couple about 0.15 fF/um and the channel runs 500 um. Every differential
    pair now has a quiet net between its buses, the virtual grounds have free tracks beside them and
-   vss shields in the networks, and the channel pitch is 1 um: 74 to 78 fF between the outputs, 15 to
-   17 fF between the virtual grounds, and under 2 fF from any network input to a virtual ground.
+   vss shields in the networks, and the channel pitch is 1 um: 72 to 76 fF between the outputs, 15 to
+   17 fF between the virtual grounds, and at most 2.1 fF from any network input to a virtual ground.
 
 Layout script errors that passed
    ``sys.exit`` in a script run by ``klayout -b`` ends with status 0, so a failed build left an old
