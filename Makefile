@@ -8,7 +8,7 @@ export XDG_CACHE_HOME := $(CURDIR)/build/cache
 VVP = build/rtl/cal_cosim.vvp
 PACKAGES = build/python.stamp
 
-.PHONY: all rtl whole calibrated plots test unit signoff blocks compare clean
+.PHONY: all rtl whole calibrated plots test unit signoff blocks compare layout layout-plot clean
 
 all: $(PACKAGES)
 	@echo "make runs the whole circuit at $(CORNER) (about 10 CPU minutes on one core), then the calibrated response over"
@@ -42,8 +42,9 @@ test: unit signoff
 unit: $(VVP) $(PACKAGES)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: $(VVP) $(PACKAGES)
+signoff: $(VVP) $(PACKAGES) layout
 	signoff run signoff/complexfilter.toml
+	signoff run signoff/stage2.toml
 
 # block benches at every corner, results kept in doc/results
 blocks: $(VVP)
@@ -52,6 +53,18 @@ blocks: $(VVP)
 # the filter with every path compensated, cross paths only and none
 compare: $(VVP)
 	$(PYTHON) benches/compare.py
+
+# the drawn stage2, build/layout/stage2.gds, and its picture in doc/
+KLAYOUT = klayout
+
+layout:
+	@command -v $(KLAYOUT) >/dev/null || { echo "error: $(KLAYOUT) not found; make layout needs KLayout" >&2; exit 1; }
+	rm -f build/layout/stage2.gds
+	$(KLAYOUT) -b -r layout/stage2.py
+
+layout-plot:
+	@command -v $(KLAYOUT) >/dev/null || { echo "error: $(KLAYOUT) not found; make layout-plot needs KLayout" >&2; exit 1; }
+	$(KLAYOUT) -b -rd png=doc/stage2_layout.png -r layout/stage2.py
 
 clean:
 	rm -rf build spec
