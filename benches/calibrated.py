@@ -7,6 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import calibration  # noqa: E402
 import circuit  # noqa: E402
+import extracted  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
@@ -36,7 +37,8 @@ def responses(vdd, codes, tag, seeds):
 
 
 def work():
-    vdd = spice.setting()[4]
+    _, _, netlist, _, vdd = spice.setting()
+    extracted.check(netlist.read_text())
     found, done_us = calibration.calibrate(vdd)
     codes = sorted({found, RESET_CODE, *range(max(found - 1, 0), min(found + 1, 31) + 1)})
     seeds = circuit.seeded("ac", circuit.testbench(vdd, found))

@@ -2,7 +2,6 @@
 .include $ROOT/cells/leadr.spice
 .include $ROOT/cells/integrator.spice
 .include $ROOT/cells/stage1.spice
-.include $ROOT/cells/stage2.spice
 .include $ROOT/cells/stage3.spice
 .include $ROOT/cells/filter.spice
 .include $ROOT/cells/replica.spice

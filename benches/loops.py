@@ -6,6 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import circuit  # noqa: E402
+import extracted  # noqa: E402
 import probe  # noqa: E402
 import spice  # noqa: E402
 
@@ -34,6 +35,7 @@ def probed(netlist):
 
 def work():
     folder, _, netlist, _, vdd = spice.setting()
+    extracted.check(netlist.read_text())
     text, probes = probed(netlist)
     probe_netlist = folder / "cells_probed.spice"
     probe_netlist.write_text(text)

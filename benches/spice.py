@@ -120,5 +120,5 @@ def main(work):
     try:
         for key, value in work().items():
             print(f"{key} = {value:.6g}")
-    except SimulationError as error:
+    except RuntimeError as error:
         sys.exit(f"error: {error}")

@@ -6,16 +6,20 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import extracted  # noqa: E402
 import measure  # noqa: E402
 
 TOLERANCE = 0.05
 
 
 def main():
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "startup.txt"
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    path = folder / "startup.txt"
     try:
+        extracted.check((folder / "run.sp").read_text() + (folder / "cells.spice").read_text())
         table = measure.read_table(path, "time")
-    except measure.MeasureError as error:
+    except (OSError, extracted.NotExtracted, measure.MeasureError) as error:
         sys.exit(f"error: {error}")
     if table.shape[1] != 14:
         sys.exit(f"error: {path} has {table.shape[1]} columns, not time, vcm and twelve outputs")

@@ -7,6 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import calibration  # noqa: E402
 import circuit  # noqa: E402
+import extracted  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
@@ -15,7 +16,8 @@ STOP = measure.SETTLE + 4 / measure.CENTRE
 
 
 def work():
-    vdd = spice.setting()[4]
+    _, _, netlist, _, vdd = spice.setting()
+    extracted.check(netlist.read_text())
     code, _ = calibration.calibrate(vdd)
     control = [circuit.SAVE, circuit.OPERATING_POINT, "ac lin 1 4.092meg 4.092meg", "let gain = mag(v(outip,outin))", "print gain"]
     seeds = circuit.seeded("gain", circuit.testbench(vdd, code))
