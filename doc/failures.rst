@@ -163,12 +163,17 @@ Operating points of hundreds of gmin steps
    node voltage of it as a nodeset for its later decks, whose operating points then converge in six
    iterations to the same figures. A calibrated run at slow_cold went from 83 to 47 s.
 
-Schematic of the drawn stage simulated under its extraction's name
-   A bench that included the project's levels after the netlist simulated the schematic stage2, since
-   ngspice takes the later of two definitions, and the loop bench could not find the probes it had put
-   into the extraction. Levels that the netlist defines are no longer included, and each bench of the
-   filter stops unless stage2 in its netlist carries wiring capacitors.
+Two definitions of the drawn stage
+   With stage2 a drawn cell, a bench that also included cells/stage2.spice held two definitions of it,
+   and the include order alone decided which one ran. ngspice 45 keeps the first and ignores the later
+   one with a warning (a two-definition deck gave 1 mA through the first 1 kOhm, not the second 2 kOhm),
+   so nothing failed either way. Levels that the netlist defines are no longer included, and every filter
+   bench stops unless its deck and netlist define stage2 exactly once, with wiring capacitors.
 
+Probes not found in the extraction
+   The loop bench looked for the extracted OTA's nets in lower-case device lines, but Magic writes X in
+   upper case, so it fell back to the schematic's probe names and ngspice found no such device. The search
+   ignores case.
 
 Drawn stage
 -----------
