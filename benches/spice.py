@@ -1,9 +1,5 @@
-"""deck assembly and ngspice runs for the command benches
-
-under signoff the corner's header, the cell netlist and the run folder come from SIGNOFF_HEADER,
-SIGNOFF_NETLIST and SIGNOFF_DIR; run by hand (make targets) they are built here at the corner
-named by CORNER (default typical), with SEED for a mismatch sample
-"""
+"""deck assembly and ngspice runs for the command benches, which signoff starts with the corner's
+header, the cell netlist and the run folder in SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR"""
 import os
 import re
 import subprocess
@@ -11,10 +7,6 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "tools"))
-import corner as corners  # noqa: E402
-
-LEAVES = ["ota", "capbank", "capfixed", "strongarm", "bias"]
 LEVELS = ["leadr", "integrator", "stage1", "stage2", "stage3", "filter", "replica", "calibrator", "complexfilter"]
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 ERROR = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|timestep too small|"
@@ -29,26 +21,19 @@ class SimulationError(RuntimeError):
 
 def setting():
     """run folder, header file, netlist file, corner name and vdd"""
-    if "SIGNOFF_DIR" in os.environ:
-        return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-                os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]))
-    name = os.environ.get("CORNER", "typical")
-    seed = int(os.environ["SEED"]) if os.environ.get("SEED") else None
-    bench = Path(sys.argv[0]).stem
-    folder = ROOT / "build" / "benches" / bench / (name + (f"_seed{seed}" if seed else ""))
-    folder.mkdir(parents=True, exist_ok=True)
-    corners.spiceinit(folder)
-    header = folder / "header.spice"
-    header.write_text(corners.header(name, seed))
-    netlist = folder / "cells.spice"
-    netlist.write_text("\n".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in LEAVES))
-    return folder, header, netlist, name, corners.corners()[name]["vdd"]
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        sys.exit(f"error: {', '.join(missing)} not set; run the bench through signoff "
+                 f"(signoff sim signoff/complexfilter.toml {Path(sys.argv[0]).stem} --corner typical)")
+    folder, header, netlist, name, vdd = (os.environ[name] for name in names)
+    return Path(folder), Path(header), Path(netlist), name, float(vdd)
 
 
 def includes(netlist):
     lines = [f'.include "{ROOT / "cells" / level}.spice"' for level in LEVELS]
     if "sg13g2_buf_4" not in Path(netlist).read_text():
-        lines.insert(0, f'.include "{corners.pdk_root() / STDCELLS}"')
+        lines.insert(0, f'.include "{Path(os.environ["PDK_ROOT"]) / STDCELLS}"')
     return "\n".join(lines)
 
 

@@ -1,7 +1,5 @@
 cal_ctrl co-simulation smoke test
 
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
 .param period = {1 / 16.368e6}
 .param half = {vdd / 2}
 

@@ -1,4 +1,6 @@
-* ota integrator loops and distortion
+ota integrator loops and distortion
+* the common-mode loop is broken between ota_core and ota_sense, which only the ota's own file defines;
+* signoff drops the ota subcircuit from this copy and keeps those two
 .include $ROOT/cells/ota.spice
 
 .param vcm={0.29*vdd}

@@ -1,6 +1,4 @@
-* ota open loop
-.include $ROOT/cells/ota.spice
-
+ota open loop
 .param vcm={0.29*vdd}
 
 vsupply vdd 0 {vdd}

@@ -1,6 +1,4 @@
-* ota start-up from every node at vdd
-.include $ROOT/cells/ota.spice
-.include $ROOT/cells/bias.spice
+ota start-up from every node at vdd
 
 vsupply vdd 0 {vdd}
 vground vss 0 0

@@ -1,8 +1,5 @@
 replica ramp time against code
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/cells/capbank.spice
 .include $ROOT/cells/replica.spice
-.include $ROOT/cells/strongarm.spice
 .param code=13 strobe=0 period=61.0948n start=10n edge=1n
 .option method=gear reltol=1e-4
 

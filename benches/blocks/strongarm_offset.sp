@@ -1,8 +1,5 @@
 strongarm offset on the replica ramp
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/cells/capbank.spice
 .include $ROOT/cells/replica.spice
-.include $ROOT/cells/strongarm.spice
 .param code=13 strobe=0 strobe_at=1.3u period=61.0948n start=10n edge=1n
 .option method=gear reltol=1e-4
 
