@@ -39,9 +39,14 @@ signoff: $(VVP)
 blocks: $(VVP)
 	$(PYTHON) benches/blocks/run.py $(CORNERS)
 
-# the filter with every path compensated, cross paths only and none
-compare: $(VVP)
-	$(PYTHON) benches/compare.py
+# the filter with every path compensated, cross paths only and none, on the parameterised schematic
+COMPARE_CORNERS = typical slow_hot
+
+compare: $(COMPARE_CORNERS:%=compare-%)
+	$(PYTHON) benches/compare_plot.py $(COMPARE_CORNERS)
+
+compare-%: $(VVP)
+	signoff sim signoff/complexfilter.toml compare --schematic --corner $* -j 1 --out build/compare/$*
 
 clean:
 	rm -rf build spec
