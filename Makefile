@@ -7,7 +7,7 @@ export XDG_CACHE_HOME := $(CURDIR)/build/cache
 
 VVP = build/rtl/cal_cosim.vvp
 
-.PHONY: all rtl whole calibrated plots test unit signoff blocks compare clean
+.PHONY: all rtl whole calibrated plots test unit signoff blocks compare crossed clean
 
 all: plots
 
@@ -47,6 +47,11 @@ compare: $(COMPARE_CORNERS:%=compare-%)
 
 compare-%: $(VVP)
 	signoff sim signoff/complexfilter.toml compare --schematic --corner $* -j 1 --out build/compare/$*
+
+# each block's shortest bench once at the crossed corners, outside sign-off
+crossed: $(VVP)
+	signoff validate benches/blocks/crossed.toml
+	$(PYTHON) benches/blocks/crossed.py
 
 clean:
 	rm -rf build spec
