@@ -8,7 +8,7 @@ export XDG_CACHE_HOME := $(CURDIR)/build/cache
 VVP = build/rtl/cal_cosim.vvp
 PACKAGES = build/python.stamp
 
-.PHONY: all rtl whole calibrated plots test unit signoff blocks compare layout layout-plot clean
+.PHONY: all rtl whole calibrated plots test unit signoff blocks compare crossed layout layout-plot clean
 
 all: $(PACKAGES)
 	@echo "make runs the whole circuit at $(CORNER) (about 10 CPU minutes on one core), then the calibrated response over"
@@ -28,10 +28,10 @@ $(VVP): rtl/cal_ctrl.sv rtl/cal_cosim.sv
 	iverilog -g2012 -o $@ -s cal_cosim rtl/cal_ctrl.sv rtl/cal_cosim.sv
 
 # whole circuit and calibrated response at one corner, then their plots
-whole: $(VVP) $(PACKAGES)
+whole: $(VVP) $(PACKAGES) layout
 	signoff sim signoff/complexfilter.toml whole --corner $(CORNER)
 
-calibrated: $(VVP) $(PACKAGES)
+calibrated: $(VVP) $(PACKAGES) layout
 	signoff sim signoff/complexfilter.toml calibrated --corner $(CORNER)
 
 plots: whole calibrated
@@ -47,12 +47,22 @@ signoff: $(VVP) $(PACKAGES) layout
 	signoff run signoff/stage2.toml
 
 # block benches at every corner, results kept in doc/results
-blocks: $(VVP)
+blocks: $(VVP) $(PACKAGES) layout
 	$(PYTHON) benches/blocks/run.py $(CORNERS)
 
-# the filter with every path compensated, cross paths only and none
-compare: $(VVP)
-	$(PYTHON) benches/compare.py
+# the filter with every path compensated, cross paths only and none, on the parameterised schematic
+COMPARE_CORNERS = typical slow_hot
+
+compare: $(COMPARE_CORNERS:%=compare-%)
+	$(PYTHON) benches/compare_plot.py $(COMPARE_CORNERS)
+
+compare-%: $(VVP) $(PACKAGES) layout
+	signoff sim signoff/complexfilter.toml compare --schematic --corner $* -j 1 --out build/compare/$*
+
+# each block's shortest bench once at the crossed corners, outside sign-off
+crossed: $(VVP) $(PACKAGES) layout
+	signoff validate benches/blocks/crossed.toml
+	$(PYTHON) benches/blocks/crossed.py
 
 # the drawn stage2, build/layout/stage2.gds, and its picture in doc/
 KLAYOUT = klayout
