@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 requirements and the plan. They worked by reading and by hand calculation and ran no circuit
-simulation. A second set of cases came from a later reading of the plan and the specification. Each
-finding below is kept with its failing case, its severity, the fix taken into the design and the test or
-run that covers it.
+simulation. Each finding below is kept with its failing case, its severity, the fix taken into the design
+and the test or run that covers it.
+
+Plan
+----
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +73,77 @@ run that covers it.
      - low
      - Both centre figures are 100 abs(f - 4.092 MHz)/4.092 MHz.
      - measurement tests (a low centre gives a positive error)
+
+Later parts of the plan
+-----------------------
+
+The plan's later parts (CI time, the drawn stage, the model, the logic and its flow, the datasheet and the
+fifth-order version) were reviewed in the same way, by reading and by hand calculation with a phasor model of
+the ladder that reproduces the first cut's comparison. These findings keep the numbers of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - 10
+     - A bench that includes the project's levels after the netlist defines stage2 twice once it is drawn,
+       so the include order alone decides whether the schematic or the extraction runs, and nothing
+       fails. (The review assumed ngspice keeps the later definition. ngspice 45 keeps the first and
+       warns, so the hazard is the same with the order reversed.)
+     - high
+     - A bench includes no level that the netlist defines, and every filter bench stops unless stage2 is
+       defined once and carries the extraction's wiring capacitors (benches/extracted.py).
+     - the check in calibrated, thd, loops, noise, startup and whole; row stage_phase_margin
+   * - 11
+     - The CPU budget did not close on the named levers: 238 CPU minutes recorded, about 215 with the
+       obvious cuts, against 130.
+     - high
+     - Measured cost of each bench with its lever: the calibration transient ends at done with a 10 ns
+       step limit; every operating point starts from nodesets of one solved point (283 to 870 gmin
+       iterations became six); loops at the worst code of each mode at 10 points a decade; the THD tone
+       at a 2 ns step over four periods; the whole run's loads clocked only where they are measured.
+     - doc/results/runtimes.txt from the clean-clone run
+   * - 12
+     - The fifth-order version misses the 1.0 dB ripple by the phasor model at the OTA's GBW spread.
+     - medium
+     - Lead compensation of the IF gain stage, the ripple checked by a phasor model over the measured
+       GBW spread before the OTA is sized.
+     - rows ripple5 and supply_current5 (the fifth-order version is not built yet)
+   * - 13
+     - A drawn or plain-sized stage2 keeps R' and its lead capacitors, so the comparison "without
+       compensation" would lose a third of its effect.
+     - medium
+     - make compare runs the parameterised schematic of every stage (stage2 as its own subcircuit
+       stage2_param with lead and cross) and labels its figures schematic.
+     - ``make compare``, doc/results/compare.txt
+   * - 14
+     - Interleaved fingers of the input pair and of the fast error pair would merge the PMOS wells and
+       short the split tails through the taps.
+     - medium
+     - Each pair is a quad of four separate wells, each with its own tap tied to that device's source, at
+       the spacing that the deck requires once it derives its buried layer (3.4 um).
+     - drc and lvs of the drawn stage's configuration
+
+First cut
+---------
+
+Two more cases were found by reading the first cut against the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
      - Image rejection computed as (YI - j YQ)/2 under negative drive cancels the image that I/Q gain
        mismatch moves onto the wanted band. A 10% gain error leaves the image 26 dB down, yet the
        figure reads about 47 dB.
@@ -79,7 +151,7 @@ run that covers it.
      - Under negative drive both parts are taken, and the wanted level is divided by the root sum
        square of A+ = (YI + j YQ)/2 and A- = (YI - j YQ)/2. The whole bench uses the same definition.
      - measurement tests (10% I/Q gain error gives 26 dB); rows image_rejection and function
-   * - 11
+   * - 16
      - The filter can latch with every OTA output at vdd. The virtual grounds follow, every PMOS input
        pair is off, the first-stage outputs fall to vss and the second stages hold their outputs high.
        A CMFB that only steers the first-stage NMOS loads cannot recover.
