@@ -426,7 +426,7 @@ def network():
 PX, PY = 7.0, 6.205
 COLUMNS = "ABCDDCBAABCDDCBA"
 BANKS = {"A": ("outip", "vgin"), "B": ("outin", "vgip"), "C": ("outqp", "vgqn"), "D": ("outqn", "vgqp")}
-TRACKS = {"bot": -0.3, "plate0": 0.45, "plate1": 1.2, "plate2": 3.4, "plate3": 4.15, "plate4": 4.9}
+TRACKS = {"bot": -0.3, "plate0": 0.45, "plate1": 1.2, "top": 1.95, "plate2": 3.4, "plate3": 4.15, "plate4": 4.9}
 
 
 def roles():
@@ -438,7 +438,7 @@ def roles():
     table = {}
     for (slot, r), net in zip(pairs, order):
         table[slot, r] = net
-        table[3 - slot, 19 - r] = "bot" if net == "plate0" else net
+        table[3 - slot, 19 - r] = "top" if net == "plate0" else net
     return table
 
 
