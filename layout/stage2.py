@@ -222,11 +222,12 @@ def cap(size):
 class Field:
     """Parallel buses, one a net, that pins reach by straight stubs at right angles to them. Buses run along x on
     Metal3, reached on Metal2 from below and on Metal4 from above, or along y (vertical) on Metal4, reached on
-    Metal3 from the left and on Metal5 from the right. An empty name leaves a track free."""
+    Metal3 from the left and on Metal5 from the right. An empty name leaves a track free, and "a|b" puts two nets
+    that never overlap on one track."""
 
     def __init__(self, cell, start, nets, vertical=False, pitch=PITCH):
         self.cell, self.vertical = cell, vertical
-        self.at = {net: snap(start + i * pitch) for i, net in enumerate(nets) if net}
+        self.at = {net: snap(start + i * pitch) for i, names in enumerate(nets) for net in names.split("|") if net}
         self.end = start + (len(nets) - 1) * pitch
         self.layers = ("Metal3", "Metal4", "Metal5") if vertical else ("Metal2", "Metal3", "Metal4")
         self.ends, self.stubs = {}, []
@@ -248,6 +249,12 @@ class Field:
                 fail(f"stubs of {net} and {other} cross at {self.xy(along, across)}")
         self.stubs.append((min(across, bus), max(across, bus), net, along, stub))
         self.reach(net, along)
+
+    def free(self, net, along):
+        """True where a via from the bus of net up to Metal5 meets no Metal4 stub of another net."""
+        bus = self.at[net]
+        return all(used != "Metal4" or other == net or abs(place - along) >= 0.7 or high < bus - 0.5 or low > bus + 0.5
+                   for low, high, other, place, used in self.stubs)
 
     def reach(self, net, along):
         low, high = self.ends.get(net, (along, along))
@@ -273,18 +280,37 @@ def group(items, gap):
     return Part(cell, pins)
 
 
-def trunk(cell, net, fields, x):
-    """Join the buses of net in horizontal fields by a Metal4 line at x."""
-    ys = [field.at[net] for field in fields]
+def riser(cell, net, fields, near):
+    """Join the buses of net in horizontal fields by a Metal5 line at the free place nearest to near."""
+    for step in range(400):
+        x = snap(near + (step + 1) // 2 * 0.35 * (-1) ** step)
+        if all(field.free(net, x) for field in fields) and all(abs(x - other) >= 1.0 for other in risers.setdefault(id(cell), [])):
+            break
+    else:
+        fail(f"no free place for the riser of {net} near {near}")
+    risers[id(cell)].append(x)
     for field in fields:
         field.reach(net, x)
-        via(cell, x, field.at[net], "Metal3", "Metal4")
-    wire(cell, "Metal4", [(x, min(ys)), (x, max(ys))])
+        field.stubs.append((field.at[net] - 0.3, field.at[net] + 0.3, net, x, "Metal4"))
+        via(cell, x, field.at[net], "Metal3", "Metal5")
+    wire(cell, "Metal5", [(x, fields[0].at[net]), (x, fields[-1].at[net])])
+
+
+risers = {}
+
+
+def span(items, gap):
+    return sum(item if isinstance(item, float) else item[0].box.width() + gap for item in items) - gap
 
 
 def row(parent, items, x, y, field, flip=False, gap=0.6):
-    """Place (part, {pin: net}) items left to right from x with their origins at height y, facing field."""
-    for part, nets in items:
+    """Place (part, {pin: net}) items left to right from x with their origins at height y, facing field; a number
+    adds that much space."""
+    for item in items:
+        if isinstance(item, float):
+            x += item
+            continue
+        part, nets = item
         x -= part.box.left
         pins = place(parent, part, x, y, flip)
         for name, net in nets.items():
@@ -294,85 +320,95 @@ def row(parent, items, x, y, field, flip=False, gap=0.6):
 
 
 def ota():
-    """The OTA of cells/ota.spice with its pins inp inn outp outn vcm ibias vdd vss on Metal3 at its left edge."""
+    """The OTA of cells/ota.spice with its pins inp inn outp outn vcm ibias vdd vss on Metal3 at its right edge."""
     cell = layout.create_cell("amplifier")
     pmos = lambda w, l, ng=1: mos("pmos", w, l, ng, tap=True)  # noqa: E731
     nmos = lambda w, l, ng=1, tap=False: mos("nmos", w, l, ng, tap)  # noqa: E731
-    chains = [chain(1.0, ZERO, 1), chain(1.0, DEGEN, 1), chain(0.5, *SENSE), chain(0.5, *ERROR), chain(0.5, *SLOW)]
-    passives = [(cap(COMP), {"t": "zerop", "b": "outp"}), (chains[0], {"a": "xp", "b": "zerop"}),
-                (chains[1], {"a": "sourcep", "b": "sourcen"}), (chains[0], {"a": "xn", "b": "zeron"}),
-                (cap(COMP), {"t": "zeron", "b": "outn"}),
-                (cap(SENSE_CAP), {"t": "outp", "b": "cmsense"}), (chains[2], {"a": "outp", "b": "cmsense"}),
-                (chains[2], {"a": "outn", "b": "cmsense"}), (cap(SENSE_CAP), {"t": "outn", "b": "cmsense"}),
-                (chains[3], {"a": "errtailsense", "b": "errtailref"}),
-                (chains[4], {"a": "cmsense", "b": "slowgate"}), (cap(SLOW_CAP), {"t": "slowgate", "b": "vss"})]
+    mirror = lambda w, ng, drain: (pmos(w, 1.0, ng), {"g": "ibias", "s": "vdd", "d": drain})  # noqa: E731
+    tap = (ptap(), {"s": "vss"})
+
+    # passives, slow filter on the left and compensation on the right beside the drivers
+    sense, zero = chain(0.5, *SENSE), chain(1.0, ZERO, 1)
+    passives = [(cap(SLOW_CAP), {"t": "slowgate", "b": "vss"}), (chain(0.5, *SLOW), {"a": "cmsense", "b": "slowgate"}),
+                (cap(SENSE_CAP), {"t": "outp", "b": "cmsense"}), (sense, {"a": "outp", "b": "cmsense"}),
+                (sense, {"a": "outn", "b": "cmsense"}), (cap(SENSE_CAP), {"t": "outn", "b": "cmsense"}),
+                (chain(0.5, *ERROR), {"a": "errtailsense", "b": "errtailref"}),
+                (chain(1.0, DEGEN, 1), {"a": "sourcep", "b": "sourcen"}),
+                (cap(COMP), {"t": "zerop", "b": "outp"}), (zero, {"a": "xp", "b": "zerop"}),
+                (zero, {"a": "xn", "b": "zeron"}), (cap(COMP), {"t": "zeron", "b": "outn"})]
+
+    # nmos: cmfb diode, interdigitated loads, cascodes, drivers
     load = {"p": (nmos(6.0, 0.5), {"g": "cmfb", "s": "vss", "d": "foldp"}),
             "n": (nmos(6.0, 0.5), {"g": "cmfb", "s": "vss", "d": "foldn"})}
-    tap = (ptap(), {"s": "vss"})
-    lower = [tap]
+    lower = [tap, (nmos(1.2, 2.0, 1, True), {"g": "cascode", "s": "vss", "d": "cascode"}),
+             (nmos(5.714, 0.3), {"g": "cascode", "s": "foldcmfb", "d": "cmfb"}),
+             (nmos(12.0, 0.5, 2, True), {"g": "cmfb", "s": "vss", "d": "foldcmfb"}), tap]
     for i, side in enumerate("pnnppnnppnnppn"):
         lower += [load[side]] + [tap] * (i % 4 == 3)
     lower += [tap, (nmos(20.0, 0.3, 4), {"g": "cascode", "s": "foldp", "d": "xp"}),
-              (nmos(20.0, 0.3, 4), {"g": "cascode", "s": "foldn", "d": "xn"}),
-              (nmos(1.2, 2.0, 1, True), {"g": "cascode", "s": "vss", "d": "cascode"}),
+              (nmos(20.0, 0.3, 4), {"g": "cascode", "s": "foldn", "d": "xn"}), tap,
               (nmos(48.0, 0.4, 8, True), {"g": "xp", "s": "vss", "d": "outp"}),
-              (nmos(48.0, 0.4, 8, True), {"g": "xn", "s": "vss", "d": "outn"}),
-              (nmos(5.714, 0.3), {"g": "cascode", "s": "foldcmfb", "d": "cmfb"}),
-              (nmos(12.0, 0.5, 2, True), {"g": "cmfb", "s": "vss", "d": "foldcmfb"})]
-    mirror = lambda drain: {"g": "ibias", "s": "vdd", "d": drain}  # noqa: E731
-    upper = [(pmos(20.0, 1.0, 2), mirror("ibias")), (pmos(20.0, 1.0, 2), mirror("cascode")),
-             (pmos(120.0, 1.0, 12), mirror("sourcep")), (pmos(120.0, 1.0, 12), mirror("sourcen"))]
-    upper += [(pmos(70.0, 1.0, 7), mirror("out" + side)) for side in "pnpnpn"]
-    upper += [(pmos(10.0, 1.0), mirror("errtailsense")), (pmos(10.0, 1.0), mirror("errtailref")),
-              (pmos(60.0, 1.0, 6), mirror("slowtail"))]
+              (nmos(48.0, 0.4, 8, True), {"g": "xn", "s": "vss", "d": "outn"})]
+
+    # pmos with their own bodies, the input quad on the right
     pair = {side: (pmos(30.0, 0.4, 6), {"g": "in" + side, "s": "source" + side, "d": "x" + side}) for side in "pn"}
-    sense = (pmos(10.0, 0.5), {"g": "cmsense", "s": "errtailsense", "d": "cmfb"})
-    middle = [pair["p"], pair["n"], pair["n"], pair["p"], sense,
-              (pmos(10.0, 0.5), {"g": "vcm", "s": "errtailref", "d": "xp"}),
-              (pmos(10.0, 0.5), {"g": "vcm", "s": "errtailref", "d": "xn"}), sense,
-              (pmos(40.0, 1.0, 4), {"g": "vcm", "s": "slowtail", "d": "xp"}),
-              (pmos(80.0, 1.0, 8), {"g": "slowgate", "s": "slowtail", "d": "cmfb"}),
-              (pmos(40.0, 1.0, 4), {"g": "vcm", "s": "slowtail", "d": "xn"}),
-              (pmos(2.0, 0.5), {"g": "slowgate", "s": "cmsense", "d": "slowgate"}),
+    slow = (group([pmos(40.0, 1.0, 2), pmos(80.0, 1.0, 4), pmos(40.0, 1.0, 2)], 0.6),
+            {"g0": "vcm", "d0": "xp", "s0": "slowtail", "g1": "slowgate", "d1": "cmfb", "s1": "slowtail",
+             "g2": "vcm", "d2": "xn", "s2": "slowtail"})
+    sensing = (group([pmos(10.0, 0.5), pmos(10.0, 0.5)], 0.6),
+               {"g0": "cmsense", "d0": "cmfb", "s0": "errtailsense", "g1": "cmsense", "d1": "cmfb", "s1": "errtailsense"})
+    reference = (group([pmos(10.0, 0.5), pmos(10.0, 0.5)], 0.6),
+                 {"g0": "vcm", "d0": "xp", "s0": "errtailref", "g1": "vcm", "d1": "xn", "s1": "errtailref"})
+    middle = [(pmos(2.0, 0.5), {"g": "slowgate", "s": "cmsense", "d": "slowgate"}),
               (pmos(2.0, 0.5), {"g": "cmsense", "s": "slowgate", "d": "cmsense"}),
-              (pmos(70.0, 1.0, 7), mirror("outp")), (pmos(70.0, 1.0, 7), mirror("outn"))]
+              slow, sensing, reference, pair["p"], pair["n"], pair["n"], pair["p"]]
+
+    # mirrors on ibias, all with 20 um fingers but the 10 um error tails
+    upper = [mirror(60.0, 3, "slowtail"), mirror(10.0, 1, "errtailsense"), mirror(10.0, 1, "errtailref"),
+             mirror(20.0, 1, "cascode"), mirror(20.0, 1, "ibias"), mirror(120.0, 6, "sourcep"),
+             mirror(120.0, 6, "sourcen")] + [mirror(140.0, 7, "out" + side) for side in "pnnp"]
+
+    width = 2.0 + max(span(passives, 1.0), span(lower, 0.5), span(middle, 2.9), span(upper, 1.2))
 
     # passives at the bottom, facing up into the lower field
     top = max(part.box.top for part, _ in passives) + 0.5
-    lower_field = Field(cell, top + 4.0, ["zerop", "vss", "zeron", "foldp", "cascode", "foldn", "xp", "cmfb", "xn",
-                                          "outp", "foldcmfb", "outn", "sourcep", "cmsense", "sourcen", "errtailsense",
-                                          "slowgate", "errtailref"])
-    x = 2.0
+    lower_field = Field(cell, top + 4.0, ["slowgate", "errtailsense", "errtailref", "sourcep", "", "sourcen", "",
+                                          "cmsense", "", "zerop", "outp", "", "xp", "cascode", "xn", "", "outn", "zeron",
+                                          "", "foldp", "foldn", "foldcmfb", "", "cmfb", "vss"])
+    x = width - span(passives, 1.0)
     for part, nets in passives:
         pins = place(cell, part, x - part.box.left, top, flip=True)
         for name, net in nets.items():
             lower_field.tap(net, pins[name])
         x += part.box.width() + 1.0
-    width = x
 
     # nmos, upside down above the lower field
-    height = max(part.box.top for part, _ in lower)
-    base = lower_field.end + 1.0 + height
-    width = max(width, row(cell, lower, 2.0, base, lower_field, flip=True, gap=0.5))
+    base = lower_field.end + 1.0 + max(part.box.top for part, _ in lower)
+    row(cell, lower, width - span(lower, 0.5), base, lower_field, flip=True, gap=0.5)
 
-    # pmos with their own wells, facing up into the upper field
+    # pmos facing up into the upper field, mirrors upside down above it
     base += max(-part.box.bottom for part, _ in lower) + 2.0 + max(-part.box.bottom for part, _ in middle)
     upper_field = Field(cell, base + max(part.box.top for part, _ in middle) + 1.0,
-                        ["vdd", "", "inp", "", "vcm", "", "inn", "", "slowtail", "xp", "cmsense", "xn", "cmfb", "sourcep", "slowgate",
-                         "sourcen", "errtailsense", "cascode", "errtailref", "outp", "ibias", "outn"])
-    width = max(width, row(cell, middle, 2.0, base, upper_field, gap=2.9))
+                        ["inp", "", "inn", "", "sourcep", "vcm", "sourcen", "", "xp", "vdd", "xn", "", "slowgate",
+                         "cmsense", "", "cmfb", "", "errtailsense", "errtailref", "slowtail", "cascode", "outp", "ibias",
+                         "outn"])
+    row(cell, middle, width - span(middle, 2.9), base, upper_field, gap=2.9)
     base = upper_field.end + 1.0 + max(part.box.top for part, _ in upper)
-    width = max(width, row(cell, upper, 2.0, base, upper_field, flip=True, gap=1.2))
+    row(cell, upper, width - span(upper, 1.2), base, upper_field, flip=True, gap=1.2)
 
-    # buses shared by the two fields, then the pins
-    for i, net in enumerate(["sourcep", "sourcen", "xp", "xn", "cascode", "outp", "outn", "errtailsense", "errtailref",
-                             "cmfb", "cmsense", "slowgate"]):
-        trunk(cell, net, [lower_field, upper_field], width + 1.0 + i * PITCH)
-    pins = {net: upper_field.reach(net, 0.0) for net in ["inp", "inn", "outp", "outn", "vcm", "ibias", "vdd"]}
-    pins["vss"] = lower_field.reach("vss", 0.0)
+    # risers between the fields, each near its pins
+    fields = [lower_field, upper_field]
+    for net in ["cmfb", "xp", "xn", "cascode", "sourcep", "sourcen", "errtailsense", "errtailref", "cmsense", "slowgate",
+                "outp", "outn"]:
+        spans = [field.ends[net] for field in fields]
+        riser(cell, net, fields, (max(low for low, _ in spans) + min(high for _, high in spans)) / 2)
+
+    pins = {net: upper_field.reach(net, width) for net in ["inp", "inn", "outp", "outn", "vcm", "ibias", "vdd"]}
+    pins["vss"] = lower_field.reach("vss", width)
     lower_field.draw()
     upper_field.draw()
     return Part(cell, pins)
+
 
 
 def bank(reach, below):
@@ -424,6 +460,7 @@ def network():
 
 # capacitor array: sixteen columns of twenty units (ABCD DCBA twice) in a ring of dummies
 PX, PY = 7.0, 6.205
+AXIS = 1.5
 COLUMNS = "ABCDDCBAABCDDCBA"
 BANKS = {"A": ("outip", "vgin"), "B": ("outin", "vgip"), "C": ("outqp", "vgqn"), "D": ("outqn", "vgqp")}
 TRACKS = {"bot": -0.3, "plate0": 0.45, "plate1": 1.2, "top": 1.95, "plate2": 3.4, "plate3": 4.15, "plate4": 4.9}
@@ -458,7 +495,7 @@ def array(cell, x0, y0):
         for r in range(1, 21):
             net = table[slot, r - 1]
             y = y0 + r * PY + middle
-            via(cell, x + TRACKS[net], y, "Metal4", "Metal5")
+            via(cell, x + TRACKS[net], y, "Metal3", "Metal5")
             units.setdefault(net, []).append(y)
         rect(cell, "TopMetal1", x + middle - 1, y0 + PY + 0.405, x + middle + 1, y0 + 20 * PY + UNIT - 0.405)
         columns[name].append((x, units))
@@ -480,16 +517,19 @@ def array(cell, x0, y0):
 
 def stage():
     top = layout.create_cell("stage2")
-    channel = Field(top, 0.0, ["vss", "outip", "b0", "outin", "b1", "", "vgip", "", "b2", "", "vgin", "", "vdd", "outqp",
-                               "b3", "outqn", "b4", "", "vgqp", "", "vcm", "", "vgqn"], vertical=True, pitch=1.0)
+    amplifier, resistors = ota(), network()
+
+    # channel between the OTAs and the banks: outputs beside static nets, the I and Q virtual grounds share tracks
+    channel = Field(top, amplifier.box.right + 3.0, ["vcm", "vdd", "outip", "b0", "outin", "b1", "outqp", "b2", "outqn",
+                                                     "b3", "b4", "vss", "vgip|vgqp", "", "vgin|vgqn"], vertical=True, pitch=1.0)
     left = channel.end + 3.0
     height = 21 * PY + UNIT
     x0 = left + 2.6
     columns = array(top, x0, -height / 2)
-    amplifier, resistors = ota(), network()
 
     # each half, away from the array: track exits, top-plate buses, the near bank with its row above its field,
-    # the far bank with its row below, the OTA and its networks; the Q half mirrors the I half
+    # the far bank with its row below, then the networks; the OTA sits beside the banks with its inputs level with
+    # them, and the Q half mirrors the I half
     for sign, near, far, i, o, side in [(1, "A", "B", "vgip", "vgin", "i"), (-1, "C", "D", "vgqp", "vgqn", "q")]:
         flip = sign < 0
         exit = height / 2 + 1.6
@@ -504,8 +544,11 @@ def stage():
             base += part.box.top + 2.0
             for x, units in columns[name]:
                 for net, ys in units.items():
-                    start = max(ys) if flip else min(ys)
-                    wire(top, "Metal4", [(x + TRACKS[net], start), (x + TRACKS[net], sign * exit)])
+                    # tracks run on Metal3 under the units and change to Metal4 under the dummy row
+                    start, edge = max(ys) if flip else min(ys), sign * (height / 2 - snap(UNIT / 2))
+                    wire(top, "Metal3", [(x + TRACKS[net], start), (x + TRACKS[net], edge)])
+                    via(top, x + TRACKS[net], edge, "Metal3", "Metal4")
+                    wire(top, "Metal4", [(x + TRACKS[net], edge), (x + TRACKS[net], sign * exit)])
                     via(top, x + TRACKS[net], sign * exit, *sorted(("Metal4", down), key=STACK.index))
                     wire(top, down, [(x + TRACKS[net], sign * exit), (x + TRACKS[net], bus[net])])
                     via(top, x + TRACKS[net], bus[net], *sorted(("Metal3", down), key=STACK.index))
@@ -519,14 +562,7 @@ def stage():
             for net, target in [("top", out), ("bot", vg), ("vss", "vss"), ("vdd", "vdd")] + [(f"b{k}", f"b{k}") for k in range(5)]:
                 channel.tap(target, pins[net])
 
-        # amplifier and networks
-        y = base + 1.0 - amplifier.box.bottom
-        pins = place(top, amplifier, left, sign * y, flip=flip)
-        for net, target in [("inp", i), ("inn", o), ("outp", f"out{side}p"), ("outn", f"out{side}n"), ("vcm", "vcm"),
-                            ("vdd", "vdd"), ("vss", "vss")]:
-            channel.tap(target, pins[net])
-        label(top, "Metal3", f"ib{side}", *pins["ibias"][:2])
-        y += amplifier.box.top + 3.0 - resistors.box.bottom
+        y = base + 1.0 - resistors.box.bottom
         pins = place(top, resistors, left, sign * y, flip=flip)
         other = "q" if side == "i" else "i"
         cross = {"px": f"out{other}n" if side == "i" else f"out{other}p", "nx": f"out{other}p" if side == "i" else f"out{other}n"}
@@ -535,6 +571,12 @@ def stage():
         ports = {"p1": f"a{side}p", "n1": f"a{side}n", "p2": f"b{side}n", "n2": f"b{side}p"}
         for net, port in ports.items():
             label(top, "Metal3", port, *pins[net][:2])
+
+        pins = place(top, amplifier, 0.0, sign * (AXIS - amplifier.box.bottom), flip=flip)
+        for net, target in [("inp", i), ("inn", o), ("outp", f"out{side}p"), ("outn", f"out{side}n"), ("vcm", "vcm"),
+                            ("vdd", "vdd"), ("vss", "vss")]:
+            channel.tap(target, pins[net])
+        label(top, "Metal3", f"ib{side}", *pins["ibias"][:2])
 
     channel.draw()
     for net in ["vss", "vdd", "vcm", "b0", "b1", "b2", "b3", "b4", "outip", "outin", "outqp", "outqn"]:
