@@ -150,7 +150,7 @@ def mos(kind, w, l, ng=1, tap=False):
     # drains
     for box in drains:
         x = box.center().x
-        levels = [h / 2] if h < 1 else [0.25 + i * (h - 0.5) / int((h - 0.5) / 0.6) for i in range(int((h - 0.5) / 0.6) + 1)]
+        levels = [h / 2] if h < 1 else [snap(0.25 + i * (h - 0.5) / int((h - 0.5) / 0.6)) for i in range(int((h - 0.5) / 0.6) + 1)]
         for y in levels:
             rect(cell, "Metal1", x - 0.125, y - 0.21, x + 0.125, y + 0.21)
             rect(cell, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
@@ -159,7 +159,9 @@ def mos(kind, w, l, ng=1, tap=False):
     rect(cell, "Metal2", drains[0].center().x - 0.15, h + 0.65, drains[-1].center().x + 0.15, h + 1.05)
 
     if tap:
-        cell.insert(pya.DCellInstArray(pcell("ntap1" if kind == "pmos" else "ptap1", w=1.0, l=1.0).cell_index(),
+        # a tap as tall as the fingers keeps every finger within the 20 um of LU.a
+        length = h + 0.12 if kind == "pmos" and h > 10 else 1.0
+        cell.insert(pya.DCellInstArray(pcell("ntap1" if kind == "pmos" else "ptap1", w=1.0, l=length).cell_index(),
                                        pya.DTrans(pya.DVector(snap(right + 0.6), -1.05))))
         if kind == "pmos":
             # the well reaches 1 um past the tap's own nBuLay, so that the nBuLay which the deck derives under
