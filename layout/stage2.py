@@ -376,7 +376,7 @@ def ota():
     top = max(part.box.top for part, _ in passives) + 0.5
     lower_field = Field(cell, top + 4.0, ["slowgate", "errtailsense", "errtailref", "sourcep", "", "sourcen", "",
                                           "cmsense", "", "zerop", "outp", "", "xp", "cascode", "xn", "", "outn", "zeron",
-                                          "", "foldp", "foldn", "foldcmfb", "", "cmfb", "vss"])
+                                          "", "foldp", "foldn", "foldcmfb", "", "cmfb", "", "vss"])
     x = width - span(passives, 1.0)
     for part, nets in passives:
         pins = place(cell, part, x - part.box.left, top, flip=True)
@@ -391,9 +391,9 @@ def ota():
     # pmos facing up into the upper field, mirrors upside down above it
     base += max(-part.box.bottom for part, _ in lower) + 2.0 + max(-part.box.bottom for part, _ in middle)
     upper_field = Field(cell, base + max(part.box.top for part, _ in middle) + 1.0,
-                        ["inp", "", "inn", "", "sourcep", "vcm", "sourcen", "", "xp", "vdd", "xn", "", "slowgate",
-                         "cmsense", "", "cmfb", "", "errtailsense", "errtailref", "slowtail", "cascode", "outp", "ibias",
-                         "outn"])
+                        ["inp", "", "inn", "", "sourcep", "sourcen", "", "xp", "", "vcm", "", "xn", "", "slowgate",
+                         "cmsense", "", "cmfb", "", "errtailsense", "errtailref", "slowtail", "cascode", "", "outp", "",
+                         "ibias", "", "outn", "", "vdd"])
     row(cell, middle, width - span(middle, 2.9), base, upper_field, gap=2.9)
     base = upper_field.end + 1.0 + max(part.box.top for part, _ in upper)
     row(cell, upper, width - span(upper, 1.2), base, upper_field, flip=True, gap=1.2)
@@ -446,7 +446,7 @@ def network():
     cell = layout.create_cell("network")
     field = Field(cell, 0.0, ["p1", "n1", "p2", "n2", "px", "nx", "vss0", "", "vgn", "", "vss1", "", "vgp", "", "vss2"])
     items = []
-    for side, resistor, lead in [("1", NETWORK, LEAD), ("2", NETWORK, LEAD), ("x", NETWORK_CROSS, LEAD_CROSS)]:
+    for side, resistor, lead in [("x", NETWORK_CROSS, LEAD_CROSS), ("1", NETWORK, LEAD), ("2", NETWORK, LEAD)]:
         segments = chain(1.0, *resistor)
         items += [(segments, {"a": "p" + side, "b": "vgp"}), (cap(lead), {"t": "p" + side, "b": "vgp"}),
                   (cap(lead), {"t": "n" + side, "b": "vgn"}), (segments, {"a": "n" + side, "b": "vgn"})]
@@ -522,8 +522,9 @@ def stage():
     amplifier, resistors = ota(), network()
 
     # channel between the OTAs and the banks: outputs beside static nets, the I and Q virtual grounds share tracks
-    channel = Field(top, amplifier.box.right + 3.0, ["vcm", "vdd", "outip", "b0", "outin", "b1", "outqp", "b2", "outqn",
-                                                     "b3", "b4", "vss", "vgip|vgqp", "", "vgin|vgqn"], vertical=True, pitch=1.0)
+    channel = Field(top, amplifier.box.right + 3.0, ["vcm", "vdd", "b0", "b1", "b2", "b3", "b4", "", "outip", "",
+                                                     "outqp", "", "outin", "", "outqn", "", "vss", "", "vgip|vgqp", "",
+                                                     "vgin|vgqn"], vertical=True, pitch=1.0)
     left = channel.end + 3.0
     height = 21 * PY + UNIT
     x0 = left + 2.6
