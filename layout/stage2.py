@@ -463,7 +463,7 @@ def network():
 # capacitor array: sixteen columns of twenty units (ABCD DCBA twice) in a ring of dummies
 PX, PY = 7.0, 6.205
 AXIS = 1.5
-COLUMNS = "ABCDDCBAABCDDCBA"
+COLUMNS = "ACBDDBCAACBDDBCA"
 BANKS = {"A": ("outip", "vgin"), "B": ("outin", "vgip"), "C": ("outqp", "vgqn"), "D": ("outqn", "vgqp")}
 TRACKS = {"bot": -0.3, "plate0": 0.45, "plate1": 1.2, "top": 1.95, "plate2": 3.4, "plate3": 4.15, "plate4": 4.9}
 
