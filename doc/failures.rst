@@ -213,3 +213,36 @@ Layout script errors that passed
    ``sys.exit`` in a script run by ``klayout -b`` ends with status 0, so a failed build left an old
    GDS in place with make reporting success. The script stops the process with status 1 and an error,
    and make layout deletes the old GDS first.
+
+Fixed part one unit too large
+   With the fixed part at 48 units, bit 0's point-symmetric partner was still drawn as a fixed unit, so
+   each bank held 80 units against the 79 of the schematic. That slot is now a dummy whose bottom plate
+   has its own track to the bank's top-plate bus, so both plates sit on the output and LVS drops it.
+
+Wiring that loaded the OTAs
+   The extraction summed 254 to 267 fF of wiring on each virtual ground, 350 to 430 fF on each output,
+   130 to 150 fF on the first-stage outputs and 174 fF on cmfb, and the stage bench gave 52.4 degrees of
+   common-mode margin at fast_cold. The OTAs and networks sat at the far ends of a 568 um stage and every
+   net ran through one channel. Removing single nets' wiring from the extraction showed that cmfb set the
+   common-mode margin (70 degrees without it, 61 without its 19 fF to the input pair's tail beside it),
+   and that the outputs and first-stage outputs set the differential margin. Each OTA now sits beside its
+   banks with its input field level with them, and the networks sit above the far bank. Inside the OTA
+   the mirrors have 20 um fingers, so that the OTA is 151 um wide instead of 187, the risers between its
+   two fields sit at their nets' pins instead of in a bundle at the edge, and cmfb and the first-stage
+   outputs have free tracks beside them. The bank tracks run on Metal3 under the units, which took 30 fF
+   off each virtual ground. The stage bench on the extraction now gives at least 64.2 degrees.
+
+Differential partners side by side in the array
+   Columns in the order ABCD DCBA put each integrator's two banks side by side four times, which gave
+   39 fF between outip and outin and 17 fF between the virtual grounds, both doubled in the differential
+   loop. The order ACBD DBCA puts an I bank beside a Q bank instead and keeps every bank's centroid at
+   the array's centre: 17 and 5 fF.
+
+Latch-up spacing of tall PMOS fingers
+   With 20 um fingers the far end of a finger lay more than 20 um from the well tap at the device's
+   corner (LU.a). A PMOS with fingers over 10 um gets a tap as tall as its fingers.
+
+Drain vias off the grid
+   The drain contacts of a 20 um finger were spaced 0.609 um, and rounding each edge of a Via1 to the
+   5 nm grid gave 0.185 and 0.195 um cuts (V1.a). The contact heights are rounded before the cuts are
+   drawn.

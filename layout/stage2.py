@@ -607,4 +607,5 @@ if "png" in globals():
         item.next()
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, round(1100 * top.dbbox().width() / top.dbbox().height()), 1100)
+    scale = 900 / max(top.dbbox().width(), top.dbbox().height())
+    view.save_image(png, round(scale * top.dbbox().width()), round(scale * top.dbbox().height()))
