@@ -220,17 +220,22 @@ Fixed part one unit too large
    has its own track to the bank's top-plate bus, so both plates sit on the output and LVS drops it.
 
 Wiring that loaded the OTAs
-   The extraction summed 254 to 267 fF of wiring on each virtual ground, 350 to 430 fF on each output,
-   130 to 150 fF on the first-stage outputs and 174 fF on cmfb, and the stage bench gave 52.4 degrees of
-   common-mode margin at fast_cold. The OTAs and networks sat at the far ends of a 568 um stage and every
-   net ran through one channel. Removing single nets' wiring from the extraction showed that cmfb set the
-   common-mode margin (70 degrees without it, 61 without its 19 fF to the input pair's tail beside it),
-   and that the outputs and first-stage outputs set the differential margin. Each OTA now sits beside its
-   banks with its input field level with them, and the networks sit above the far bank. Inside the OTA
-   the mirrors have 20 um fingers, so that the OTA is 151 um wide instead of 187, the risers between its
-   two fields sit at their nets' pins instead of in a bundle at the edge, and cmfb and the first-stage
-   outputs have free tracks beside them. The bank tracks run on Metal3 under the units, which took 30 fF
-   off each virtual ground. The stage bench on the extraction now gives at least 64.2 degrees.
+   The extraction of the first drawn stage (``signoff extract``, wiring capacitors summed per net) held
+   252 to 265 fF on each virtual ground, 373 to 448 fF on each output, 116 to 132 fF on the first-stage
+   outputs and 157 fF on cmfb, and the stage bench on it gave 52.4 degrees of common-mode margin at
+   fast_cold. The OTAs and networks sat at the far ends of a 568 um stage and every net ran through one
+   channel. Removing single nets' wiring from the extraction showed that cmfb set the common-mode margin
+   (70 degrees without it, 61 without its 19 fF to the input pair's tail beside it), and that the outputs
+   and first-stage outputs set the differential margin. Each OTA now sits beside its banks with its input
+   field level with them, and the networks sit above the far bank. Inside the OTA the mirrors have 20 um
+   fingers, so that the OTA is 151 um wide instead of 187, the risers between its two fields sit at their
+   nets' pins instead of in a bundle at the edge, and cmfb and the first-stage outputs have free tracks
+   beside them. The bank tracks run on Metal3 under the units, which took 30 fF off each virtual ground.
+   The extraction now holds 214 to 224 fF on each virtual ground, 235 to 278 fF on each output, 44 to 46
+   fF on the first-stage outputs and 56 fF on cmfb, and the stage bench on it gives 64.2 degrees at
+   fast_cold and 66.2 to 66.9 degrees at typical, slow_cold and slow_hot. About 90 fF of each virtual
+   ground's figure lies across its own bank (to the bank's switched plates and output), as does about 60
+   fF of each output's.
 
 Differential partners side by side in the array
    Columns in the order ABCD DCBA put each integrator's two banks side by side four times, which gave
