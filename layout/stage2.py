@@ -282,15 +282,16 @@ def group(items, gap):
     return Part(cell, pins)
 
 
-def riser(cell, net, fields, near):
-    """Join the buses of net in horizontal fields by a Metal5 line at the free place nearest to near."""
+def riser(cell, net, fields, near, taken):
+    """Join the buses of net in horizontal fields by a Metal5 line at the free place nearest to near, at least 1 um
+    from the places taken by other risers."""
     for step in range(400):
         x = snap(near + (step + 1) // 2 * 0.35 * (-1) ** step)
-        if all(field.free(net, x) for field in fields) and all(abs(x - other) >= 1.0 for other in risers.setdefault(id(cell), [])):
+        if all(field.free(net, x) for field in fields) and all(abs(x - other) >= 1.0 for other in taken):
             break
     else:
         fail(f"no free place for the riser of {net} near {near}")
-    risers[id(cell)].append(x)
+    taken.append(x)
     for field in fields:
         field.reach(net, x)
         field.stubs.append((field.at[net] - 0.3, field.at[net] + 0.3, net, x, "Metal4"))
@@ -298,21 +299,13 @@ def riser(cell, net, fields, near):
     wire(cell, "Metal5", [(x, fields[0].at[net]), (x, fields[-1].at[net])])
 
 
-risers = {}
-
-
 def span(items, gap):
-    return sum(item if isinstance(item, float) else item[0].box.width() + gap for item in items) - gap
+    return sum(part.box.width() + gap for part, _ in items) - gap
 
 
 def row(parent, items, x, y, field, flip=False, gap=0.6):
-    """Place (part, {pin: net}) items left to right from x with their origins at height y, facing field; a number
-    adds that much space."""
-    for item in items:
-        if isinstance(item, float):
-            x += item
-            continue
-        part, nets = item
+    """Place (part, {pin: net}) items left to right from x with their origins at height y, facing field."""
+    for part, nets in items:
         x -= part.box.left
         pins = place(parent, part, x, y, flip)
         for name, net in nets.items():
@@ -399,11 +392,11 @@ def ota():
     row(cell, upper, width - span(upper, 1.2), base, upper_field, flip=True, gap=1.2)
 
     # risers between the fields, each near its pins
-    fields = [lower_field, upper_field]
+    fields, taken = [lower_field, upper_field], []
     for net in ["cmfb", "xp", "xn", "cascode", "sourcep", "sourcen", "errtailsense", "errtailref", "cmsense", "slowgate",
                 "outp", "outn"]:
         spans = [field.ends[net] for field in fields]
-        riser(cell, net, fields, (max(low for low, _ in spans) + min(high for _, high in spans)) / 2)
+        riser(cell, net, fields, (max(low for low, _ in spans) + min(high for _, high in spans)) / 2, taken)
 
     pins = {net: upper_field.reach(net, width) for net in ["inp", "inn", "outp", "outn", "vcm", "ibias", "vdd"]}
     pins["vss"] = lower_field.reach("vss", width)
@@ -460,7 +453,8 @@ def network():
     return Part(cell, pins)
 
 
-# capacitor array: sixteen columns of twenty units (ABCD DCBA twice) in a ring of dummies
+# capacitor array: sixteen columns of twenty units (ACBD DBCA twice, so that no bank sits beside its differential
+# partner) in a ring of dummies; the OTAs keep AXIS from the stage's axis
 PX, PY = 7.0, 6.205
 AXIS = 1.5
 COLUMNS = "ACBDDBCAACBDDBCA"
@@ -470,7 +464,8 @@ TRACKS = {"bot": -0.3, "plate0": 0.45, "plate1": 1.2, "top": 1.95, "plate2": 3.4
 
 def roles():
     """{(column slot 0 to 3, row 0 to 19): bottom plate net} for each bank. Bits and the fixed part take units in
-    pairs placed point-symmetrically about the array's centre; bit 0 pairs with a fixed unit."""
+    pairs placed point-symmetrically about the array's centre. Bit 0's partner is a dummy whose bottom plate goes to
+    the bank's top-plate bus, so that LVS drops it as shorted."""
     pairs = sorted(((slot, r) for slot in (0, 1) for r in range(20)), key=lambda unit: (abs(unit[1] - 9.5), -unit[0]))
     order = ["plate0", "plate1", "plate2", "plate2"] + ["plate3"] * 4
     order += ["plate4" if j % 4 == j // 4 % 4 else "bot" for j in range(32)]
@@ -521,7 +516,8 @@ def stage():
     top = layout.create_cell("stage2")
     amplifier, resistors = ota(), network()
 
-    # channel between the OTAs and the banks: outputs beside static nets, the I and Q virtual grounds share tracks
+    # channel between the OTAs and the banks: a free track on each side of an output, and the I and Q virtual
+    # grounds on shared tracks
     channel = Field(top, amplifier.box.right + 3.0, ["vcm", "vdd", "b0", "b1", "b2", "b3", "b4", "", "outip", "",
                                                      "outqp", "", "outin", "", "outqn", "", "vss", "", "vgip|vgqp", "",
                                                      "vgin|vgqn"], vertical=True, pitch=1.0)
