@@ -58,38 +58,42 @@ The filter with its compensation switched off in parts (`make compare`, schemati
 
 | Command | What it does |
 |---|---|
-| `make` | the whole circuit at typical (supply ramp, reset, calibration, tones at +4.092 and -4.092 MHz) and the plots of doc/ |
-| `make test` | the measurement unit tests, then `signoff run signoff/complexfilter.toml` over every corner and mismatch sample |
-| `make compare` | the calibrated filter with every path compensated, the cross paths only and none, at typical and slow_hot |
-| `make blocks` | block benches outside sign-off (OTA open loop and in place, bank codes, replica ramp, StrongARM offset) at every corner |
+| `make` | installs the Python packages it imports, draws stage2, runs the whole circuit at typical (supply ramp, reset, calibration, tones at +4.092 and -4.092 MHz) and the calibrated response, and draws the plots of doc/ |
+| `make test` | the measurement unit tests, then `signoff run` on signoff/complexfilter.toml and signoff/stage2.toml over every corner and mismatch sample |
+| `make layout` | draws stage2 from the kit's PCells into build/layout/stage2.gds (`make layout-plot` redraws doc/stage2_layout.png) |
+| `make compare` | the calibrated filter with every path compensated, the cross paths only and none, at typical and slow_hot, on the parameterised schematic |
+| `make blocks` | block benches outside sign-off (OTA open loop and in place, bank codes, replica ramp, StrongARM offset, co-simulation) at every corner |
+| `make crossed` | each block's shortest bench at the crossed corners of the specification's ranges, outside sign-off |
 
-`CORNER=slow_cold make` runs the whole circuit at another corner. Results of `make blocks` and
-`make compare` are written to doc/results/, failures included.
+`CORNER=slow_cold make` runs the whole circuit at another corner. Results of `make blocks`, `make compare`
+and `make crossed` are written to doc/results/, failures included.
 
 ## Requirements
 
 | Tool | Use |
 |---|---|
-| IHP SG13G2 kit under `PDK_ROOT` (ihp-sg13g2) | device models, standard cells |
+| IHP SG13G2 kit under `PDK_ROOT` (ihp-sg13g2) | device models, standard cells, KLayout PCells and the DRC and LVS decks |
 | ngspice 45 with XSPICE d_cosim and Icarus' libvvp (ivlng) | every bench |
 | Icarus Verilog 13 (iverilog, vvp) | cal_ctrl, compiled for co-simulation |
-| signoff | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
+| KLayout 0.30 | layout/stage2.py, the drawn stage |
+| signoff | the project's sign-off, with Magic and Netgen for the drawn stage's extraction and LVS; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | Python 3.11 with numpy, matplotlib, pytest (requirements.txt) | measurement code, bench scripts, plots, tests |
 
-A missing kit, tool or build product stops a bench with an error that names it. `.ci/run` installs the
-Python packages and runs `make test`.
+A missing kit, tool or build product stops a bench with an error that names it. `make` and `.ci/run`
+install the Python packages of requirements.txt before anything runs.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block: ota, capbank, strongarm, bias (the leaf cells that sign-off lists), and integrator, leadr, stage1 to stage3, filter, replica, calibrator, complexfilter above them |
+| cells/ | one SPICE subcircuit a block: ota, capbank, capfixed, strongarm, slicer, bias and stage2 (the cells that sign-off lists, stage2 drawn), and integrator, leadr, stage1, stage3, filter, replica, calibrator, complexfilter above them |
+| layout/ | stage2.py, the drawn stage |
 | rtl/ | cal_ctrl.sv (the search) and cal_cosim.sv (its wrapper for d_cosim) |
-| benches/ | sign-off benches (calibrated, thd, whole, loops, noise, startup) and block benches in benches/blocks/ |
-| tools/ | measurement code (measure.py), corner headers for plain decks |
+| benches/ | sign-off benches (calibrated, thd, whole, loops, noise, startup, stage) and block benches in benches/blocks/ |
+| tools/ | measurement code (measure.py) and the run-time table of a sign-off run |
 | tests/ | measurement tests, their cases, and planted faults in tests/faults/ |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, plots and recorded results |
+| signoff/ | the configurations, the locked limits and the pending list |
+| doc/ | design, design review, design failures, plots and recorded results |
 
 ## Open items
 
