@@ -1,24 +1,53 @@
-"""run time of each bench of a signoff run, from the times its run folders were written
+"""run time of each bench, fault and drawn check of sign-off runs, from the times their run folders
+were written and from report.json
 
-usage: python3 tools/runtimes.py [OUT]   (default build/signoff/complexfilter)
-each ngspice run has one thread, so a run's wall time stands for its cpu time
-"""
+usage: python3 tools/runtimes.py [OUT ...]   (default build/signoff/complexfilter build/signoff/stage2)
+each ngspice run has one thread, so a run's wall time stands for its cpu time; the drawn checks give
+their own seconds"""
+import json
 import sys
 from collections import defaultdict
 from pathlib import Path
 
-out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/complexfilter")
-folders = sorted((out / "spec").glob("*/*/"))
-if not folders:
-    sys.exit(f"error: no run folders under {out / 'spec'}")
-times = defaultdict(list)
-for folder in folders:
-    start = next((folder / name for name in ("command.log.cmd", "run.log.cmd") if (folder / name).exists()), None)
-    end = max((path.stat().st_mtime for path in folder.iterdir() if path.is_file()), default=None)
-    if start is None or end is None:
+DRAWN = ["drc", "lvs", "pex"]
+
+
+def minutes(folder):
+    files = [path for path in folder.rglob("*") if path.is_file()]
+    starts = [path for path in files if path.name.endswith(".cmd")]
+    if not starts:
         sys.exit(f"error: {folder} holds no command line to time from")
-    times[folder.parent.name].append((end - start.stat().st_mtime) / 60)
-print("bench        runs  mean_min  max_min  total_min")
-for bench, minutes in sorted(times.items()):
-    print(f"{bench:<12} {len(minutes):>4}  {sum(minutes) / len(minutes):8.2f}  {max(minutes):7.2f}  {sum(minutes):9.1f}")
-print(f"all          {sum(map(len, times.values())):>4}  {'':8}  {'':7}  {sum(map(sum, times.values())):9.1f}")
+    return (max(path.stat().st_mtime for path in files) - min(path.stat().st_mtime for path in starts)) / 60
+
+
+def table(out):
+    folders = sorted((out / "spec").glob("*/*/"))
+    if not folders:
+        sys.exit(f"error: no run folders under {out / 'spec'}")
+    times = defaultdict(list)
+    for folder in folders:
+        times[folder.parent.name].append(minutes(folder))
+    for folder in sorted((out / "faults").glob("*/")):
+        times[f"fault {folder.name}"].append(minutes(folder))
+    report = out / "report.json"
+    if not report.exists():
+        sys.exit(f"error: {report} is missing")
+    checks = json.loads(report.read_text())["checks"]
+    for name in DRAWN:
+        if name in checks and checks[name]["status"] != "n/a":
+            times[name].append(checks[name]["seconds"] / 60)
+    return times
+
+
+def main(outs):
+    total = 0.0
+    print("configuration  bench or check                runs  mean_min  max_min  total_min")
+    for out in outs:
+        for bench, values in sorted(table(out).items()):
+            total += sum(values)
+            print(f"{out.name:<14} {bench:<28} {len(values):>5}  {sum(values) / len(values):8.2f}  {max(values):7.2f}  {sum(values):9.1f}")
+    print(f"{'all':<14} {'':<28} {'':>5}  {'':8}  {'':7}  {total:9.1f}")
+
+
+if __name__ == "__main__":
+    main([Path(argument) for argument in sys.argv[1:]] or [Path("build/signoff/complexfilter"), Path("build/signoff/stage2")])
