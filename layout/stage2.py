@@ -410,8 +410,10 @@ def bank(reach, below):
     """The switches, ties and inverters of one bank of cells/capbank.spice above its field, or below it. The buses
     of top, bot, b0 to b4, vss and vdd end at the left edge; reach gives the places {net: [x]} where the array lands."""
     cell = layout.create_cell("bank")
-    nets = ["top", "vdd", "", "bot", "", "vss"] + [f"plate{k}" for k in range(5)] + [f"b{k}" for k in range(5)]
-    field = Field(cell, 0.0, nets + [f"bn{k}" for k in range(5)])
+    # each plate between two code lines, which are quiet, and top nearest the row, whose ties reach it many times
+    nets = ["top", "vdd", "", "bot", "", "vss"] + [net for k in range(5) for net in (f"plate{k}", f"b{k}")]
+    nets += [f"bn{k}" for k in range(5)]
+    field = Field(cell, 0.0, nets if below else nets[::-1])
     items = []
     for k in range(5):
         items += [(mos("nmos", 0.8 * 2 ** k, 0.13, 2 ** k), {"g": f"b{k}", "d": f"plate{k}", "s": "bot"}),
@@ -426,6 +428,9 @@ def bank(reach, below):
     for net, places in reach.items():
         for x in places:
             field.reach(net, x)
+    end = max(field.ends[f"plate{k}"][1] for k in range(5))
+    for net in ["vss", "b0", "b1", "b2", "b3", "b4"]:
+        field.reach(net, end)
     pins = {net: field.reach(net, 0.0) for net in ["top", "bot", "b0", "b1", "b2", "b3", "b4", "vss", "vdd"]}
     field.draw()
     part = Part(cell, pins)
@@ -455,11 +460,18 @@ def network():
 
 # capacitor array: sixteen columns of twenty units (ACBD DBCA twice, so that no bank sits beside its differential
 # partner) in a ring of dummies; the OTAs keep AXIS from the stage's axis
-PX, PY = 7.0, 6.205
+PX, PY = 7.0, 6.505
 AXIS = 1.5
 COLUMNS = "ACBDDBCAACBDDBCA"
 BANKS = {"A": ("outip", "vgin"), "B": ("outin", "vgip"), "C": ("outqp", "vgqn"), "D": ("outqn", "vgqp")}
-TRACKS = {"bot": -0.3, "plate0": 0.45, "plate1": 1.2, "top": 1.95, "plate2": 3.4, "plate3": 4.15, "plate4": 4.9}
+HALF = {"A": 1, "B": 1, "C": -1, "D": -1}
+
+# bottom-plate tracks under each column, a vss shield between every two of them
+TRACKS = {"bot": 0.0, "plate4": 1.2, "plate3": 2.4, "plate2": 3.6, "plate1": 3.6, "plate0": 4.8, "top": 4.8}
+SHIELDS = (0.6, 1.8, 3.0, 4.2, 5.4)
+TRACK = 0.2
+# the array's vss line on Metal3, just past its dummy rows
+LINE = 0.45
 
 
 def roles():
@@ -477,37 +489,72 @@ def roles():
 
 
 def array(cell, x0, y0):
-    """Draw the units with their top-plate straps and bottom-plate tracks; returns the columns of each bank as
-    (x of the column's left edge, {net: [y of its units]})."""
+    """Draw the units with their top-plate straps, bottom-plate drops and shields; returns the columns of each bank
+    as (x of the column's left edge, {net: [y of its units]}). Each column exits towards its bank's half."""
     unit = pcell("cmim", w=UNIT, l=UNIT)
     table, columns = roles(), {name: [] for name in BANKS}
     middle = snap(UNIT / 2)
+    height = 21 * PY + UNIT
     for c in range(18):
         for r in range(22):
             cell.insert(pya.DCellInstArray(unit.cell_index(), pya.DTrans(pya.DVector(snap(x0 + c * PX), snap(y0 + r * PY)))))
     for c, name in enumerate(COLUMNS, start=1):
         x = x0 + c * PX
         slot = [i for i, other in enumerate(COLUMNS) if other == name].index(c - 1)
-        units = {}
-        for r in range(1, 21):
-            net = table[slot, r - 1]
+        nets = [table[slot, r - 1] for r in range(1, 21)]
+        units, holes = {}, pya.Region()
+
+        # drops from each bottom plate to its track
+        for r, net in enumerate(nets, start=1):
             y = y0 + r * PY + middle
-            via(cell, x + TRACKS[net], y, "Metal3", "Metal5")
+            at = x + TRACKS[net]
+            rect(cell, "Via4", at - 0.095, y - 0.095, at + 0.095, y + 0.095)
+            rect(cell, "Metal4", at - 0.195, y - 0.195, at + 0.195, y + 0.195)
+            rect(cell, "Via3", at - 0.095, y - 0.095, at + 0.095, y + 0.095)
             units.setdefault(net, []).append(y)
-        rect(cell, "TopMetal1", x + middle - 1, y0 + PY + 0.405, x + middle + 1, y0 + 20 * PY + UNIT - 0.405)
+            via(cell, x + middle, y, "TopMetal1", "TopMetal2")
+        rect(cell, "TopMetal2", x + middle - 1, y0 + PY + middle, x + middle + 1, y0 + 20 * PY + middle)
         columns[name].append((x, units))
+
+        # Metal3 shields between the tracks, from row 1 to the vss line past the exit side, with Metal4 fingers
+        # between the tracks' Metal4 ends under the dummy row
+        if HALF[name] > 0:
+            low, high = y0 + PY - 1.25, y0 + height + LINE
+            finger = (y0 + 21 * PY + middle - 0.6, y0 + height + 1.8)
+        else:
+            low, high = y0 - LINE, y0 + 20 * PY + UNIT + 1.25
+            finger = (y0 - 1.8, y0 + middle + 0.6)
+        for offset in SHIELDS:
+            rect(cell, "Metal3", x + offset - TRACK / 2, low, x + offset + TRACK / 2, high)
+            rect(cell, "Metal4", x + offset - TRACK / 2, finger[0], x + offset + TRACK / 2, finger[1])
+            for y in (max(finger[0], low) + 0.15, min(finger[1], high) - 0.15):
+                rect(cell, "Via3", x + offset - 0.095, y - 0.095, x + offset + 0.095, y + 0.095)
+
+        # Metal5 shields between neighbouring units of different nets, tied down to the shield below
+        for r in range(2, 21):
+            if nets[r - 1] != nets[r - 2]:
+                gap = y0 + r * PY - 0.6 - (PY - UNIT - 1.2) / 2
+                rect(cell, "Metal5", x - 0.6, gap - 0.115, x + UNIT + 0.6, gap + 0.115)
+                rect(cell, "Via4", x + 1.8 - 0.095, gap - 0.095, x + 1.8 + 0.095, gap + 0.095)
+                rect(cell, "Metal4", x + 1.8 - 0.195, gap - 0.195, x + 1.8 + 0.195, gap + 0.195)
+                rect(cell, "Via3", x + 1.8 - 0.095, gap - 0.095, x + 1.8 + 0.095, gap + 0.095)
+
+    # Metal5 shields between neighbouring columns of one bank
+    for c in range(1, 16):
+        if COLUMNS[c - 1] == COLUMNS[c]:
+            x = x0 + c * PX + 5.8
+            rect(cell, "Metal5", x - 0.2, y0 + middle, x + 0.2, y0 + 21 * PY + middle)
 
     # dummies: both plates on a ring, joined past the last column and brought out on Metal3
     for r in (0, 21):
         rect(cell, "TopMetal1", x0 + middle - 1, y0 + r * PY + middle - 1, x0 + 17 * PX + middle + 1, y0 + r * PY + middle + 1)
         rect(cell, "Metal5", x0, y0 + r * PY + middle - 1, x0 + 17 * PX + UNIT, y0 + r * PY + middle + 1)
-    height = 21 * PY + UNIT
     for c, reach in ((0, -middle + 1), (17, 3.02)):
         rect(cell, "TopMetal1", x0 + c * PX + middle - 1, y0 - reach, x0 + c * PX + middle + 1, y0 + height + reach)
         rect(cell, "Metal5", x0 + c * PX + middle - 1, y0 - reach, x0 + c * PX + middle + 1, y0 + height + reach)
     for y in (y0 - 2.2, y0 + height + 2.2):
         via(cell, x0 + 17 * PX + middle, y, "Metal5", "TopMetal1")
-    for y in (y0 - 0.95, y0 + height + 0.95):
+    for y in (y0 - LINE, y0 + height + LINE):
         via(cell, x0 + 17 * PX + middle, y, "Metal3", "Metal5")
     return columns
 
@@ -532,7 +579,7 @@ def stage():
     for sign, near, far, i, o, side in [(1, "A", "B", "vgip", "vgin", "i"), (-1, "C", "D", "vgqp", "vgqn", "q")]:
         flip = sign < 0
         exit = height / 2 + 1.6
-        channel.tap("vss", (x0 + 17 * PX + snap(UNIT / 2), sign * (height / 2 + 0.95), "Metal3"), stub="Metal3")
+        channel.tap("vss", (x0 + 17 * PX + snap(UNIT / 2), sign * (height / 2 + LINE), "Metal3"), stub="Metal3")
         base = height / 2 + 9.5
         for name, plates, down in [(near, height / 2 + 3.5, "Metal2"), (far, height / 2 + 7.14, "Metal5")]:
             reach = {net: [x + TRACKS[net] - left for x, units in columns[name] if net in units] for net in TRACKS}
@@ -542,18 +589,32 @@ def stage():
             bus = {net: sign * (base + y) for net, y in part.at.items()}
             base += part.box.top + 2.0
             for x, units in columns[name]:
+                # tracks run on Metal3 under the shield and change to Metal4 under the dummy row, between shield
+                # fingers; the shields go on beside them on the layer that each bank is reached on
+                edge, ends = sign * (height / 2 - snap(UNIT / 2)), {}
                 for net, ys in units.items():
-                    # tracks run on Metal3 under the units and change to Metal4 under the dummy row
-                    start, edge = max(ys) if flip else min(ys), sign * (height / 2 - snap(UNIT / 2))
-                    wire(top, "Metal3", [(x + TRACKS[net], start), (x + TRACKS[net], edge)])
-                    via(top, x + TRACKS[net], edge, "Metal3", "Metal4")
-                    wire(top, "Metal4", [(x + TRACKS[net], edge), (x + TRACKS[net], sign * exit)])
-                    via(top, x + TRACKS[net], sign * exit, *sorted(("Metal4", down), key=STACK.index))
-                    wire(top, down, [(x + TRACKS[net], sign * exit), (x + TRACKS[net], bus[net])])
-                    via(top, x + TRACKS[net], bus[net], *sorted(("Metal3", down), key=STACK.index))
+                    at, start = x + TRACKS[net], (max(ys) if flip else min(ys)) - sign * 0.2
+                    wire(top, "Metal3", [(at, start), (at, edge)], TRACK)
+                    via(top, at, edge, "Metal3", "Metal4")
+                    wire(top, "Metal4", [(at, edge), (at, sign * exit)], TRACK)
+                    via(top, at, sign * exit, *sorted(("Metal4", down), key=STACK.index))
+                    wire(top, down, [(at, sign * exit), (at, bus[net])])
+                    via(top, at, bus[net], *sorted(("Metal3", down), key=STACK.index))
+                    ends[TRACKS[net]] = bus[net]
+                for offset in SHIELDS:
+                    beside = [ends[at] for at in ends if abs(at - offset) < 0.7]
+                    if not beside:
+                        continue
+                    length = max(beside, key=abs)
+                    if down == "Metal2":
+                        via(top, x + offset, sign * (height / 2 + LINE), "Metal2", "Metal3")
+                        wire(top, "Metal2", [(x + offset, sign * (height / 2 + LINE)), (x + offset, length)])
+                    else:
+                        via(top, x + offset, sign * exit, "Metal4", "Metal5")
+                        wire(top, "Metal5", [(x + offset, sign * exit), (x + offset, length)])
                 centre = x + snap(UNIT / 2)
-                via(top, centre, sign * (height / 2 - UNIT / 2 - PY), "TopMetal1", "TopMetal2")
-                wire(top, "TopMetal2", [(centre, sign * (height / 2 - UNIT / 2 - PY)), (centre, sign * plates)], 2.0)
+                start = sign * (height / 2 - UNIT / 2 - PY)
+                wire(top, "TopMetal2", [(centre, start), (centre, sign * plates)], 2.0)
                 via(top, centre, sign * plates, "TopMetal1", "TopMetal2")
             wire(top, "TopMetal1", [(left, sign * plates), (max(x for x, _ in columns[name]) + snap(UNIT / 2), sign * plates)], 2.0)
             out, vg = BANKS[name]
