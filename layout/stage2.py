@@ -467,8 +467,8 @@ BANKS = {"A": ("outip", "vgin"), "B": ("outin", "vgip"), "C": ("outqp", "vgqn"),
 HALF = {"A": 1, "B": 1, "C": -1, "D": -1}
 
 # bottom-plate tracks under each column, a vss shield between every two of them
-TRACKS = {"bot": 0.0, "plate4": 1.2, "plate3": 2.4, "plate2": 3.6, "plate1": 3.6, "plate0": 4.8, "top": 4.8}
-SHIELDS = (0.6, 1.8, 3.0, 4.2, 5.4)
+TRACKS = {"bot": -0.44, "plate4": 1.11, "plate3": 2.57, "plate2": 3.88, "plate1": 3.88, "plate0": 5.04, "top": 5.04}
+SHIELDS = (0.335, 1.84, 3.225, 4.46, 5.8)
 TRACK = 0.2
 # the array's vss line on Metal3, just past its dummy rows
 LINE = 0.45
@@ -517,27 +517,34 @@ def array(cell, x0, y0):
         columns[name].append((x, units))
 
         # Metal3 shields between the tracks, from row 1 to the vss line past the exit side, with Metal4 fingers
-        # between the tracks' Metal4 ends under the dummy row
-        if HALF[name] > 0:
-            low, high = y0 + PY - 1.25, y0 + height + LINE
-            finger = (y0 + 21 * PY + middle - 0.6, y0 + height + 1.8)
+        # between the tracks' Metal4 ends under the dummy row; the last one only runs beside the last track
+        sign = HALF[name]
+        line = y0 + height + LINE if sign > 0 else y0 - LINE
+        if sign > 0:
+            finger = (y0 + 21 * PY + middle - 0.6, y0 + height + 2.5)
         else:
-            low, high = y0 - LINE, y0 + 20 * PY + UNIT + 1.25
-            finger = (y0 - 1.8, y0 + middle + 0.6)
+            finger = (y0 - 2.5, y0 + middle + 0.6)
         for offset in SHIELDS:
-            rect(cell, "Metal3", x + offset - TRACK / 2, low, x + offset + TRACK / 2, high)
+            begin = y0 + PY - 1.25 if sign > 0 else y0 + 20 * PY + UNIT + 1.25
+            if offset == SHIELDS[-1]:
+                last = [ys for net, ys in units.items() if TRACKS[net] == max(TRACKS.values())]
+                if not last:
+                    continue
+                begin = sign * min(sign * y for y in last[0]) - sign * 0.5
+            rect(cell, "Metal3", x + offset - TRACK / 2, begin, x + offset + TRACK / 2, line)
             rect(cell, "Metal4", x + offset - TRACK / 2, finger[0], x + offset + TRACK / 2, finger[1])
-            for y in (max(finger[0], low) + 0.15, min(finger[1], high) - 0.15):
-                rect(cell, "Via3", x + offset - 0.095, y - 0.095, x + offset + 0.095, y + 0.095)
+            inner = finger[0] + 0.15 if sign > 0 else finger[1] - 0.15
+            rect(cell, "Via3", x + offset - 0.095, inner - 0.095, x + offset + 0.095, inner + 0.095)
 
-        # Metal5 shields between neighbouring units of different nets, tied down to the shield below
+        # Metal5 shields between neighbouring units of different nets, tied down to a Metal3 shield
+        tie = x + SHIELDS[1]
         for r in range(2, 21):
             if nets[r - 1] != nets[r - 2]:
                 gap = y0 + r * PY - 0.6 - (PY - UNIT - 1.2) / 2
                 rect(cell, "Metal5", x - 0.6, gap - 0.115, x + UNIT + 0.6, gap + 0.115)
-                rect(cell, "Via4", x + 1.8 - 0.095, gap - 0.095, x + 1.8 + 0.095, gap + 0.095)
-                rect(cell, "Metal4", x + 1.8 - 0.195, gap - 0.195, x + 1.8 + 0.195, gap + 0.195)
-                rect(cell, "Via3", x + 1.8 - 0.095, gap - 0.095, x + 1.8 + 0.095, gap + 0.095)
+                rect(cell, "Via4", tie - 0.095, gap - 0.095, tie + 0.095, gap + 0.095)
+                rect(cell, "Metal4", tie - 0.195, gap - 0.195, tie + 0.195, gap + 0.195)
+                rect(cell, "Via3", tie - 0.095, gap - 0.095, tie + 0.095, gap + 0.095)
 
     # Metal5 shields between neighbouring columns of one bank
     for c in range(1, 16):
@@ -602,7 +609,7 @@ def stage():
                     via(top, at, bus[net], *sorted(("Metal3", down), key=STACK.index))
                     ends[TRACKS[net]] = bus[net]
                 for offset in SHIELDS:
-                    beside = [ends[at] for at in ends if abs(at - offset) < 0.7]
+                    beside = [ends[at] for at in ends if abs(at - offset) < 0.8]
                     if not beside:
                         continue
                     length = max(beside, key=abs)
@@ -610,8 +617,9 @@ def stage():
                         via(top, x + offset, sign * (height / 2 + LINE), "Metal2", "Metal3")
                         wire(top, "Metal2", [(x + offset, sign * (height / 2 + LINE)), (x + offset, length)])
                     else:
-                        via(top, x + offset, sign * exit, "Metal4", "Metal5")
-                        wire(top, "Metal5", [(x + offset, sign * exit), (x + offset, length)])
+                        # clear of the tracks' vias at the exit
+                        via(top, x + offset, sign * (exit + 0.7), "Metal4", "Metal5")
+                        wire(top, "Metal5", [(x + offset, sign * (exit + 0.7)), (x + offset, length)])
                 centre = x + snap(UNIT / 2)
                 start = sign * (height / 2 - UNIT / 2 - PY)
                 wire(top, "TopMetal2", [(centre, start), (centre, sign * plates)], 2.0)
