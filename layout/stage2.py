@@ -546,11 +546,20 @@ def array(cell, x0, y0):
                 rect(cell, "Metal4", tie - 0.195, gap - 0.195, tie + 0.195, gap + 0.195)
                 rect(cell, "Via3", tie - 0.095, gap - 0.095, tie + 0.095, gap + 0.095)
 
-    # Metal5 shields between neighbouring columns of one bank
+    # between neighbouring columns of one bank, Metal5 shields beside the units that differ, on a Metal4 line
+    # between the dummy rows
     for c in range(1, 16):
         if COLUMNS[c - 1] == COLUMNS[c]:
             x = x0 + c * PX + 5.8
-            rect(cell, "Metal5", x - 0.2, y0 + middle, x + 0.2, y0 + 21 * PY + middle)
+            rect(cell, "Metal4", x - 0.1, y0 + middle - 0.2, x + 0.1, y0 + 21 * PY + middle + 0.2)
+            for y in (y0 + middle, y0 + 21 * PY + middle):
+                rect(cell, "Via4", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            slot = [i for i, other in enumerate(COLUMNS) if other == COLUMNS[c]].index(c - 1)
+            for r in range(1, 21):
+                if table[slot, r - 1] != table[slot + 1, r - 1]:
+                    y = y0 + r * PY
+                    rect(cell, "Metal5", x - 0.2, y - 0.6, x + 0.2, y + UNIT + 0.6)
+                    rect(cell, "Via4", x - 0.095, y + middle - 0.095, x + 0.095, y + middle + 0.095)
 
     # dummies: both plates on a ring, joined past the last column and brought out on Metal3
     for r in (0, 21):
