@@ -502,7 +502,7 @@ def array(cell, x0, y0):
         x = x0 + c * PX
         slot = [i for i, other in enumerate(COLUMNS) if other == name].index(c - 1)
         nets = [table[slot, r - 1] for r in range(1, 21)]
-        units, holes = {}, pya.Region()
+        units = {}
 
         # drops from each bottom plate to its track
         for r, net in enumerate(nets, start=1):
@@ -605,8 +605,8 @@ def stage():
             bus = {net: sign * (base + y) for net, y in part.at.items()}
             base += part.box.top + 2.0
             for x, units in columns[name]:
-                # tracks run on Metal3 under the shield and change to Metal4 under the dummy row, between shield
-                # fingers; the shields go on beside them on the layer that each bank is reached on
+                # tracks run on Metal3 between their shields and change to Metal4 under the dummy row, between
+                # shield fingers; the shields follow them on the layer that each bank is reached on
                 edge, ends = sign * (height / 2 - snap(UNIT / 2)), {}
                 for net, ys in units.items():
                     at, start = x + TRACKS[net], (max(ys) if flip else min(ys)) - sign * 0.2
