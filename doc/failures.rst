@@ -256,3 +256,50 @@ Drain vias off the grid
    The drain contacts of a 20 um finger were spaced 0.609 um, and rounding each edge of a Via1 to the
    5 nm grid gave 0.185 and 0.195 um cuts (V1.a). The contact heights are rounded before the cuts are
    drawn.
+
+Bank wiring that changed with the code
+   The extraction of the second drawn stage held 136 to 167 fF of spread, over the 32 codes, in the
+   capacitance between the nets on each bank's output side and those on its virtual-ground side (each
+   switched plate counted on the virtual ground when its bit is set and on the output when it is not),
+   and up to 227 fF at code 14. The plate tracks ran beside each other and beside the virtual-ground
+   track under every column (488 fF plate to plate, 267 fF plate to virtual ground over the four
+   banks), the plate buses of each bank field were neighbours, and the bottom plates of units on
+   different nets faced each other 0.41 um apart (0.72 fF a pair). Every two tracks under a column now
+   have a Metal3 vss shield between them, placed to share the spacing by track length, and the shields
+   follow the tracks on Metal4 under the dummy row and on Metal2 or Metal5 out to the bank fields. A
+   Metal5 vss line, tied down to a shield, lies between neighbouring units of different nets (row pitch
+   6.505 um), and beside differing units of two neighbouring columns of one bank. Each column's top
+   plates are joined on TopMetal2 instead of TopMetal1, which took 0.04 fF per unit off the plate to
+   output figure. The extraction now gives 4.0 to 4.9 fF of spread and at most 34.6 to 37.1 fF per
+   bank. Of what remains, about 0.3 fF per unit lies between each unit's top plate and the margin of its
+   own bottom plate, which Magic reports as wiring beside the cap_cmim device (a two-unit column
+   extracted alone gives 0.30 fF per unit), so it grows with the units switched in. The coupling went
+   to vss: the virtual grounds now carry 272 to 286 fF of wiring, the outputs 254 to 291 fF and the
+   switched plates up to 183 fF each, and the stage bench gives 62.5 degrees at fast_cold and 64.8 to
+   66.2 degrees at typical, slow_cold and slow_hot.
+
+A Metal4 shield under the bottom plates
+   A vss plane on Metal4 between the tracks and the units, open only at each unit's drop, cut the plate
+   to track coupling to 0.01 fF per unit and track, but put each bottom plate 2.8 fF from vss and the
+   virtual grounds near 430 fF. The plane was left out. With vss Metal3 shields beside each track the
+   coupling is 0.07 fF per unit and track.
+
+Code lines that shielded only their own bits
+   The bank field puts a code line between every two plate buses, but each code line ended at its last
+   gate while the plate buses run across the whole array, so neighbouring plates still met over most of
+   their length (2 fF a pair). The code lines and the vss bus now run as far as the plate buses.
+
+Tie stubs across the near bank's plate buses
+   The near bank has its row away from the array, and with the output bus next to the array the ten
+   tie stubs of the output crossed every plate bus, which gave 0.7 to 1.7 fF more from the output to
+   each plate than in the far bank. The near bank's field is drawn in the reverse order, so that the
+   output bus lies next to its row as in the far bank.
+
+Array vss line against the OTA's at the channel
+   The taller array put its vss line, 0.95 um past the dummy row, 0.5 um from the OTA's vss stub where
+   both land on the channel's vss track, and the two via pads left a 0.11 um notch (M3.b). The line
+   now runs 0.45 um past the dummy row.
+
+Shield vias beside the track vias at the exit
+   The Metal4 to Metal5 vias of the far bank's shields sat level with the tracks' vias, 0.19 um apart
+   (M4.b, M5.b). They are placed 0.7 um further out.
