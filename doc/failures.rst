@@ -274,8 +274,8 @@ Bank wiring that changed with the code
    bank. Of what remains, about 0.3 fF per unit lies between each unit's top plate and the margin of its
    own bottom plate, which Magic reports as wiring beside the cap_cmim device (a two-unit column
    extracted alone gives 0.30 fF per unit), so it grows with the units switched in. The coupling went
-   to vss: the virtual grounds now carry 272 to 286 fF of wiring, the outputs 254 to 291 fF and the
-   switched plates up to 183 fF each, and the stage bench gives 62.5 degrees at fast_cold and 64.8 to
+   to vss: the virtual grounds now carry 272 to 286 fF of wiring, the outputs 254 to 291 fF and each
+   switched plate up to 183 fF to vss, and the stage bench gives 62.5 degrees at fast_cold and 64.8 to
    66.2 degrees at typical, slow_cold and slow_hot.
 
 A Metal4 shield under the bottom plates
