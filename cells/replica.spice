@@ -20,14 +20,14 @@ xchargeinvn chargen rep_chg vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as
 xchargeinvp chargen rep_chg vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * 120 ohm, 0.1% of r_rep, on the supply side to keep its junctions off vc
 xcharge head chargen vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
-* a quarter of r_rep at the filter resistor width, trimmed so code 14.5 crosses at 16 cycles
-xrep0 head rep1 vss rppd w=1u l=120.2u
-* a quarter of r_rep at the filter resistor width, trimmed so code 14.5 crosses at 16 cycles
-xrep1 rep1 rep2 vss rppd w=1u l=120.2u
-* a quarter of r_rep at the filter resistor width, trimmed so code 14.5 crosses at 16 cycles
-xrep2 rep2 rep3 vss rppd w=1u l=120.2u
-* a quarter of r_rep at the filter resistor width, trimmed so code 14.5 crosses at 16 cycles
-xrep3 rep3 vc vss rppd w=1u l=120.2u
+* a quarter of r_rep at the filter resistor width, trimmed so the search centres its half-lsb quantization on the extracted filter at typical
+xrep0 head rep1 vss rppd w=1u l=119.05u
+* a quarter of r_rep at the filter resistor width, trimmed so the search centres its half-lsb quantization on the extracted filter at typical
+xrep1 rep1 rep2 vss rppd w=1u l=119.05u
+* a quarter of r_rep at the filter resistor width, trimmed so the search centres its half-lsb quantization on the extracted filter at typical
+xrep2 rep2 rep3 vss rppd w=1u l=119.05u
+* a quarter of r_rep at the filter resistor width, trimmed so the search centres its half-lsb quantization on the extracted filter at typical
+xrep3 rep3 vc vss rppd w=1u l=119.05u
 
 * discharge
 * 2 um empties 8 pF to below 0.1 mV in two cycles at slow_cold

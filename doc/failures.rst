@@ -105,6 +105,19 @@ Search one code from the bottom of the bank
    part is 48 units, which moves every corner up one code (3 at slow_cold, 14 at typical) and keeps C_nom
    at 2 pF, and the replica's fixed part moved with it.
 
+Extracted stage off centre
+   With the first two drawn passes the calibrated filter's centre fell 4.2% at typical (code 14) and
+   1.4% at fast_cold (code 29), with 0.83 dB of ripple, while the same extraction without its wiring
+   capacitors gave 0.05% and 0.35 dB. Two causes showed when the wiring was removed net by net and the
+   networks resized in the extracted netlist. The array's wiring added 60 to 230 fF across each bank,
+   changing with the code, which no replica trim can follow, and the wiring on the virtual grounds and
+   outputs lowered the drawn OTAs' gain-bandwidth below the 190 MHz that their lead capacitors assumed.
+   The array's tracks are now shielded from each other (4 to 5 fF of spread over the codes), and the
+   drawn stage's resistors and lead capacitors are sized by the same equations for its own GBW_eff of
+   140 MHz and its 1.017 C_nom: ripple 0.27 to 0.35 dB and centre within 1.3% at the four corners at the
+   codes found. R_rep was then trimmed by 0.95% (segments of 119.05 um), so that the replica crosses half
+   an LSB above the extracted filter's ideal code at typical.
+
 Calibration logic and measurement
 ---------------------------------
 

@@ -21,10 +21,10 @@ OUT = "build/layout/stage2.gds"
 
 # sizes in um, as in cells/ota.spice and cells/stage2.spice
 UNIT = 4.595
-LEAD = 2.817
-LEAD_CROSS = 5.398
-NETWORK = (26.12, 10)
-NETWORK_CROSS = (24.11, 3)
+LEAD = 3.34
+LEAD_CROSS = 6.39
+NETWORK = (25.355, 10)
+NETWORK_CROSS = (23.405, 3)
 COMP = 16.28
 SLOW_CAP = 36.48
 SENSE_CAP = 14.09
