@@ -32,8 +32,8 @@ def testbench(vdd, code, ac=0.5, tone=0.0, params=""):
         code_sources(code, vdd),
         f"xdut inip inin inqp inqn outip outin outqp outqn b0 b1 b2 b3 b4 iref vdd 0 filter {params}".strip(),
         "vlclk lclk 0 0",
-        "xloadi outip outin lclk loadip loadin vdd 0 strongarm",
-        "xloadq outqp outqn lclk loadqp loadqn vdd 0 strongarm",
+        "xloadi outip outin lclk loadip loadin vdd 0 slicer",
+        "xloadq outqp outqn lclk loadqp loadqn vdd 0 slicer",
     ])
 
 

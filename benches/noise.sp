@@ -22,10 +22,10 @@ vb3 b3 0 {vdd}
 vb4 b4 0 0
 xdut inip inin inqp inqn outip outin outqp outqn b0 b1 b2 b3 b4 iref vdd 0 filter
 
-* next-stage comparators, clock held low
+* next-stage slicers, clock held low
 vlclk lclk 0 0
-xloadi outip outin lclk loadip loadin vdd 0 strongarm
-xloadq outqp outqn lclk loadqp loadqn vdd 0 strongarm
+xloadi outip outin lclk loadip loadin vdd 0 slicer
+xloadq outqp outqn lclk loadqp loadqn vdd 0 slicer
 
 .control
 noise v(outip,outin) vip dec 100 3.092meg 5.092meg

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import corner as corners  # noqa: E402
 
-LEAVES = ["ota", "capbank", "capfixed", "strongarm", "bias"]
+LEAVES = ["ota", "capbank", "capfixed", "strongarm", "slicer", "bias"]
 LEVELS = ["leadr", "integrator", "stage1", "stage2", "stage3", "filter", "replica", "calibrator", "complexfilter"]
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 ERROR = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|timestep too small|"

@@ -23,8 +23,8 @@ vb4 b4 0 0
 xdut inip inin inqp inqn outip outin outqp outqn b0 b1 b2 b3 b4 iref vdd 0 filter
 
 vlclk lclk 0 0
-xloadi outip outin lclk loadip loadin vdd 0 strongarm
-xloadq outqp outqn lclk loadqp loadqn vdd 0 strongarm
+xloadi outip outin lclk loadip loadin vdd 0 slicer
+xloadq outqp outqn lclk loadqp loadqn vdd 0 slicer
 
 * the operating point with the outputs held at vdd needs more iterations than the default at slow_cold
 .options itl1=1000

@@ -2,13 +2,21 @@ whole circuit: supply ramp, reset release, calibration, idle current, then tones
 .include $ROOT/benches/filter.inc
 .include $ROOT/benches/logic.inc
 
+* tone and window times, in whole_post.py too
 .param period = {1/16.368e6}
 .param ftone = 4.092e6
 .param ttone = {1/ftone}
-.param tplus = 9.5u
-.param tminus = {tplus + 13*ttone}
-.param tend = {tplus + 26*ttone}
+.param clockstart = 1.5u
+.param tplus = 9.1u
+.param settle = 7
+.param measured = 2
+.param tminus = {tplus + (settle + measured)*ttone}
+.param tend = {tminus + (settle + measured)*ttone}
 .param tone = 0.05
+
+* this later line overrides the header's reltol of 1e-4: with the slicer loads gear converges at 1e-3
+* at every corner, for about 0.2 dB of image rejection and a third of the run time
+.options reltol=1e-3
 
 * supply ramp and a reference current from its own bench supply
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -16,9 +24,7 @@ vref vref 0 {vdd}
 iref vref iref dc 10u
 
 * clock and reset with 1 ns edges
-* the clock starts a quarter period after 1.5 us: started on it, the output comparators met a zero
-* crossing of the first tone at slow_cold, and ngspice stopped there with a timestep too small
-vclk clksource 0 pulse(0 {vdd} {1.5u + period/4} 1n 1n {period/2 - 1n} {period})
+vclk clksource 0 pulse(0 {vdd} {clockstart} 1n 1n {period/2 - 1n} {period})
 rclk clksource clk 100
 vrst rst_n 0 pwl(0 0 2u 0 2.001u {vdd})
 
@@ -37,18 +43,29 @@ rsqn sqn inqn 1k
 
 xdut inip inin inqp inqn outip outin outqp outqn iref c0 c1 c2 c3 c4 en dis chg stb cmp vdd 0 complexfilter
 
-* next-stage comparators on the bench clock
-xloadi outip outin clk loadip loadin vdd 0 strongarm
-xloadq outqp outqn clk loadqp loadqn vdd 0 strongarm
+* next-stage slicers on the bench clock
+* their clock runs on the edges of clk over each measured window only and is held low elsewhere,
+* because the slicers' decisions cost more run time than the rest of the circuit
+.param plusclock = {clockstart + period*ceil((tplus + settle*ttone - clockstart)/period - 1e-6)}
+.param minusclock = {clockstart + period*ceil((tminus + settle*ttone - clockstart)/period - 1e-6)}
+.param strobes = {4*measured}
+vlclkplus lclksource1 0 pulse(0 {vdd} {plusclock} 1n 1n {period/2 - 1n} {period} {strobes})
+vlclkminus lclksource lclksource1 pulse(0 {vdd} {minusclock} 1n 1n {period/2 - 1n} {period} {strobes})
+rlclk lclksource lclk 100
+xloadi outip outin lclk loadip loadin vdd 0 slicer
+xloadq outqp outqn lclk loadqp loadqn vdd 0 slicer
+
+.tran 1n {tend + 10n} 0 5n
 
 .control
-save v(rst_n) v(done) i(vdd) v(sip) v(sin) v(sqp) v(sqn) v(outip) v(outin) v(outqp) v(outqn) v(c4) v(c3) v(c2) v(c1) v(c0)
-tran 1n 15.86u 0 2n
+save v(rst_n) v(done) i(vdd) v(lclk) v(sip) v(sin) v(sqp) v(sqn) v(outip) v(outin) v(outqp) v(outqn) v(c4) v(c3) v(c2) v(c1) v(c0)
+run
 set wr_singlescale
 set wr_vecnames
 let reset = v(rst_n)
 let ready = v(done)
 let idd = -i(vdd)
+let strobe = v(lclk)
 let xi = v(sip) - v(sin)
 let xq = v(sqp) - v(sqn)
 let yi = v(outip) - v(outin)
@@ -58,6 +75,6 @@ let bit3 = v(c3)
 let bit2 = v(c2)
 let bit1 = v(c1)
 let bit0 = v(c0)
-wrdata whole.txt reset ready idd xi xq yi yq bit4 bit3 bit2 bit1 bit0
+wrdata whole.txt reset ready idd strobe xi xq yi yq bit4 bit3 bit2 bit1 bit0
 .endc
 .end

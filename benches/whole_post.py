@@ -8,10 +8,14 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import measure  # noqa: E402
 
+# tone times of whole.sp
 PERIOD = 1 / measure.CENTRE
-PLUS = 9.5e-6
-MINUS = PLUS + 13 * PERIOD
-COLUMNS = ["reset", "ready", "idd", "xi", "xq", "yi", "yq", "bit4", "bit3", "bit2", "bit1", "bit0"]
+PLUS = 9.1e-6
+SETTLE = 7
+MEASURED = 2
+MINUS = PLUS + (SETTLE + MEASURED) * PERIOD
+CLOCKS = 4
+COLUMNS = ["reset", "ready", "idd", "strobe", "xi", "xq", "yi", "yq", "bit4", "bit3", "bit2", "bit1", "bit0"]
 
 
 def first_rise(time, values, level, after=0.0):
@@ -22,7 +26,13 @@ def first_rise(time, values, level, after=0.0):
     return float(np.interp(level, values[index - 1:index + 1], time[index - 1:index + 1]))
 
 
-def figures(path, vdd):
+def rises(time, values, level, start, stop):
+    above = values > level
+    edges = np.nonzero(~above[:-1] & above[1:])[0] + 1
+    return np.count_nonzero((time[edges] > start) & (time[edges] < stop))
+
+
+def figures(path, vdd, plus=PLUS, minus=MINUS, settle=SETTLE, measured=MEASURED):
     table = measure.read_table(path, "time")
     if table.shape[1] != len(COLUMNS) + 1:
         raise measure.MeasureError(f"{path} has {table.shape[1]} columns, not time and {', '.join(COLUMNS)}")
@@ -35,15 +45,18 @@ def figures(path, vdd):
         raise measure.MeasureError("done never rose after the reset release")
 
     # idle current between done and the first tone, replica off
-    window = (time > done + 0.3e-6) & (time < PLUS - 0.1e-6)
+    window = (time > done + 0.3e-6) & (time < plus - 0.1e-6)
     if np.count_nonzero(window) < 10:
         raise measure.MeasureError(f"done at {done * 1e6:.3g} us leaves no quiet window before the tones")
     idle = np.trapezoid(data["idd"][window], time[window]) / (time[window][-1] - time[window][0])
 
-    # output phasors over the last four periods of each tone, against the i input
+    # output phasors over the last whole periods of each tone, against the i input, with the slicers clocked
     phasors = {}
-    for name, start in (("plus", PLUS), ("minus", MINUS)):
-        span = (start + 9 * PERIOD, start + 13 * PERIOD)
+    for name, start in (("plus", plus), ("minus", minus)):
+        span = (start + settle * PERIOD, start + (settle + measured) * PERIOD)
+        strobes = rises(time, data["strobe"], vdd / 2, *span)
+        if strobes != CLOCKS * measured:
+            raise measure.MeasureError(f"the slicers saw {strobes} clock edges in the {name} tone's window, not {CLOCKS * measured}")
         reference = measure.phasor(time, data["xi"], measure.CENTRE, *span)
         phasors[name] = [measure.phasor(time, data[key], measure.CENTRE, *span) / reference for key in ("yi", "yq")]
     wanted = measure.positive_part(*phasors["plus"])
