@@ -12,7 +12,9 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 
 RESET_CODE = 0b10000
-SWEEP = "ac lin 268 0.528meg 12.276meg"
+# dense from 1.5 to 7.5 mhz, where the band and its edges lie even at the reset code, then 12.276 mhz,
+# written to one file; both drives take the same grid
+SWEEPS = ["ac lin 121 1.5meg 7.5meg", "ac lin 3 12.1meg 12.276meg"]
 
 
 def responses(vdd, codes, tag, seeds):
@@ -20,7 +22,9 @@ def responses(vdd, codes, tag, seeds):
     for code in codes:
         lines += [circuit.set_code(code, vdd), circuit.OPERATING_POINT]
         for sign, name in ((1, "pos"), (-1, "neg")):
-            lines += [circuit.set_drive(sign), SWEEP, f"wrdata {name}_{code}.txt v(outip,outin) v(outqp,outqn)"]
+            lines += [circuit.set_drive(sign), SWEEPS[0], f"wrdata {name}_{code}.txt v(outip,outin) v(outqp,outqn)",
+                      SWEEPS[1], "set appendwrite", "unset wr_vecnames", f"wrdata {name}_{code}.txt v(outip,outin) v(outqp,outqn)",
+                      "unset appendwrite", "set wr_vecnames"]
     body = "\n".join([circuit.testbench(vdd, codes[0]), seeds] + lines + [".endc"])
     log = spice.run(f"ac_{tag}", body, minutes=10)
     problem = circuit.check_operating_points(log, len(codes))
