@@ -30,9 +30,9 @@ def work():
         raise spice.SimulationError(f"the gain at 4.092 MHz is {gain:.3g}, so the operating point is off")
 
     # each leg carries a quarter of the differential peak-to-peak input
-    # a 2 ns step limit moved the thd by 0.2 dB against 0.5 ns at typical
+    # a 4 ns step limit moved the thd by 0.01 dB against 2 ns at slow_hot, and 2 ns by 0.2 dB against 0.5 ns at typical
     tone = TARGET_VPP / gain / 4
-    control = ["save v(outip) v(outin)", "set wr_singlescale", f"tran 0.2n {STOP:.9g} 0 2n", "wrdata tone.txt v(outip,outin)"]
+    control = ["save v(outip) v(outin)", "set wr_singlescale", f"tran 0.2n {STOP:.9g} 0 4n", "wrdata tone.txt v(outip,outin)"]
     spice.run("tone", "\n".join([circuit.testbench(vdd, code, ac=0, tone=tone), seeds, ".control", *control, ".endc"]),
               minutes=25)
     try:
