@@ -160,3 +160,47 @@ Two more cases were found by reading the first cut against the specification.
        output common mode near vdd pulls the first stage up and turns the second stage on.
      - startup row of the project's own configuration: every node of the filter starts at vdd, at
        every corner
+
+Repairs after the first landing
+-------------------------------
+
+A reading of the first landing found five faults in the project itself. Each is kept with its fix and
+the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - #
+     - Fault
+     - Fix
+     - Run
+   * - R1
+     - A clean-clone CI run took 247 CPU minutes (401 on a loaded machine) against a limit of 120 minutes
+       of wall time on machines that may have two cores.
+     - The levers of finding 11, and the drawn stage's transistors drawn with fewer, wider fingers, since
+       every finger of the extraction is a PSP device of its own.
+     - doc/results/runtimes.txt, from the clean-clone run of .ci/run
+   * - R2
+     - The whole-circuit run stopped at slow_cold with a timestep too small when the bench clock started
+       at 1.5 us, and went through a quarter period later, which hid the cause: the output comparators
+       (the replica's NMOS-input StrongARM) sat below threshold at the outputs' 0.31 V common mode, so a
+       small input did not decide within a half period and ngspice gave up in the set-reset latch.
+     - Every output is loaded by a PMOS-input StrongARM (cells/slicer.spice), clocked over the measured
+       windows, which decides within 2.5 ns at slow_cold on a zero input.
+     - doc/results/whole_phase.txt: both clock phases at the four corners
+   * - R3
+     - The common-mode loop had 58.9 degrees at fast_cold on the schematic, too little to lose to the
+       extraction.
+     - A 300 fF sense lead, 62.5 to 65.9 degrees on the schematic.
+     - doc/results/loops_codes.txt; rows cmfb_phase_margin and stage_phase_margin on the extraction
+   * - R4
+     - tools/corner.py and tools/run_deck.py rebuilt the corner's model lines beside signoff's own.
+     - The block benches are [[bench]] entries of complexfilter.toml, run by ``signoff sim``, and the
+       home-made header is gone.
+     - ``make blocks``, doc/results/blocks.txt
+   * - R5
+     - ``make`` needed matplotlib, which only .ci/run installed, and failed after a 25-minute run.
+     - ``make`` installs requirements.txt first and says what it runs and for how long.
+     - ``make`` in a clean clone
+
