@@ -91,6 +91,27 @@ First R_rep 2.1% short
    offset the junction capacitance on vc, and the search landed near code 14.8 at typical. R_rep was
    trimmed to four segments of 120.2 um, which puts the crossing at code 13.48.
 
+Output slicers
+--------------
+
+Output comparators undecided at the outputs' common mode
+   The stop of the whole-circuit run at slow_cold with the clock from 1.5 us was reproduced on the
+   cells of that time (timestep too small at 10.013 us, 20 ns after a rising clock edge). The outputs
+   were loaded by the replica's NMOS-input StrongARM. At the outputs' common mode of 0.31 V its input
+   pair sat below threshold with the tail at 60 mV, so a 10 mV input took 26 ns to decide and 1 mV did
+   not decide within the 30 ns half period. At that edge the differential Q output was 5 mV, the latch
+   nodes crept through mid-rail and drove the set-reset latch slowly through its own
+   threshold, where ngspice gave up. Which edge met a zero crossing depended on the clock phase, so
+   moving the clock only hid the fault. Every output now carries a PMOS-input StrongARM (slicer),
+   which decides within 2.5 ns at slow_cold even on a zero input.
+
+Slicer that repeated its last decision
+   The first slicer drove its set-reset latch straight from the latch nodes. The held decision left
+   one gate of the set-reset latch conducting and the other off, which loaded set and reset unequally
+   and gave more than 4 mV of offset in the direction of the last decision. An inverter on each latch
+   node now starts every decision from the same state, and the offset is 1.9 mV sigma over nine
+   mismatch seeds at slow_cold.
+
 Calibration logic and measurement
 ---------------------------------
 
