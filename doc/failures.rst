@@ -316,3 +316,42 @@ Array vss line against the OTA's at the channel
 Shield vias beside the track vias at the exit
    The Metal4 to Metal5 vias of the far bank's shields sat level with the tracks' vias, 0.19 um apart
    (M4.b, M5.b). They are placed 0.7 um further out.
+
+Fingers wider than the MOS model covers
+   Drawn with PMOS fingers of 30 to 40 um and NMOS fingers of up to 24 um, the extraction held 218
+   transistors instead of 458, but the extracted stage settled with its outputs at 0.60 V instead of
+   0.36 V and the stage bench gave 39.7 degrees at typical. The kit's MOS parameters are valid for
+   fingers of 0.15 to 10 um, and above about 15 um the PMOS current per um falls steeply. At L = 1 um
+   and 0.47 V of gate drive it is 0.66 uA/um with 10 um fingers, 0.50 with 20 um and 0.12 with 30 um,
+   so the wide mirrors delivered a fraction of their current. No finger drawn anew is wider than 10 um.
+   Each bank switch is one finger (bit 4 two of 6.4 um), and the input pair, cascodes and drivers have
+   fingers of 10, 10 and 9.6 um. The loads keep the 6 um fingers of the cmfb diode, because the
+   model's current per um at their bias still rises by a quarter from 6 to 10.5 um and unequal fingers
+   would change the mirror ratio. The extraction now holds 314 transistors.
+
+Error tails beside 20 um mirrors
+   The bias diode and the mirrors on ibias keep the 20 um fingers of the earlier layout, where the
+   model gives a quarter less current per um than at the 10 um of the schematic, while each error
+   tail is one 10 um finger. In the extracted stage at typical the error tails carry 6.65 uA instead
+   of 5 uA. This is not corrected. Mirrors of 10 um fingers would add 90 transistors and widen the OTA
+   by about 40 um.
+
+Drain beside a tall tap
+   A PMOS of one finger with a tap as tall as the finger had its drain strip next to the tap, which
+   doubled the wiring between drain and source (4.4 against 2.2 fF for one 30 um finger drawn alone,
+   13.5 against 7.5 fF from xp to sourcep in the stage). Where a transistor with its own tap has an odd
+   number of fingers, the strip beside the tap is now a source.
+
+Short parts far from their field
+   A row placed all its parts on one origin line, so the 10 um cascodes left the 6 um loads 4 um
+   further from the lower field, and their longer gate and drain stubs added 9 fF to cmfb. In the OTA
+   each part now has its pin edge in line with the tallest part's, which also shortens the input
+   pair's stubs. The extraction holds 41 to 44 fF on the first-stage outputs, 53 fF on cmfb, 266 to
+   280 fF on the virtual grounds and 256 to 293 fF on the outputs, and the stage bench gives 62.1
+   degrees at fast_cold and 64.4 to 65.9 degrees at typical, slow_cold and slow_hot.
+
+Tall switches in the bank rows
+   A bank switch of one 12.8 um finger made its row 12 um taller, and the stubs of the ties grew with
+   it, which added 1.9 fF from each switched plate to the output and took the bank maximum to 45 fF.
+   The switches now lie along the row with their fingers in x, and the banks keep their height, with
+   4.1 to 5.2 fF of spread and at most 33.9 to 36.4 fF per bank.

@@ -128,7 +128,8 @@ def mos(kind, w, l, ng=1, tap=False):
     h = snap(w / ng)
     strips = [box for box in boxes(device, "Metal1") if box.height() > h - 0.01]
     gates = boxes(device, "GatPoly")
-    sources, drains = strips[0::2], strips[1::2]
+    # with an odd count and a tap the last strip is a source, so that no drain lies beside the tap
+    sources, drains = (strips[1::2], strips[0::2]) if ng % 2 and tap else (strips[0::2], strips[1::2])
     right = strips[-1].right + 0.07
 
     # gates
@@ -169,6 +170,36 @@ def mos(kind, w, l, ng=1, tap=False):
             rect(cell, "NWell", -0.31, -2.29, right + 2.84, h + 0.31)
     parts[key] = Part(cell, {"g": (-0.75, h + 0.46, "Metal1"), "d": (middle, h + 0.85, "Metal2"),
                              "s": (right + 0.75, -0.55, "Metal1")})
+    return parts[key]
+
+
+def switch(w, ng=1):
+    """A minimum-length NMOS with its fingers along x, one or two with the drain between them: pin g at the left
+    end, d on the drain and s at the right end."""
+    key = ("switch", w, ng)
+    if key in parts:
+        return parts[key]
+    cell = layout.create_cell("switch")
+    cell.insert(pya.DCellInstArray(pcell("nmos", w=w, l=0.13, ng=ng).cell_index(),
+                                   pya.DTrans(pya.DTrans.R90, pya.DVector(snap(w / ng), 0))))
+    finger = snap(w / ng)
+    gates = boxes(cell, "GatPoly")
+    strips = [box for box in boxes(cell, "Metal1") if box.width() > finger - 0.01]
+    drain = strips[1].center().y
+
+    # gate contact past the end caps, sources led out past the other end
+    low, high = min(box.bottom for box in gates), max(box.top for box in gates)
+    middle = (low + high) / 2
+    low, high = min(low, middle - 0.15), max(high, middle + 0.15)
+    rect(cell, "GatPoly", -0.64, low, -0.18, high)
+    rect(cell, "Cont", -0.54, middle - 0.08, -0.38, middle + 0.08)
+    rect(cell, "Metal1", -0.945, middle - 0.13, -0.33, middle + 0.13)
+    sources = strips[0::2]
+    for box in sources:
+        rect(cell, "Metal1", box.left, box.bottom, finger + 0.945, box.top)
+    rect(cell, "Metal1", finger + 0.555, sources[0].bottom, finger + 0.945, sources[-1].top)
+    parts[key] = Part(cell, {"g": (-0.75, middle, "Metal1"), "d": (finger / 2, drain, "Metal1"),
+                             "s": (finger + 0.75, (sources[0].bottom + sources[-1].top) / 2, "Metal1")})
     return parts[key]
 
 
@@ -303,11 +334,14 @@ def span(items, gap):
     return sum(part.box.width() + gap for part, _ in items) - gap
 
 
-def row(parent, items, x, y, field, flip=False, gap=0.6):
-    """Place (part, {pin: net}) items left to right from x with their origins at height y, facing field."""
+def row(parent, items, x, y, field, flip=False, gap=0.6, level=False):
+    """Place (part, {pin: net}) items left to right from x with their origins at height y, facing field; level
+    moves each shorter part towards the field until its top is in line with the tallest."""
+    tallest = max(part.box.top for part, _ in items)
     for part, nets in items:
         x -= part.box.left
-        pins = place(parent, part, x, y, flip)
+        shift = tallest - part.box.top if level else 0.0
+        pins = place(parent, part, x, y - shift if flip else y + shift, flip)
         for name, net in nets.items():
             field.tap(net, pins[name])
         x += part.box.right + gap
@@ -332,7 +366,8 @@ def ota():
                 (cap(COMP), {"t": "zerop", "b": "outp"}), (zero, {"a": "xp", "b": "zerop"}),
                 (zero, {"a": "xn", "b": "zeron"}), (cap(COMP), {"t": "zeron", "b": "outn"})]
 
-    # nmos: cmfb diode, interdigitated loads, cascodes, drivers
+    # nmos: cmfb diode, interdigitated loads, cascodes, drivers, in fingers of at most the 10 um that the kit's
+    # MOS model covers
     load = {"p": (nmos(6.0, 0.5), {"g": "cmfb", "s": "vss", "d": "foldp"}),
             "n": (nmos(6.0, 0.5), {"g": "cmfb", "s": "vss", "d": "foldn"})}
     lower = [tap, (nmos(1.2, 2.0, 1, True), {"g": "cascode", "s": "vss", "d": "cascode"}),
@@ -340,13 +375,13 @@ def ota():
              (nmos(12.0, 0.5, 2, True), {"g": "cmfb", "s": "vss", "d": "foldcmfb"}), tap]
     for i, side in enumerate("pnnppnnppnnppn"):
         lower += [load[side]] + [tap] * (i % 4 == 3)
-    lower += [tap, (nmos(20.0, 0.3, 4), {"g": "cascode", "s": "foldp", "d": "xp"}),
-              (nmos(20.0, 0.3, 4), {"g": "cascode", "s": "foldn", "d": "xn"}), tap,
-              (nmos(48.0, 0.4, 8, True), {"g": "xp", "s": "vss", "d": "outp"}),
-              (nmos(48.0, 0.4, 8, True), {"g": "xn", "s": "vss", "d": "outn"})]
+    lower += [tap, (nmos(20.0, 0.3, 2), {"g": "cascode", "s": "foldp", "d": "xp"}),
+              (nmos(20.0, 0.3, 2), {"g": "cascode", "s": "foldn", "d": "xn"}), tap,
+              (nmos(48.0, 0.4, 5, True), {"g": "xp", "s": "vss", "d": "outp"}),
+              (nmos(48.0, 0.4, 5, True), {"g": "xn", "s": "vss", "d": "outn"})]
 
     # pmos with their own bodies, the input quad on the right
-    pair = {side: (pmos(30.0, 0.4, 6), {"g": "in" + side, "s": "source" + side, "d": "x" + side}) for side in "pn"}
+    pair = {side: (pmos(30.0, 0.4, 3), {"g": "in" + side, "s": "source" + side, "d": "x" + side}) for side in "pn"}
     slow = (group([pmos(40.0, 1.0, 2), pmos(80.0, 1.0, 4), pmos(40.0, 1.0, 2)], 0.6),
             {"g0": "vcm", "d0": "xp", "s0": "slowtail", "g1": "slowgate", "d1": "cmfb", "s1": "slowtail",
              "g2": "vcm", "d2": "xn", "s2": "slowtail"})
@@ -379,7 +414,7 @@ def ota():
 
     # nmos, upside down above the lower field
     base = lower_field.end + 1.0 + max(part.box.top for part, _ in lower)
-    row(cell, lower, width - span(lower, 0.5), base, lower_field, flip=True, gap=0.5)
+    row(cell, lower, width - span(lower, 0.5), base, lower_field, flip=True, gap=0.5, level=True)
 
     # pmos facing up into the upper field, mirrors upside down above it
     base += max(-part.box.bottom for part, _ in lower) + 2.0 + max(-part.box.bottom for part, _ in middle)
@@ -387,9 +422,9 @@ def ota():
                         ["inp", "", "inn", "", "sourcep", "sourcen", "", "xp", "", "vcm", "", "xn", "", "slowgate",
                          "cmsense", "", "cmfb", "", "errtailsense", "errtailref", "slowtail", "cascode", "", "outp", "",
                          "ibias", "", "outn", "", "vdd"])
-    row(cell, middle, width - span(middle, 2.9), base, upper_field, gap=2.9)
+    row(cell, middle, width - span(middle, 2.9), base, upper_field, gap=2.9, level=True)
     base = upper_field.end + 1.0 + max(part.box.top for part, _ in upper)
-    row(cell, upper, width - span(upper, 1.2), base, upper_field, flip=True, gap=1.2)
+    row(cell, upper, width - span(upper, 1.2), base, upper_field, flip=True, gap=1.2, level=True)
 
     # risers between the fields, each near its pins
     fields, taken = [lower_field, upper_field], []
@@ -415,8 +450,9 @@ def bank(reach, below):
     nets += [f"bn{k}" for k in range(5)]
     field = Field(cell, 0.0, nets if below else nets[::-1])
     items = []
+    # switches of one finger each, but bit 4 with two, since the kit's MOS model covers fingers up to 10 um
     for k in range(5):
-        items += [(mos("nmos", 0.8 * 2 ** k, 0.13, 2 ** k), {"g": f"b{k}", "d": f"plate{k}", "s": "bot"}),
+        items += [(switch(0.8 * 2 ** k, 1 + k // 4), {"g": f"b{k}", "d": f"plate{k}", "s": "bot"}),
                   (mos("nmos", 0.3, 0.13), {"g": f"bn{k}", "d": f"plate{k}", "s": "top"}),
                   (mos("nmos", 0.3, 0.13, tap=True), {"g": f"b{k}", "d": f"bn{k}", "s": "vss"}),
                   (group([mos("pmos", 0.3, 0.13), mos("pmos", 0.6, 0.13, tap=True)], 0.6),
