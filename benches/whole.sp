@@ -55,7 +55,7 @@ rlclk lclksource lclk 100
 xloadi outip outin lclk loadip loadin vdd 0 slicer
 xloadq outqp outqn lclk loadqp loadqn vdd 0 slicer
 
-.tran 1n {tend + 10n} 0 5n
+.tran 1n {tend + 10n} 0 10n
 
 .control
 save v(rst_n) v(done) i(vdd) v(lclk) v(sip) v(sin) v(sqp) v(sqn) v(outip) v(outin) v(outqp) v(outqn) v(c4) v(c3) v(c2) v(c1) v(c0)
