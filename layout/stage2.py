@@ -160,9 +160,7 @@ def mos(kind, w, l, ng=1, tap=False):
     rect(cell, "Metal2", drains[0].center().x - 0.15, h + 0.65, drains[-1].center().x + 0.15, h + 1.05)
 
     if tap:
-        # a tap as tall as the fingers keeps every finger within the 20 um of LU.a
-        length = h + 0.12 if kind == "pmos" and h > 10 else 1.0
-        cell.insert(pya.DCellInstArray(pcell("ntap1" if kind == "pmos" else "ptap1", w=1.0, l=length).cell_index(),
+        cell.insert(pya.DCellInstArray(pcell("ntap1" if kind == "pmos" else "ptap1", w=1.0, l=1.0).cell_index(),
                                        pya.DTrans(pya.DVector(snap(right + 0.6), -1.05))))
         if kind == "pmos":
             # the well reaches 1 um past the tap's own nBuLay, so that the nBuLay which the deck derives under
@@ -284,10 +282,11 @@ class Field:
         self.reach(net, along)
 
     def free(self, net, along):
-        """True where a via from the bus of net up to Metal5 meets no Metal4 stub of another net."""
+        """True where a via from the bus of net up to Metal5 meets no Metal4 stub, but one of its own net in the same
+        place."""
         bus = self.at[net]
-        return all(used != "Metal4" or other == net or abs(place - along) >= 0.7 or high < bus - 0.5 or low > bus + 0.5
-                   for low, high, other, place, used in self.stubs)
+        return all(used != "Metal4" or abs(place - along) >= 0.7 or (other == net and abs(place - along) < 0.05)
+                   or high < bus - 0.5 or low > bus + 0.5 for low, high, other, place, used in self.stubs)
 
     def reach(self, net, along):
         low, high = self.ends.get(net, (along, along))
@@ -380,23 +379,29 @@ def ota():
               (nmos(48.0, 0.4, 5, True), {"g": "xp", "s": "vss", "d": "outp"}),
               (nmos(48.0, 0.4, 5, True), {"g": "xn", "s": "vss", "d": "outn"})]
 
-    # pmos with their own bodies, the input quad on the right
+    # pmos with their own bodies: the error tails at the left end, the slow tail beside its pair and the input quad
+    # on the right. The error tails are kept far from their pairs on purpose, because the 13 fF between their long
+    # buses bypasses the 50 kohm and adds about 3 degrees of common-mode margin at fast_cold. Every mirror on ibias
+    # has the schematic's 10 um fingers, since the model's current per um changes with finger width.
     pair = {side: (pmos(30.0, 0.4, 3), {"g": "in" + side, "s": "source" + side, "d": "x" + side}) for side in "pn"}
-    slow = (group([pmos(40.0, 1.0, 2), pmos(80.0, 1.0, 4), pmos(40.0, 1.0, 2)], 0.6),
+    slow = (group([pmos(40.0, 1.0, 4), pmos(80.0, 1.0, 8), pmos(40.0, 1.0, 4)], 0.6),
             {"g0": "vcm", "d0": "xp", "s0": "slowtail", "g1": "slowgate", "d1": "cmfb", "s1": "slowtail",
              "g2": "vcm", "d2": "xn", "s2": "slowtail"})
     sensing = (group([pmos(10.0, 0.5), pmos(10.0, 0.5)], 0.6),
                {"g0": "cmsense", "d0": "cmfb", "s0": "errtailsense", "g1": "cmsense", "d1": "cmfb", "s1": "errtailsense"})
     reference = (group([pmos(10.0, 0.5), pmos(10.0, 0.5)], 0.6),
                  {"g0": "vcm", "d0": "xp", "s0": "errtailref", "g1": "vcm", "d1": "xn", "s1": "errtailref"})
-    middle = [(pmos(2.0, 0.5), {"g": "slowgate", "s": "cmsense", "d": "slowgate"}),
+    middle = [mirror(10.0, 1, "errtailsense"), mirror(10.0, 1, "errtailref"),
+              (pmos(2.0, 0.5), {"g": "slowgate", "s": "cmsense", "d": "slowgate"}),
               (pmos(2.0, 0.5), {"g": "cmsense", "s": "slowgate", "d": "cmsense"}),
-              slow, sensing, reference, pair["p"], pair["n"], pair["n"], pair["p"]]
+              mirror(60.0, 6, "slowtail"), slow, sensing, reference, pair["p"], pair["n"], pair["n"], pair["p"]]
 
-    # mirrors on ibias, all with 20 um fingers but the 10 um error tails
-    upper = [mirror(60.0, 3, "slowtail"), mirror(10.0, 1, "errtailsense"), mirror(10.0, 1, "errtailref"),
-             mirror(20.0, 1, "cascode"), mirror(20.0, 1, "ibias"), mirror(120.0, 6, "sourcep"),
-             mirror(120.0, 6, "sourcen")] + [mirror(140.0, 7, "out" + side) for side in "pnnp"]
+    # bias diode and the other mirrors on ibias in one well, so that the tap of each one's neighbour keeps the far
+    # fingers of the 14-finger sources within the 20 um of LU.a
+    mirrors = [mirror(20.0, 2, "cascode"), mirror(20.0, 2, "ibias"), mirror(120.0, 12, "sourcep"),
+               mirror(120.0, 12, "sourcen")] + [mirror(140.0, 14, "out" + side) for side in "pnnp"]
+    upper = [(group([part for part, _ in mirrors], 0.6),
+              {f"{pin}{i}": net for i, (_, nets) in enumerate(mirrors) for pin, net in nets.items()})]
 
     width = 2.0 + max(span(passives, 1.0), span(lower, 0.5), span(middle, 2.9), span(upper, 1.2))
 
