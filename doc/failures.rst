@@ -266,15 +266,15 @@ Wiring that loaded the OTAs
    channel. Removing single nets' wiring from the extraction showed that cmfb set the common-mode margin
    (70 degrees without it, 61 without its 19 fF to the input pair's tail beside it), and that the outputs
    and first-stage outputs set the differential margin. Each OTA now sits beside its banks with its input
-   field level with them, and the networks sit above the far bank. Inside the OTA the mirrors have 20 um
-   fingers, so that the OTA is 151 um wide instead of 187, the risers between its two fields sit at their
-   nets' pins instead of in a bundle at the edge, and cmfb and the first-stage outputs have free tracks
-   beside them. The bank tracks run on Metal3 under the units, which took 30 fF off each virtual ground.
-   The extraction now holds 214 to 224 fF on each virtual ground, 235 to 278 fF on each output, 44 to 46
-   fF on the first-stage outputs and 56 fF on cmfb, and the stage bench on it gives 64.2 degrees at
-   fast_cold and 66.2 to 66.9 degrees at typical, slow_cold and slow_hot. About 90 fF of each virtual
-   ground's figure lies across its own bank (to the bank's switched plates and output), as does about 60
-   fF of each output's.
+   field level with them, and the networks sit above the far bank. Inside the OTA the mirrors were
+   given 20 um fingers, so that the OTA was 151 um wide instead of 187, the risers between its two
+   fields sit at their nets' pins instead of in a bundle at the edge, and cmfb and the first-stage
+   outputs have free tracks beside them. The bank tracks run on Metal3 under the units, which took 30
+   fF off each virtual ground. The extraction now holds 214 to 224 fF on each virtual ground, 235 to
+   278 fF on each output, 44 to 46 fF on the first-stage outputs and 56 fF on cmfb, and the stage bench
+   on it gives 64.2 degrees at fast_cold and 66.2 to 66.9 degrees at typical, slow_cold and slow_hot.
+   About 90 fF of each virtual ground's figure lies across its own bank (to the bank's switched plates
+   and output), as does about 60 fF of each output's.
 
 Differential partners side by side in the array
    Columns in the order ABCD DCBA put each integrator's two banks side by side four times, which gave
@@ -284,7 +284,8 @@ Differential partners side by side in the array
 
 Latch-up spacing of tall PMOS fingers
    With 20 um fingers the far end of a finger lay more than 20 um from the well tap at the device's
-   corner (LU.a). A PMOS with fingers over 10 um gets a tap as tall as its fingers.
+   corner (LU.a). A PMOS with fingers over 10 um got a tap as tall as its fingers, which went when the
+   mirrors returned to 10 um fingers.
 
 Drain vias off the grid
    The drain contacts of a 20 um finger were spaced 0.609 um, and rounding each edge of a Via1 to the
@@ -351,11 +352,17 @@ Fingers wider than the MOS model covers
    would change the mirror ratio. The extraction now holds 314 transistors.
 
 Error tails beside 20 um mirrors
-   The bias diode and the mirrors on ibias keep the 20 um fingers of the earlier layout, where the
-   model gives a quarter less current per um than at the 10 um of the schematic, while each error
-   tail is one 10 um finger. In the extracted stage at typical the error tails carry 6.65 uA instead
-   of 5 uA. This is not corrected. Mirrors of 10 um fingers would add 90 transistors and widen the OTA
-   by about 40 um.
+   The bias diode and the mirrors on ibias kept the 20 um fingers of the earlier layout, where the model
+   gives a quarter less current per um than at the 10 um of the schematic, while each error tail was
+   one 10 um finger. In the extracted stage at typical the error tails carried 6.65 uA instead of 5 uA,
+   and every other ratio of the bias was off by the model's finger-width dependence. Every mirror on
+   ibias and the slow pair now have the schematic's 10 um fingers, which takes the extraction from 314
+   to 420 transistors. The slow tail moved into the PMOS row beside its pair, so that the OTA is 153 um
+   wide and 135 um tall instead of 151 by 155, and the stage 105,200 um2 instead of 104,700. At the
+   operating point of the stage bench at typical every mirror of the extraction carries its schematic
+   current within 0.05%: 5.01 uA in each error tail, 30.06 uA in the slow tail, 59.7 uA in each input
+   tail and 144.2 uA in each output source, with 10 uA into ibias. The output sources lie 3% above
+   their nominal 140 uA in the schematic too, because their drains sit 0.85 V below vdd.
 
 Drain beside a tall tap
    A PMOS of one finger with a tap as tall as the finger had its drain strip next to the tap, which
@@ -376,3 +383,24 @@ Tall switches in the bank rows
    it, which added 1.9 fF from each switched plate to the output and took the bank maximum to 45 fF.
    The switches now lie along the row with their fingers in x, and the banks keep their height, with
    4.1 to 5.2 fF of spread and at most 33.9 to 36.4 fF per bank.
+
+Taps of the 14-finger sources
+   A 14-finger output source with its well tap at one corner had its far fingers 21 um from the tap
+   (LU.a). The bias diode and the mirrors on ibias share one well, so that the tap of each one's
+   neighbour lies beside its far fingers.
+
+Riser beside a stub of its own net
+   A riser was placed where no Metal4 stub of another net was near, and one landed 0.15 um from a stub
+   of its own net on the same bus (M4.b). Risers keep 0.7 um from every stub but one in the same place.
+
+Common-mode margin from the error tails' wiring
+   With the error tails drawn beside their pairs the stage bench gave 58.2 degrees of common-mode margin
+   at fast_cold, against 62.1 before. The error tails' 5 uA, where the earlier layout gave them 6.65
+   uA, cost about 2 degrees (the same extraction with 13.3 um tails gave 60.2). Most of the rest went
+   with the 9 fF between the two error tails' buses, which had run side by side across the OTA and were
+   now short (0.25 fF). That wiring lies across the 50 kohm between the error tails and raises the
+   error pair's gain near the loop's crossing: 10 fF added there in the extracted netlist gave 2.5
+   degrees, 20 fF gave 5 degrees. The error tails now sit at the far end of the PMOS row from their
+   pairs, which leaves 13 fF between their buses. The stage bench gives 61.3 degrees at fast_cold and
+   63.7 to 64.9 degrees at typical, slow_cold and slow_hot. Note that this margin rests on wiring that
+   the schematic does not hold.
