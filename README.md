@@ -8,12 +8,14 @@ corner), one for I and one for Q, are shifted to 4.092 MHz by cross-coupling res
 the OTA's finite gain-bandwidth: it is sized R' = R(1 - 1/(R C A0 w0)) and has a lead capacitor
 1/(R' GBW_eff) across it, so the passband does not tilt. After reset a replica RC and a StrongARM latch
 time RC against the 16.368 MHz clock, and a successive-approximation search in SystemVerilog sets one
-5-bit capacitor code that all six integrators share.
+5-bit capacitor code that all six integrators share. stage2 is drawn from the kit's PCells
+(layout/stage2.py), passes DRC and LVS, and every figure of the filter below is simulated with its
+extraction.
 
 ```
- inip,inin ──►┌────────┐   ┌────────┐   ┌────────┐──► outip,outin ──► StrongARM load
+ inip,inin ──►┌────────┐   ┌────────┐   ┌────────┐──► outip,outin ──► slicer (StrongARM)
               │ stage1 │◄─►│ stage2 │◄─►│ stage3 │
- inqp,inqn ──►└────────┘   └────────┘   └────────┘──► outqp,outqn ──► StrongARM load
+ inqp,inqn ──►└────────┘   └────────┘   └────────┘──► outqp,outqn ──► slicer (StrongARM)
                    ▲ code[4:0] to six integrator banks and the replica bank
  clk, rst_n ──► cal_ctrl (SV) ──► rep_en, rep_dis, rep_chg, strobe ──► replica RC ──► strongarm ──► cmp
  iref ──► bias tree ──► six OTAs          vcm divider ──► OTA common-mode reference
@@ -97,8 +99,9 @@ install the Python packages of requirements.txt before anything runs.
 
 ## Open items
 
-Every figure not yet met and every part not yet built stands in signoff/pending, which CI prints:
-the drawn stage2 with its configuration of kind analog, the real-number model, the logic bench and
-reset test, the OpenROAD flow of cal_ctrl, the fifth-order version, the three planted faults that
-come with those parts, the datasheet, and the rows of these parts. Until every such row is gone,
-`signoff run` ends with SIGNOFF OPEN at best, which is not a sign-off.
+Every figure not yet met and every part not yet built stands in signoff/pending, which CI prints: the
+real-number model, the logic bench and reset test, the OpenROAD flow of cal_ctrl, the fifth-order
+version, the two planted faults that come with the model and the logic, the datasheet, and the rows of
+these parts. Until every such row is gone, `signoff run signoff/complexfilter.toml` ends with SIGNOFF
+OPEN at best, which is not a sign-off. `signoff run signoff/stage2.toml`, the drawn stage's own
+configuration, ends with SIGNOFF PASS.
