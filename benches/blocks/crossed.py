@@ -58,7 +58,8 @@ def main():
     *runs, reference = run.simulate_all(CONFIG, jobs + [("ota_integrator", "typical")], "build/crossed", ["--samples", "0"])
 
     lines = [f"Written by make crossed: signoff sim {CONFIG} BENCH --corner CROSSING --samples 0, one run a bench and "
-             "crossing, on the schematic with nominal models (no mismatch draw, calibrated included). "
+             "crossing, with nominal models (no mismatch draw, calibrated included): the block benches on their "
+             "schematics, the calibrated and start-up benches on the filter with stage2 extracted. "
              "The crossings lie outside the locked corners and outside sign-off. CPU time is that of the whole "
              "signoff sim run.", "", "crossing             process  vdd   temp  res, cap, hbt"]
     for name, corner in corners.items():
