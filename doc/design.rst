@@ -105,6 +105,38 @@ Blocks
      - sg13g2_buf_4 on each code bit and sg13g2_buf_2 on each replica control, the replica and the
        comparator.
 
+Drawn stage
+-----------
+
+stage2 is drawn whole by layout/stage2.py from the kit's PCells: the I and Q OTAs, the four banks and the
+twelve input and cross-coupling networks, in 105,200 um2 (322 by 327 um). DRC of the kit's deck finds no
+error and LVS matches (signoff/stage2.toml). Every filter bench simulates its extraction (capacitance only),
+and stops unless its netlist holds stage2 once, with the extraction's wiring capacitors.
+
+.. figure:: stage2_layout.png
+
+   The drawn stage2 (``make layout-plot``).
+
+The four banks are one array of 316 equal units of 32.4 fF in a ring of dummies, each bank in four
+columns placed in the order ACBD DBCA, so that every bank's centroid lies at the array's centre and no
+bank sits beside its own differential partner. Bit 0's point-symmetric partner is a dummy with both
+plates on the output. The bottom-plate tracks under each column are separated by vss shields, because
+unshielded tracks added 60 to 230 fF across each bank, changing with the code, where the replica cannot
+follow them. With the shields the array's wiring across a bank is 31 to 37 fF and moves by at most 5 fF
+over the 32 codes. Each network resistor is a chain of equal 1 um rppd segments with its lead capacitor
+beside it, and the I and Q networks mirror each other, as do the two OTAs. The OTAs' input pairs and
+fast error pairs are quads of four separate NWells with their own taps, the first-stage loads are
+interdigitated, and no finger is wider than the 10 um over which the kit's MOS model holds.
+
+The wiring on the drawn stage's virtual grounds (266 to 280 fF) and outputs (259 to 296 fF) lowers its
+OTAs' gain-bandwidth in place below the 190 MHz that the schematic stages assume, and adds 1.7% to its
+integrating capacitance. Its resistors and lead capacitors are therefore sized by the same equations for
+GBW_eff = 140 MHz and 1.017 C_nom (cells/stage2.spice), which brings the extracted filter to 0.27 to 0.36
+dB of ripple at the four corners. R_rep is trimmed so that the replica crosses half an LSB above the
+extracted filter's ideal code at typical. Part of the common-mode margin of the drawn OTAs at fast_cold
+comes from about 13 fF of wiring between the error pair's two tail buses, across its 50 kOhm, which acts
+as a lead; the schematic OTA holds no such capacitor.
+
 Budgets not met
 ---------------
 
