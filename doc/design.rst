@@ -140,25 +140,24 @@ as a lead; the schematic OTA holds no such capacitor.
 Budgets not met
 ---------------
 
-The block budgets of the plan are not rows of the specification, and two of them are missed by the
-first cut. The filter rows hold with these figures, but the margins they leave are smaller than
-planned.
+The block budgets of the plan are not rows of the specification, and two of them are missed. The filter
+rows hold with these figures, but the margins they leave are smaller than planned.
 
 .. list-table::
    :header-rows: 1
 
    * - Budget
      - Plan
-     - First cut (block benches, schematic)
+     - Block benches, schematic (``make blocks``, ``make crossed``)
    * - OTA open-loop gain A0
      - at least 55 dB
-     - 50.2 dB (slow_hot) to 54.4 dB (fast_cold), 52.6 dB at typical; the thin-oxide NMOS has little
-       output resistance at the 0.2 to 0.35 V drain voltages of both stages
+     - 50.2 dB (slow_hot) to 54.4 dB (fast_cold), 52.6 dB at typical, and 44.9 dB at the crossing of
+       fast transistors, 1.08 V and 85 C, where the first-stage cascode leaves saturation; the thin-oxide
+       NMOS has little output resistance at the 0.2 to 0.35 V drain voltages of both stages
    * - GBW_eff spread over the corners
      - 0.8 to 1.35 of typical
-     - 0.81 (slow_hot) to 1.20 (fast_cold) in the integrator bench, but 0.76 to 1.28 by the unity
-       frequency of the differential loop in place (177, 232 and 296 MHz at slow_hot, typical and
-       fast_cold, loops bench of the sign-off run)
+     - 0.81 (slow_hot) to 1.20 (fast_cold) in the integrator bench (137 to 202 MHz against 168 MHz at
+       typical), and 0.81 to 1.19 at the crossings
 
 The common-mode loop margin in place is 62.5 to 65.9 degrees on the schematic with the 300 fF sense lead
 (doc/results/loops_codes.txt), against 60 planned before drawing and 55 at every corner. The OTA's HD3 at 400 mV differential is -59 to
