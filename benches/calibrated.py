@@ -12,22 +12,21 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 
 RESET_CODE = 0b10000
-# dense from 1.5 to 7.5 mhz, where the band and its edges lie even at the reset code, then 12.276 mhz,
-# written to one file; both drives take the same grid
-SWEEPS = ["ac lin 121 1.5meg 7.5meg", "ac lin 3 12.1meg 12.276meg"]
+# 250 points a decade, 37 khz apart in the band, up to past 12.276 mhz; both drives take the same grid
+SWEEP = "ac dec 250 1.5meg 12.5meg"
 
 
 def responses(vdd, codes, tag, seeds):
-    lines = [".control", circuit.SAVE, "set wr_singlescale", "set wr_vecnames"]
+    """the dc operating point does not depend on the code, so it is checked once a deck"""
+    lines = [".control", circuit.SAVE, "set wr_singlescale", "set wr_vecnames", circuit.set_code(codes[0], vdd),
+             circuit.OPERATING_POINT]
     for code in codes:
-        lines += [circuit.set_code(code, vdd), circuit.OPERATING_POINT]
+        lines.append(circuit.set_code(code, vdd))
         for sign, name in ((1, "pos"), (-1, "neg")):
-            lines += [circuit.set_drive(sign), SWEEPS[0], f"wrdata {name}_{code}.txt v(outip,outin) v(outqp,outqn)",
-                      SWEEPS[1], "set appendwrite", "unset wr_vecnames", f"wrdata {name}_{code}.txt v(outip,outin) v(outqp,outqn)",
-                      "unset appendwrite", "set wr_vecnames"]
+            lines += [circuit.set_drive(sign), SWEEP, f"wrdata {name}_{code}.txt v(outip,outin) v(outqp,outqn)"]
     body = "\n".join([circuit.testbench(vdd, codes[0]), seeds] + lines + [".endc"])
     log = spice.run(f"ac_{tag}", body, minutes=10)
-    problem = circuit.check_operating_points(log, len(codes))
+    problem = circuit.check_operating_points(log, 1)
     if problem:
         raise spice.SimulationError(problem)
     folder = spice.setting()[0]

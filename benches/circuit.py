@@ -50,14 +50,14 @@ def set_drive(sign):
 
 SAVE = "save v(outip) v(outin) v(outqp) v(outqn) v(xdut.vcm)"
 
-# the direct newton iteration never converges from zero on the filter, so the first operating point
-# goes straight to gmin stepping
-FAST_OPERATING_POINT = ".options noopiter"
+# the direct newton iteration never converges from zero on the filter, and gmin stepping took up to
+# 120 s at slow_cold on the extraction where source stepping takes 11 s to the same point
+FAST_OPERATING_POINT = ".options noopiter gminsteps=0"
 
 
 def seeded(name, body, netlist=None):
     """nodesets at one operating point of the same circuit, so that every later operating point of a
-    deck converges in a few newton iterations instead of hundreds of gmin steps; each later point is
+    deck converges in a few newton iterations instead of hundreds of source steps; each later point is
     still solved in full and checked against vcm"""
     log = spice.run(f"{name}_seed", "\n".join([body, FAST_OPERATING_POINT, ".control", "op", "print all", ".endc"]),
                     netlist=netlist)
