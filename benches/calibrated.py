@@ -1,5 +1,5 @@
-"""calibration transient, then the filter's ac response at the code found, at the reset code 10000
-and at the codes around the one whose centre is nearest 4.092 mhz"""
+"""calibration transient, then the filter's ac response at the code found and at the reset code 10000;
+with --search also at the codes around the one whose centre is nearest 4.092 mhz"""
 import sys
 from pathlib import Path
 
@@ -12,8 +12,9 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 
 RESET_CODE = 0b10000
-# 250 points a decade, 37 khz apart in the band, up to past 12.276 mhz; both drives take the same grid
-SWEEP = "ac dec 250 1.5meg 12.5meg"
+# dense from 1.5 to 7.5 mhz, where the band and its edges lie even at the reset code, then 12.276 mhz,
+# written to one file; both drives take the same grid
+SWEEPS = ["ac lin 121 1.5meg 7.5meg", "ac lin 3 12.1meg 12.276meg"]
 
 
 def responses(vdd, codes, tag, seeds):
@@ -23,7 +24,9 @@ def responses(vdd, codes, tag, seeds):
     for code in codes:
         lines.append(circuit.set_code(code, vdd))
         for sign, name in ((1, "pos"), (-1, "neg")):
-            lines += [circuit.set_drive(sign), SWEEP, f"wrdata {name}_{code}.txt v(outip,outin) v(outqp,outqn)"]
+            lines += [circuit.set_drive(sign), SWEEPS[0], f"wrdata {name}_{code}.txt v(outip,outin) v(outqp,outqn)",
+                      SWEEPS[1], "set appendwrite", "unset wr_vecnames", f"wrdata {name}_{code}.txt v(outip,outin) v(outqp,outqn)",
+                      "unset appendwrite", "set wr_vecnames"]
     body = "\n".join([circuit.testbench(vdd, codes[0]), seeds] + lines + [".endc"])
     log = spice.run(f"ac_{tag}", body, minutes=10)
     problem = circuit.check_operating_points(log, 1)
@@ -43,21 +46,23 @@ def work():
     _, _, netlist, _, vdd = spice.setting()
     extracted.check(netlist.read_text())
     found, done_us = calibration.calibrate(vdd)
-    codes = sorted({found, RESET_CODE, *range(max(found - 1, 0), min(found + 1, 31) + 1)})
+    search = "--search" in sys.argv[1:]
+    codes = sorted({found, RESET_CODE, *(range(max(found - 1, 0), min(found + 1, 31) + 1) if search else ())})
     seeds = circuit.seeded("ac", circuit.testbench(vdd, found))
     figures = responses(vdd, codes, "first", seeds)
-    while True:
-        best = min(figures, key=lambda code: figures[code]["centre_error_pct"])
-        more = [code for code in (best - 1, best + 1) if 0 <= code <= 31 and code not in figures]
-        if not more:
-            break
-        figures |= responses(vdd, more, f"more{more[0]}", seeds)
     result = dict(figures[found])
     result["uncal_error_pct"] = figures[RESET_CODE]["centre_error_pct"]
     result["code_found"] = found
-    result["code_best"] = best
-    result["code_offset_lsb"] = found - best
     result["cal_done_us"] = done_us
+    if search:
+        while True:
+            best = min(figures, key=lambda code: figures[code]["centre_error_pct"])
+            more = [code for code in (best - 1, best + 1) if 0 <= code <= 31 and code not in figures]
+            if not more:
+                break
+            figures |= responses(vdd, more, f"more{more[0]}", seeds)
+        result["code_best"] = best
+        result["code_offset_lsb"] = found - best
     return result
 
 

@@ -28,6 +28,8 @@ xloadq outqp outqn lclk loadqp loadqn vdd 0 slicer
 
 * the operating point with the outputs held at vdd needs more iterations than the default at slow_cold
 .options itl1=1000
+* a large-signal settling to 50 mv: a tolerance of 1e-3 and a 10 ns step limit are enough for it
+.options reltol=1e-3
 * the latch-up state: all twelve outputs and twelve virtual grounds at vdd
 .ic v(xdut.x1ip)={vdd} v(xdut.x1in)={vdd} v(xdut.x1qp)={vdd} v(xdut.x1qn)={vdd}
 .ic v(xdut.x2ip)={vdd} v(xdut.x2in)={vdd} v(xdut.x2qp)={vdd} v(xdut.x2qn)={vdd}
@@ -38,7 +40,7 @@ xloadq outqp outqn lclk loadqp loadqn vdd 0 slicer
 
 .control
 save v(xdut.x1ip) v(xdut.x1in) v(xdut.x1qp) v(xdut.x1qn) v(xdut.x2ip) v(xdut.x2in) v(xdut.x2qp) v(xdut.x2qn) v(outip) v(outin) v(outqp) v(outqn) v(xdut.vcm)
-tran 2n 4u 0 5n
+tran 2n 4u 0 10n
 set wr_singlescale
 let reference = v(xdut.vcm)
 wrdata startup.txt reference v(xdut.x1ip) v(xdut.x1in) v(xdut.x1qp) v(xdut.x1qn) v(xdut.x2ip) v(xdut.x2in) v(xdut.x2qp) v(xdut.x2qn) v(outip) v(outin) v(outqp) v(outqn)

@@ -1,6 +1,10 @@
 whole circuit: supply ramp, reset release, calibration, idle current, then tones at +4.092 and -4.092 mhz
 .include $ROOT/benches/filter.inc
 .include $ROOT/benches/logic.inc
+* the sparse solver klu gave the whole-circuit waveforms to within 1e-7 in 0.57 of the time of the default one;
+* with it the slow_cold supply ramp stopped on a timestep too small at the comparator output until every node
+* had 1 tohm to ground (1 pa a volt)
+.options klu rshunt=1e12
 
 * tone and window times, in whole_post.py too
 .param period = {1/16.368e6}
@@ -24,7 +28,10 @@ vref vref 0 {vdd}
 iref vref iref dc 10u
 
 * clock and reset with 1 ns edges
-vclk clksource 0 pulse(0 {vdd} {clockstart} 1n 1n {period/2 - 1n} {period})
+* the clock stops at the last edge before the tones, about eleven cycles after the search ends: past done
+* it reaches no analog node, and its edges were two thirds of the time steps of the tones
+.param clockcycles = {floor((tplus - clockstart)/period)}
+vclk clksource 0 pulse(0 {vdd} {clockstart} 1n 1n {period/2 - 1n} {period} {clockcycles})
 rclk clksource clk 100
 vrst rst_n 0 pwl(0 0 2u 0 2.001u {vdd})
 

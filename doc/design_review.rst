@@ -38,8 +38,10 @@ Plan
        4 to 22% of a 2 pF bank.
      - high
      - The replica is four bank copies (8 pF) with R_rep near 122 kOhm, and its fixed capacitance is
-       taken out of the replica's fixed part. The calibrated bench prints the code found minus the best code.
-     - calibrated bench, code_offset_lsb at every corner; row centre_error
+       taken out of the replica's fixed part. The calibrated_search bench prints the code found minus the
+       best code.
+     - calibrated_search bench, code_offset_lsb at every corner (make blocks) and crossing (make crossed);
+       row centre_error
    * - 4
      - StrongARM kickback into unequal sources: vth on an undecoupled divider dips by 120 to 180 mV at
        the strobe.

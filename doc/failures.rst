@@ -197,6 +197,19 @@ Operating points of hundreds of gmin steps
    node voltage of it as a nodeset for its later decks, whose operating points then converge in six
    iterations to the same figures. A calibrated run at slow_cold went from 83 to 47 s.
 
+Bench clock edges as most of the time steps
+   A clean-clone CI run took 178 CPU minutes against the 130 of the plan's section on CI time, 59 of
+   them in four whole-circuit runs of about 7,900 time steps each. Every edge of the bench clock is
+   two breakpoints, after which ngspice restarts from a small step, and the clock gave about 35 steps a
+   clock period where nothing else moved. 2.5 us of the filter with its logic held in reset took 176 s
+   with the clock, 105 s without it and 102 s with the clock as an XSPICE d_osc on the logic's digital
+   side. The digital clock failed in the calibration runs: ngspice rejected a step after the co-simulated
+   logic had moved to the edge time, and Icarus cannot go back ("time reversal in Icarus Shim VPI"). The
+   clock stays an analog source with 1 ns edges; the whole-circuit bench stops it at the last edge before
+   the tones, about eleven cycles after the search ends, when it reaches no analog node. The calibrated
+   bench no longer simulates the codes beside the one found (calibrated_search does, for make blocks and
+   make crossed), and the start-up bench runs at a tolerance of 1e-3 with a 10 ns step.
+
 Two definitions of the drawn stage
    With stage2 a drawn cell, a bench that also included cells/stage2.spice held two definitions of it,
    and the include order alone decided which one ran. ngspice 45 keeps the first and ignores the later

@@ -10,7 +10,7 @@ import run  # noqa: E402
 CONFIG = "benches/blocks/crossed.toml"
 
 # longest first, so that three workers finish together
-BENCHES = ["calibrated", "startup", "strongarm_offset", "replica_ramp", "ota_integrator", "ota_open", "capbank_codes"]
+BENCHES = ["calibrated_search", "startup", "strongarm_offset", "replica_ramp", "ota_integrator", "ota_open", "capbank_codes"]
 
 # the figure, its bounds and where they come from; None is an open side
 BUDGETS = [
@@ -28,11 +28,11 @@ BUDGETS = [
     ("strongarm_offset", "rc_error_pct", -0.8, 0.8, "comparator budget, RC error"),
     ("strongarm_offset", "decision_worst_ns", None, 20, "comparator budget, decision time"),
     ("startup", "settle_us", None, 3.0, "row startup"),
-    ("calibrated", "code_found", 1, 30, "code found inside the bank's ends"),
-    ("calibrated", "ripple_db", None, 1.0, "row ripple"),
-    ("calibrated", "centre_error_pct", None, 4.0, "row centre_error"),
-    ("calibrated", "image_rejection_db", 30, None, "row image_rejection"),
-    ("calibrated", "attenuation_db", 35, None, "row attenuation_12m"),
+    ("calibrated_search", "code_found", 1, 30, "code found inside the bank's ends"),
+    ("calibrated_search", "ripple_db", None, 1.0, "row ripple"),
+    ("calibrated_search", "centre_error_pct", None, 4.0, "row centre_error"),
+    ("calibrated_search", "image_rejection_db", 30, None, "row image_rejection"),
+    ("calibrated_search", "attenuation_db", 35, None, "row attenuation_12m"),
 ]
 
 

@@ -24,7 +24,7 @@ FIGURES = {
     "strongarm_offset": ["code", "offset_mv", "rc_error_pct", "decision_worst_ns", "decision_1mv_ns"],
     "cosim_smoke": ["code_found", "done_us"],
     "startup": ["settle_us", "startup_error_mv"],
-    "calibrated": ["code_found", "code_best", "code_offset_lsb", "ripple_db", "centre_error_pct", "uncal_error_pct",
+    "calibrated_search": ["code_found", "code_best", "code_offset_lsb", "ripple_db", "centre_error_pct", "uncal_error_pct",
                    "image_rejection_db", "attenuation_db", "cal_done_us", "output_offset_mv"],
 }
 
@@ -82,10 +82,11 @@ def simulate_all(config, jobs, out, options=()):
 
 
 def main(corners):
-    benches = [name for name in FIGURES if (ROOT / "benches" / "blocks" / f"{name}.sp").exists()]
+    benches = [name for name in FIGURES if (ROOT / "benches" / "blocks" / f"{name}.sp").exists()] + ["calibrated_search"]
     runs = simulate_all(CONFIG, [(bench, corner) for bench in benches for corner in corners], "build/blocks")
     lines = [f"Written by make blocks: signoff sim {CONFIG} BENCH --corner CORNER for each block bench and corner, "
-             "on the schematic, no mismatch. CPU time is that of the whole signoff sim run."]
+             "no mismatch: the block benches on their schematics, calibrated_search on the filter with stage2 "
+             "extracted. CPU time is that of the whole signoff sim run."]
     for run in runs:
         lines.append(f"{run.bench:<17} {run.corner:<10} {'FAILED: ' + run.problem if run.problem else run.figures()}"
                      f"  cpu={run.cpu:.0f}s")
