@@ -11,7 +11,7 @@ PACKAGES = build/python.stamp
 .PHONY: all rtl whole calibrated plots test unit signoff blocks compare crossed layout layout-plot clean
 
 all: $(PACKAGES)
-	@echo "make runs the whole circuit at $(CORNER) (about 10 CPU minutes on one core), then the calibrated response over"
+	@echo "make runs the whole circuit at $(CORNER) (about 7 CPU minutes on one core), then the calibrated response over"
 	@echo "its ten mismatch samples (about 10 CPU minutes on the cores there are), and draws doc/calibration.png and doc/passband.png"
 	@$(MAKE) --no-print-directory plots
 

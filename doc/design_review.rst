@@ -181,8 +181,11 @@ the run that shows it.
      - A clean-clone CI run took 247 CPU minutes (401 on a loaded machine) against a limit of 120 minutes
        of wall time on machines that may have two cores.
      - The levers of finding 11, and the drawn stage's transistors drawn with fewer, wider fingers, since
-       every finger of the extraction is a PSP device of its own.
-     - doc/results/runtimes.txt, from the clean-clone run of .ci/run
+       every finger of the extraction is a PSP device of its own. Then, with the extraction in every row
+       (178.6 CPU minutes): the calibrated bench at the code found and the reset code only, the
+       whole-circuit bench with its clock stopped before the tones and the sparse solver klu, the
+       start-up bench at a tolerance of 1e-3. 124.0 CPU minutes and 18.3 minutes on 8 cores.
+     - doc/results/runtimes.txt, from the clean-clone run of .ci/run at commit 80d253c
    * - R2
      - The whole-circuit run stopped at slow_cold with a timestep too small when the bench clock started
        at 1.5 us, and went through a quarter period later, which hid the cause: the output comparators
@@ -195,7 +198,8 @@ the run that shows it.
      - The common-mode loop had 58.9 degrees at fast_cold on the schematic, too little to lose to the
        extraction.
      - A 300 fF sense lead, 62.5 to 65.9 degrees on the schematic.
-     - doc/results/loops_codes.txt; rows cmfb_phase_margin and stage_phase_margin on the extraction
+     - doc/results/loops_codes.txt; on the extraction, row cmfb_phase_margin 64.1 degrees and row
+       stage_phase_margin 61.3 degrees, both at fast_cold (doc/results/signoff.md)
    * - R4
      - tools/corner.py and tools/run_deck.py rebuilt the corner's model lines beside signoff's own.
      - The block benches are [[bench]] entries of complexfilter.toml, run by ``signoff sim``, and the

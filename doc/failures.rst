@@ -206,9 +206,14 @@ Bench clock edges as most of the time steps
    side. The digital clock failed in the calibration runs: ngspice rejected a step after the co-simulated
    logic had moved to the edge time, and Icarus cannot go back ("time reversal in Icarus Shim VPI"). The
    clock stays an analog source with 1 ns edges; the whole-circuit bench stops it at the last edge before
-   the tones, about eleven cycles after the search ends, when it reaches no analog node. The calibrated
-   bench no longer simulates the codes beside the one found (calibrated_search does, for make blocks and
-   make crossed), and the start-up bench runs at a tolerance of 1e-3 with a 10 ns step.
+   the tones, about eleven cycles after the search ends, when it reaches no analog node, and runs with the
+   sparse solver klu, which halved its time at the same figures. klu alone stopped the slow_cold supply
+   ramp on a timestep too small at the replica comparator's output; with 1 Tohm from every node to ground
+   (rshunt) all four corners go through at both clock phases. klu also stopped the start-up bench at
+   slow_cold and slow_hot and ignored the nodesets of the ac benches, so those keep the default solver.
+   The calibrated bench no longer simulates the codes beside the one found (calibrated_search does, for
+   make blocks and make crossed), and the start-up bench runs at a tolerance of 1e-3 with a 10 ns step.
+   The clean-clone run then took 124 CPU minutes.
 
 Two definitions of the drawn stage
    With stage2 a drawn cell, a bench that also included cells/stage2.spice held two definitions of it,

@@ -9,8 +9,8 @@ the OTA's finite gain-bandwidth: it is sized R' = R(1 - 1/(R C A0 w0)) and has a
 1/(R' GBW_eff) across it, so the passband does not tilt. After reset a replica RC and a StrongARM latch
 time RC against the 16.368 MHz clock, and a successive-approximation search in SystemVerilog sets one
 5-bit capacitor code that all six integrators share. stage2 is drawn from the kit's PCells
-(layout/stage2.py), passes DRC and LVS, and every figure of the filter below is simulated with its
-extraction.
+(layout/stage2.py), passes DRC and LVS, and the sign-off run simulates its extraction in every row of
+the filter.
 
 ```
  inip,inin ──►┌────────┐   ┌────────┐   ┌────────┐──► outip,outin ──► slicer (StrongARM)
@@ -23,36 +23,56 @@ extraction.
 
 ## Results
 
-Figures from `signoff run signoff/complexfilter.toml` on the schematic (no layout is drawn yet), at
-the four corners of the locked limits (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -20 C;
-slow_hot: ss, 1.08 V, 85 C; fast_cold: ff, 1.32 V, -20 C), with ten mismatch seeds for the calibrated
-response and four for THD, run by .ci/run in a clean clone with an empty HOME. The worst value over
-corners and seeds is given. doc/results/signoff.md is the full table of that run, and
-doc/results/runtimes.txt the run time of each bench (50 minutes of wall time on 8 cores, most of it
-the whole-circuit runs). The rows of the model, the logic bench and the flow are not built yet.
+Two runs give the figures, each at the four corners of the locked limits (typical: tt, 1.2 V, 27 C;
+slow_cold: ss, 1.08 V, -20 C; slow_hot: ss, 1.08 V, 85 C; fast_cold: ff, 1.32 V, -20 C) with ten
+mismatch seeds for the calibrated response and four for THD:
 
-| Row | Limit | Worst over corners and seeds | Where |
-|---|---|---|---|
-| Passband ripple, 3.092 to 5.092 MHz, after calibration | at most 1.0 dB (stretch 0.5) | 0.354 dB | slow_hot, seed 8 |
-| Centre frequency error after calibration | at most 4 % | 1.28 % | slow_hot, seed 8 |
-| Centre frequency error before calibration (code 10000) | reported | 4.3 % (typical) to 22.0 % (slow_hot) | |
-| Image rejection at -4.092 MHz | at least 30 dB (stretch 40) | 46.9 dB | fast_cold, seed 1 |
-| Attenuation at 12.276 MHz below the centre | at least 35 dB | 47.0 dB | fast_cold, seed 1 |
-| THD, 4.092 MHz at 600 mV differential peak-to-peak | at most -40 dBc | -77.5 dBc | slow_hot, seed 1 |
-| Whole circuit, image rejection of its own tones | at least 30 dB | 47.3 dB (whole bench, four corners, clock a quarter period later) | slow_cold |
-| Calibration time after reset release | at most 10 us | 6.36 us (same runs) | slow_hot |
-| Supply current, 1.2 V, 27 C, typical, replica off | at most 3.6 mA | 3.11 mA | typical |
-| Differential loop phase margin, worst of six OTAs | at least 55 deg | 73.1 deg | fast_cold |
-| Common-mode loop phase margin, worst of six OTAs | at least 55 deg | 58.9 deg | fast_cold |
-| Start-up from every output at vdd, settled within 50 mV | at most 3 us (own row) | 1.85 us | slow_cold |
-| Output noise over the band, estimate from .noise | reported | 131 to 177 uVrms | |
+- extracted: `signoff run signoff/complexfilter.toml` in .ci/run's clean-clone run of commit 80d253c, with
+  stage2 drawn and its extraction (capacitance only) in every row, and the other cells on their
+  schematics with estimated wire loads. doc/results/signoff.md is its table and doc/results/runtimes.txt
+  its run time (124 CPU minutes, 18 minutes on 8 cores).
+- schematic: the reference run of doc/results/schematic.md, the same filter with stage2 as its
+  parameterised schematic with estimated wire loads.
 
-The filter with its compensation switched off in parts (`make compare`, schematic, calibrated code):
+The worst value over corners and seeds is given, with where it falls. Lost is how much nearer the limit
+the extracted figure lies (negative: further from it). The rows of the model, the logic bench, the flow
+and the fifth-order version are not built yet and stand in signoff/pending.
+
+| Row | Limit | Schematic | Extracted stage2 | Lost |
+|---|---|---|---|---|
+| Passband ripple, 3.092 to 5.092 MHz, after calibration | at most 1.0 dB (stretch 0.5) | 0.371 dB, slow_hot seed 5 | 0.380 dB, slow_cold seed 7 | 0.009 dB |
+| Centre frequency error after calibration | at most 4 % | 1.89 %, typical seed 8 | 1.15 %, typical seed 2 | -0.74 % |
+| Centre frequency error before calibration (code 10000) | reported | 3.1 to 21.0 % | 2.5 to 20.8 % | |
+| Image rejection at -4.092 MHz | at least 30 dB (stretch 40) | 46.81 dB, fast_cold seed 6 | 46.71 dB, slow_cold seed 6 | 0.10 dB |
+| Attenuation at 12.276 MHz below the centre | at least 35 dB | 47.18 dB, fast_cold seed 1 | 46.99 dB, fast_cold seed 10 | 0.20 dB |
+| THD, 4.092 MHz at 600 mV differential peak-to-peak | at most -40 dBc | -79.3 dBc, slow_hot seed 4 | -78.8 dBc, slow_hot seed 2 | 0.5 dB |
+| Whole circuit at typical, image rejection of its own tones | at least 30 dB | 47.20 dB | 47.12 dB | 0.08 dB |
+| Whole circuit at every corner | at least 30 dB | 46.97 dB, slow_cold | 46.85 dB, slow_cold | 0.12 dB |
+| Calibration time after reset release | at most 10 us | 6.41 us | 6.41 us | 0 |
+| Supply current, 1.2 V, 27 C, typical, replica off | at most 3.6 mA | 3.102 mA | 3.102 mA | 0 |
+| Differential loop phase margin, worst of six OTAs | at least 55 deg | 72.3 deg, fast_cold | 67.0 deg, fast_cold | 5.3 deg |
+| Common-mode loop phase margin, worst of six OTAs | at least 55 deg | 64.5 deg, fast_cold | 64.1 deg, fast_cold | 0.4 deg |
+| Start-up from every output at vdd, settled within 50 mV | at most 3 us (own row) | 1.84 us, slow_cold | 1.88 us, slow_cold | 0.04 us |
+| Output noise over the band, estimate from .noise | reported | 131 to 177 uVrms | 132 to 181 uVrms | |
+
+The drawn stage's own configuration (`signoff run signoff/stage2.toml`, same CI run): DRC 0 errors, LVS
+match, worst loop phase margin of its two OTAs at codes 0 and 31 on the extraction 61.3 degrees at
+fast_cold (at least 55), 1.0518e5 um2, SIGNOFF PASS. At the four crossed corners of the
+specification's ranges (`make crossed`, doc/results/crossed.txt: nominal models, one run each, stage2
+extracted in the calibrated and start-up benches) every row that was run is met; the ripple at fast
+transistors, 1.08 V, 85 C and bcs passives reads 0.60 dB, outside the 0.5 dB stretch only. The OTA's
+open-loop gain budget of 55 dB is missed at every crossing (44.9 to 54.3 dB) and at the locked corners
+(50.2 to 54.4 dB) without a row failing (doc/design.rst).
+
+![stage2 layout](doc/stage2_layout.png)
+
+The filter with its compensation switched off in parts (`make compare`, doc/results/compare.txt: every
+stage as its parameterised schematic, nominal models, the code from the calibration transient):
 
 | Corner | Every path | Cross paths only | None |
 |---|---|---|---|
-| typical, ripple | 0.26 dB | 0.78 dB | 2.12 dB |
-| slow_hot, ripple | 0.32 dB | 1.12 dB | 3.03 dB |
+| typical, ripple | 0.26 dB | 0.82 dB | 2.20 dB |
+| slow_hot, ripple | 0.34 dB | 1.16 dB | 3.11 dB |
 
 ![passband with and without compensation](doc/compensation.png)
 
@@ -64,7 +84,7 @@ The filter with its compensation switched off in parts (`make compare`, schemati
 | `make test` | the measurement unit tests, then `signoff run` on signoff/complexfilter.toml and signoff/stage2.toml over every corner and mismatch sample |
 | `make layout` | draws stage2 from the kit's PCells into build/layout/stage2.gds (`make layout-plot` redraws doc/stage2_layout.png) |
 | `make compare` | the calibrated filter with every path compensated, the cross paths only and none, at typical and slow_hot, on the parameterised schematic |
-| `make blocks` | block benches outside sign-off (OTA open loop and in place, bank codes, replica ramp, StrongARM offset, co-simulation) at every corner |
+| `make blocks` | block benches outside sign-off (OTA open loop and in place, bank codes, replica ramp, StrongARM offset, co-simulation) and the calibrated filter with the codes beside the best one (calibrated_search), at every corner |
 | `make crossed` | each block's shortest bench at the crossed corners of the specification's ranges, outside sign-off |
 
 `CORNER=slow_cold make` runs the whole circuit at another corner. Results of `make blocks`, `make compare`
