@@ -18,18 +18,16 @@ SWEEPS = ["ac lin 121 1.5meg 7.5meg", "ac lin 3 12.1meg 12.276meg"]
 
 
 def responses(vdd, codes, tag, seeds):
-    """the dc operating point does not depend on the code, so it is checked once a deck"""
-    lines = [".control", circuit.SAVE, "set wr_singlescale", "set wr_vecnames", circuit.set_code(codes[0], vdd),
-             circuit.OPERATING_POINT]
+    lines = [".control", circuit.SAVE, "set wr_singlescale", "set wr_vecnames"]
     for code in codes:
-        lines.append(circuit.set_code(code, vdd))
+        lines += [circuit.set_code(code, vdd), circuit.OPERATING_POINT]
         for sign, name in ((1, "pos"), (-1, "neg")):
             lines += [circuit.set_drive(sign), SWEEPS[0], f"wrdata {name}_{code}.txt v(outip,outin) v(outqp,outqn)",
                       SWEEPS[1], "set appendwrite", "unset wr_vecnames", f"wrdata {name}_{code}.txt v(outip,outin) v(outqp,outqn)",
                       "unset appendwrite", "set wr_vecnames"]
     body = "\n".join([circuit.testbench(vdd, codes[0]), seeds] + lines + [".endc"])
     log = spice.run(f"ac_{tag}", body, minutes=10)
-    problem = circuit.check_operating_points(log, 1)
+    problem = circuit.check_operating_points(log, len(codes))
     if problem:
         raise spice.SimulationError(problem)
     folder = spice.setting()[0]
