@@ -184,8 +184,8 @@ the run that shows it.
        every finger of the extraction is a PSP device of its own. Then, with the extraction in every row
        (178.6 CPU minutes): the calibrated bench at the code found and the reset code only, the
        whole-circuit bench with its clock stopped before the tones and the sparse solver klu, the
-       start-up bench at a tolerance of 1e-3. 124.0 CPU minutes and 18.3 minutes on 8 cores.
-     - doc/results/runtimes.txt, from the clean-clone run of .ci/run at commit 80d253c
+       start-up bench at a tolerance of 1e-3. 121.3 CPU minutes and 18.5 minutes on 8 cores.
+     - doc/results/runtimes.txt, from the clean-clone run of .ci/run at commit d57f346
    * - R2
      - The whole-circuit run stopped at slow_cold with a timestep too small when the bench clock started
        at 1.5 us, and went through a quarter period later, which hid the cause: the output comparators

@@ -213,7 +213,7 @@ Bench clock edges as most of the time steps
    slow_cold and slow_hot and ignored the nodesets of the ac benches, so those keep the default solver.
    The calibrated bench no longer simulates the codes beside the one found (calibrated_search does, for
    make blocks and make crossed), and the start-up bench runs at a tolerance of 1e-3 with a 10 ns step.
-   The clean-clone run then took 124 CPU minutes.
+   The clean-clone run then took 121 to 124 CPU minutes.
 
 Two definitions of the drawn stage
    With stage2 a drawn cell, a bench that also included cells/stage2.spice held two definitions of it,

@@ -1,6 +1,6 @@
 # Sign-off table
 
-Written by `signoff run signoff/complexfilter.toml` (build/signoff/complexfilter/spec/table.md) in a clean clone of commit 80d253c, run by .ci/run with an empty HOME. Stage2 is drawn (layout/stage2.py) and every row simulates its extraction (capacitance only); ota, capbank, capfixed, strongarm, slicer, bias and the levels above them are schematics with estimated wire loads. signoff labels a row "met on the schematic" because those other leaf cells have no layout. The drawn stage's own configuration, `signoff run signoff/stage2.toml`, in the same run: DRC 0, LVS match, stage_phase_margin 61.282 degrees worst (fast_cold, 61.282 to 64.92), area 1.0518e5 um2, SIGNOFF PASS.
+Written by `signoff run signoff/complexfilter.toml` (build/signoff/complexfilter/spec/table.md) in a clean clone of commit d57f346, run by .ci/run with an empty HOME. Stage2 is drawn (layout/stage2.py) and every row simulates its extraction (capacitance only); ota, capbank, capfixed, strongarm, slicer, bias and the levels above them are schematics with estimated wire loads. signoff labels a row "met on the schematic" because those other leaf cells have no layout. The drawn stage's own configuration, `signoff run signoff/stage2.toml`, in the same run: DRC 0, LVS match, stage_phase_margin 61.282 degrees worst (fast_cold, 61.282 to 64.92), area 1.0518e5 um2, SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
