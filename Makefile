@@ -6,9 +6,10 @@ export MPLCONFIGDIR := $(CURDIR)/build/mpl
 export XDG_CACHE_HOME := $(CURDIR)/build/cache
 
 VVP = build/rtl/cal_cosim.vvp
+KLAYOUT = klayout
 PACKAGES = build/python.stamp
 
-.PHONY: all rtl whole calibrated plots test unit signoff blocks compare crossed layout layout-plot clean
+.PHONY: all rtl whole calibrated plots test unit signoff blocks compare crossed layout layout-plot model model-sweep logic flow flow-plot clean
 
 all: $(PACKAGES)
 	@echo "make runs the whole circuit at $(CORNER) (about 7 CPU minutes on one core), then the calibrated response over"
@@ -64,8 +65,27 @@ crossed: $(VVP) $(PACKAGES) layout
 	signoff validate benches/blocks/crossed.toml
 	$(PYTHON) benches/blocks/crossed.py
 
+# the real-number model against the transistors at one corner, then its code sweeps and calibration spread
+# over a thousand seeds at every corner, kept in doc/results/model_sweep.txt and doc/model_sweep.png
+model: $(PACKAGES) layout
+	signoff sim signoff/complexfilter.toml model --corner $(CORNER)
+
+model-sweep: $(PACKAGES) layout
+	$(PYTHON) benches/model_sweep.py $(CORNERS)
+
+# the search bench and the reset test of cal_ctrl in icarus
+logic:
+	signoff sim signoff/complexfilter.toml logic
+
+# cal_ctrl through the stock openroad flow into build/flow, and its picture in doc/
+flow:
+	bash flow/run.sh
+
+flow-plot: flow
+	@command -v $(KLAYOUT) >/dev/null || { echo "error: $(KLAYOUT) not found; make flow-plot needs KLayout" >&2; exit 1; }
+	$(KLAYOUT) -b -r flow/render.py
+
 # the drawn stage2, build/layout/stage2.gds, and its picture in doc/
-KLAYOUT = klayout
 
 layout:
 	@command -v $(KLAYOUT) >/dev/null || { echo "error: $(KLAYOUT) not found; make layout needs KLayout" >&2; exit 1; }

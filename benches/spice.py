@@ -61,10 +61,11 @@ def cosim_links(text, folder):
     return re.sub(r'(sim_args\s*=\s*\[\s*)"([^"]+)"', link, text)
 
 
-def run(name, body, minutes=10, netlist=None):
+def run(name, body, minutes=10, netlist=None, header=None):
     """write NAME.sp from the header, the cells (or a copy of them) and BODY, run it, and return the log"""
-    folder, header, cells, _, _ = setting()
+    folder, corner_header, cells, _, _ = setting()
     netlist = netlist or cells
+    header = header or corner_header
     deck = folder / f"{name}.sp"
     text = "\n".join([f"{name}", f'.include "{header}"', f'.include "{netlist}"', includes(netlist),
                       cosim_links(inline(body), folder), ".end", ""])

@@ -1,0 +1,215 @@
+`timescale 1ns / 1fs
+
+module search_bench;
+
+  // the femtosecond precision keeps this period from rounding to the picosecond
+  localparam real PERIOD = 1.0e3 / 16.368;
+  localparam real RATIO = 12.0 / 19.0;
+  localparam real UNDECIDED = 1.0e-3;
+  localparam int CHARGE_CYCLES = 16;
+  localparam int DONE_CYCLES = 105;
+  localparam int LIMIT_CYCLES = 160;
+  localparam int WATCH_CYCLES = 24;
+  localparam int RESET_CYCLES = 3;
+  localparam int SWEEP_CASES = 320;
+  localparam int THRESHOLD_ROUNDS = 4;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b1;
+  logic       cmp;
+  logic       rep_en;
+  logic       rep_dis;
+  logic       rep_chg;
+  logic       strobe;
+  logic [4:0] code;
+  logic       done;
+
+  real vdd = 1.2;
+  real ratio = RATIO;
+  real rc_zero = 747.6;
+  real rc_step = 15.6;
+  real offset = 0.0;
+  real undecided = UNDECIDED;
+  real vc;
+  real vth;
+
+  // crossings at and beyond the ends of the bank
+  real ends[] = '{-12.0, -1.4, -0.7, -0.3, 0.0, 0.4, 0.6, 30.4, 30.6, 31.0, 31.3, 31.7, 32.5, 44.0};
+
+  integer seed = 1;
+  int     cases = 0;
+  int     failures = 0;
+  int     undecided_trials = 0;
+
+  cal_ctrl control (
+    .clk    (clk),
+    .rst_n  (rst_n),
+    .cmp    (cmp),
+    .rep_en (rep_en),
+    .rep_dis(rep_dis),
+    .rep_chg(rep_chg),
+    .strobe (strobe),
+    .code   (code),
+    .done   (done)
+  );
+
+  replica_model replica (
+    .rep_en         (rep_en),
+    .rep_dis        (rep_dis),
+    .rep_chg        (rep_chg),
+    .strobe         (strobe),
+    .code           (code),
+    .vdd            (vdd),
+    .threshold_ratio(ratio),
+    .rc_zero_ns     (rc_zero),
+    .rc_step_ns     (rc_step),
+    .offset         (offset),
+    .undecided      (undecided),
+    .vc             (vc),
+    .vth            (vth),
+    .cmp            (cmp)
+  );
+
+  always #(PERIOD / 2.0) clk = ~clk;
+
+  // trials that end inside the comparator's coin-toss band
+  always @(posedge strobe) begin
+    if (vc - vth - offset <= UNDECIDED && vc - vth - offset >= -UNDECIDED)
+      undecided_trials++;
+  end
+
+  function automatic real uniform(input real low, input real high);
+    return low + (high - low) * ($unsigned($random(seed)) / 4294967296.0);
+  endfunction
+
+  // rc whose ramp meets the threshold plus the offset on the strobe edge
+  function automatic real matched_rc(input real supply, input real shift);
+    return CHARGE_CYCLES * PERIOD / $ln(supply / (supply * (1.0 - RATIO) - shift));
+  endfunction
+
+  // code whose ramp meets the threshold plus the offset on the strobe edge
+  function automatic real crossing();
+    return (matched_rc(vdd, offset) - rc_zero) / rc_step;
+  endfunction
+
+  // nearest code to the crossing, 0 or 31 beyond the ends of the bank; the search truncates and a
+  // coin toss moves it by a fraction of a step, so one step either side is allowed
+  function automatic int ideal_code(input real position);
+    if (position <= 0.0)
+      return 0;
+    if (position >= 31.0)
+      return 31;
+    return $rtoi($floor(position + 0.5));
+  endfunction
+
+  task automatic fail(input string what);
+    failures++;
+    $display("failure: case %0d, %s (vdd %.3f V, rc %.2f ns + %.3f ns a code, offset %.3f mV, crossing %.3f)",
+             cases, what, vdd, rc_zero, rc_step, offset * 1.0e3, crossing());
+  endtask
+
+  // reset asserted at a random point of the cycle, released on a falling edge
+  task automatic reset_search(inout bit wrong);
+    @(negedge clk);
+    #(uniform(0.05, 0.95) * PERIOD) rst_n = 1'b0;
+    #1 if (code !== 5'b10000)
+      wrong = 1'b1;
+    repeat (RESET_CYCLES) begin
+      @(negedge clk);
+      if (code !== 5'b10000)
+        wrong = 1'b1;
+    end
+    rst_n = 1'b1;
+  endtask
+
+  task automatic check_result(input int cycles);
+    bit         replica_on = 1'b0;
+    bit         moved = 1'b0;
+    int         ideal;
+    logic [4:0] held;
+
+    if (cycles > DONE_CYCLES)
+      fail($sformatf("done on cycle %0d", cycles));
+
+    ideal = ideal_code(crossing());
+    if ($isunknown(code) || code > ideal + 1 || code + 1 < ideal)
+      fail($sformatf("code %0d, ideal %0d", code, ideal));
+
+    held = code;
+    for (int i = 0; i <= WATCH_CYCLES; i++) begin
+      if (i > 0)
+        @(negedge clk);
+      if (rep_en !== 1'b0 || rep_chg !== 1'b0 || rep_dis !== 1'b0)
+        replica_on = 1'b1;
+      if (code !== held)
+        moved = 1'b1;
+    end
+    if (replica_on)
+      fail("replica left on after done");
+    if (moved)
+      fail("code moved after done");
+  endtask
+
+  task automatic run_case(input int aborted_cycles);
+    bit wrong_reset = 1'b0;
+    int cycles = 0;
+
+    cases++;
+    reset_search(wrong_reset);
+    if (aborted_cycles > 0) begin
+      repeat (aborted_cycles) @(negedge clk);
+      reset_search(wrong_reset);
+    end
+    if (wrong_reset)
+      fail("code other than 10000 during reset");
+
+    while (done !== 1'b1 && cycles < LIMIT_CYCLES) begin
+      @(negedge clk);
+      cycles++;
+    end
+    if (done !== 1'b1)
+      fail($sformatf("no done within %0d cycles", LIMIT_CYCLES));
+    else
+      check_result(cycles);
+  endtask
+
+  task automatic sweep_case(input real target, input int aborted_cycles);
+    vdd = uniform(1.08, 1.32);
+    rc_step = uniform(12.5, 18.7);
+    offset = uniform(-3.0e-3, 3.0e-3);
+    rc_zero = matched_rc(vdd, offset) - target * rc_step;
+    run_case(aborted_cycles);
+  endtask
+
+  // the offset puts the end of this code's ramp inside the coin-toss band
+  task automatic threshold_case(input int trial);
+    real ramp_end;
+
+    vdd = uniform(1.08, 1.32);
+    rc_step = uniform(12.5, 18.7);
+    rc_zero = matched_rc(vdd, 0.0) - (trial + uniform(-0.5, 0.5)) * rc_step;
+    ramp_end = vdd * (1.0 - $exp(-CHARGE_CYCLES * PERIOD / (rc_zero + rc_step * trial)));
+    // half the band only, because the model's 0.25 ns step moves the end of the ramp by up to 0.12 mV
+    offset = ramp_end - RATIO * vdd - uniform(-0.5, 0.5) * UNDECIDED;
+    run_case(0);
+  endtask
+
+  initial begin
+    foreach (ends[i])
+      sweep_case(ends[i], 0);
+
+    // every fourth case is reset once partway through a search
+    for (int i = 0; i < SWEEP_CASES; i++)
+      sweep_case(uniform(-3.0, 34.0), i % 4 == 0 ? $rtoi(uniform(1.0, 104.0)) : 0);
+
+    for (int round = 0; round < THRESHOLD_ROUNDS; round++)
+      for (int trial = 1; trial < 32; trial++)
+        threshold_case(trial);
+
+    $display("cases = %0d", cases);
+    $display("undecided_trials = %0d", undecided_trials);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
