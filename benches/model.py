@@ -109,21 +109,29 @@ def simulate(vdd, a0_db, gbw_eff_mhz, rc_zero_ns, rc_step_ns, offset):
     return int(code), int(cycles)
 
 
+def response(path):
+    """h(+f) on the ac benches' grid from an impulse response on i; i and q are alike, so the response
+    to q is the rotated response to i"""
+    try:
+        table = np.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise spice.SimulationError(f"cannot read {path}: {error}")
+    if table.ndim != 2 or table.shape[1] != 4 or len(table) < 4000 or not np.isfinite(table).all():
+        raise spice.SimulationError(f"{path} is not a full impulse response")
+    time, drive, inphase, quadrature = table[:, 0] * 1e-9, table[:, 1], table[:, 2], table[:, 3]
+    kernel = np.exp(-2j * np.pi * np.outer(GRID, time))
+    spectrum = kernel @ drive
+    direct, cross = kernel @ inphase / spectrum, kernel @ quadrature / spectrum
+    return measure.positive_part(direct + 1j * cross, cross - 1j * direct)
+
+
 def model_centres():
-    """centre of the model's h(+f) from each impulse response, on the ac benches' grid"""
+    """centre of the model's h(+f) at each gbw factor, with the ac benches' centre definition"""
     folder = spice.setting()[0]
     centres = []
     for index in range(len(FACTORS)):
-        table = np.loadtxt(folder / f"impulse_{index}.txt")
-        if table.ndim != 2 or table.shape[1] != 4 or len(table) < 4000:
-            raise spice.SimulationError(f"impulse_{index}.txt is not a full impulse response")
-        time, drive, inphase, quadrature = table[:, 0] * 1e-9, table[:, 1], table[:, 2], table[:, 3]
-        kernel = np.exp(-2j * np.pi * np.outer(GRID, time))
-        spectrum = kernel @ drive
-        # i and q paths are alike, so the response to q is the rotated response to i
-        direct, cross = kernel @ inphase / spectrum, kernel @ quadrature / spectrum
         try:
-            centres.append(measure.centre_hz(GRID, measure.positive_part(direct + 1j * cross, cross - 1j * direct)))
+            centres.append(measure.centre_hz(GRID, response(folder / f"impulse_{index}.txt")))
         except measure.MeasureError as error:
             raise spice.SimulationError(f"model response {index}: {error}")
     return centres

@@ -137,6 +137,76 @@ extracted filter's ideal code at typical. Part of the common-mode margin of the 
 comes from about 13 fF of wiring between the error pair's two tail buses, across its 50 kOhm, which acts
 as a lead; the schematic OTA holds no such capacitor.
 
+Real-number model
+-----------------
+
+model/ holds the filter and its calibration in SystemVerilog with real variables, around the calibration
+logic itself (rtl/cal_ctrl.sv, not a copy). complexfilter_model joins three parts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Equations
+   * - filter_model
+     - Each of the six integrators holds its differential output v and slope w and obeys
+       (1/GBW_eff) dw/dt + (1 + eps + 1/A0) w + (G_sum/(C A0)) v = sum of (G'_j v_j + C_j dv_j/dt)/C,
+       which is the integrator of the design with one OTA pole at GBW_eff and a DC gain A0, with
+       eps = G_sum/(C GBW_eff). R' and the lead capacitors are those of the netlist: the leadr equations
+       at 190 MHz for stage1 and stage3, and the drawn values of stage2 with its 35 fF of array wiring.
+       C(code) is 32.4 fF times 48 plus the code.
+   * - replica_model
+     - The ramp vdd (1 - exp(-t/RC_rep(code))) while rep_chg is high, emptied by rep_dis, parked while
+       rep_en is low, with RC_rep(code) = RC_0 + code RC_step. The comparator decides on the rising strobe
+       whether vc exceeds k vdd plus its offset (k = 12/19).
+   * - cal_ctrl
+     - The search as synthesised.
+
+The filter's resistors and banks are rppd and cmim like the replica's, so the replica's RC against its
+design value (R_rep = four 119.05 um segments, four banks) scales every time constant of the filter.
+The model is stepped every 0.25 ns with Heun's method, and each OTA pole is stepped exactly for the
+current held over the step. The mean of the currents at both ends of a step keeps the coupling between
+integrators free of a step's delay, which would add to the lag that the model is meant to show. The
+centre at 0.25 ns is within 0.02 % of that at 0.05 ns.
+
+The model bench (benches/model.py) takes every parameter from block simulations at the same corner:
+A0 from the OTA's open loop with the DC loop closed through inductors, GBW_eff from the unity crossing of
+the differential loop of the integrator on 2 pF with stage1's input networks, RC_0 and RC_step from the
+replica's ramps at codes 0 and 31, and the offset's mean and sigma from ten StrongARM latches, each its
+own mismatch draw, on a ramp up and down through the threshold. The model draws its offset from these
+with the run's seed, calibrates, and gives its centre from an impulse response on the AC benches'
+frequency grid and with their centre definition. The transistor filter's AC at the same code, stage2
+extracted, gives the other centre. The model's centre lies 0.5 to 1.1 % above the transistors' at the
+four corners (``signoff sim ... model``, single runs of commit d8d1b03), because the extracted filter's
+time constants come out about 1 % longer than the design equations give. The model also gives its centre
+at 0.75 and 1.35 of GBW_eff, which moves it by -0.5 % and +0.4 % at typical.
+
+Logic and flow
+--------------
+
+The search bench (benches/logic/search.sv) runs cal_ctrl around replica_model through 458 cases from
+one seeded generator: crossings at and beyond both ends of the bank, 320 crossings spread over the bank
+with a random supply, slope and offset (every fourth one reset partway through a search), and 124 cases
+whose ramp ends within the comparator's undecided band of 0.5 mV, where its decision is a coin toss.
+The ideal code is the nearest to the crossing of the ramp equation with the offset included, clamped to
+0 and 31. A code more than one step from it, done after the 105th rising edge after release, rep_en,
+rep_dis or rep_chg high after done, a code that moves within 24 cycles after done, or a code other than
+10000 during reset counts as a failure. done rises on exactly the 105th edge. The reset test
+(benches/logic/reset.sv) starts two copies with every register unknown, asserts and releases reset with
+the clock running in one and stopped in the other, and counts every output bit that is ever unknown or
+floating afterwards.
+
+cal_ctrl goes through the stock OpenROAD flow for the ihp-sg13g2 platform (flow/run.sh) with
+CORNERS = slow fast, the SDC of flow/constraint.sdc (16.368 MHz, 5 % derate early and late, port delays
+from the registers' mean clock arrival) and a 100 by 100 um die. Each corner is then timed alone in
+OpenSTA on the final netlist with its own extraction, capacitance scaled 12 % up at slow and down at fast
+from the flow's nominal rules. The flow's make lvs fails as installed and is not run. The SDC takes
+rst_n as released in step with clk, as a reset synchroniser on the chip releases it.
+
+.. figure:: cal_ctrl_routed.png
+
+   cal_ctrl routed on sg13g2_stdcell (136 cells, 65 by 65 um core).
+
 Budgets not met
 ---------------
 

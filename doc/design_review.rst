@@ -100,7 +100,7 @@ the ladder that reproduces the first cut's comparison. These findings keep the n
      - high
      - A bench includes no level that the netlist defines, and every filter bench stops unless stage2 is
        defined once and carries the extraction's wiring capacitors (benches/extracted.py).
-     - the check in calibrated, thd, loops, noise, startup and whole; row stage_phase_margin
+     - the check in calibrated, thd, loops, noise, startup, whole and model; row stage_phase_margin
    * - 11
      - The CPU budget did not close on the named levers: 238 CPU minutes recorded, about 215 with the
        obvious cuts, against 130.

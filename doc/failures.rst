@@ -422,3 +422,41 @@ Common-mode margin from the error tails' wiring
    pairs, which leaves 13 fF between their buses. The stage bench gives 61.3 degrees at fast_cold and
    63.7 to 64.9 degrees at typical, slow_cold and slow_hot. Note that this margin rests on wiring that
    the schematic does not hold.
+
+Model, logic and flow
+---------------------
+
+Model stepped with a step of delay
+   The first real-number filter stepped every integrator from the states at the start of the step, so
+   each coupling carried about half a step of delay. The centre moved with the step: +1.41 % at 0.05 ns,
+   +1.49 % at 0.1 ns and +1.72 % at 0.25 ns against about +1.33 % in the limit, the same lag that the
+   model is meant to show from GBW_eff. Heun's method, with the currents at both ends of the step
+   averaged, gives +1.33 % at 0.05 ns and +1.35 % at 0.25 ns, so the model steps at 0.25 ns.
+
+Unknown code before the logic's first clock
+   The filter model computed its coefficients from the code while cal_ctrl still held it unknown, before
+   its first clock edge in reset, and every state became NaN for the rest of the run. The model now holds
+   its states and coefficients while the code is unknown.
+
+Current reference of the OTA bench reversed
+   The model's OTA deck sourced its 10 uA into ibias instead of sinking it from the node, and the open
+   loop read -55.7 dB. The deck takes the reference as the block benches do.
+
+StrongARM latches on shared sources
+   Sixteen latches on one pair of 1 kohm sources gave offsets of -0.9 to +3.6 mV, one of them beyond the
+   4 mV ramp, because every latch's kickback fell on the same nodes. Each latch has its own sources now.
+
+Gear at the latch clock edge
+   The offset deck stopped with a timestep too small on the clock node, through a buffer cell or 100 ohm,
+   at fast_cold with gear at a tolerance of 1e-3 and at slow_cold at 5e-4. At 1e-4 it ran at every corner
+   but took 71 s. Trapezoidal integration at 5e-4 runs through at both in 30 to 40 s.
+
+Decision memory in a one-way ramp
+   With the input ramped up only, every decision followed a low one, and the sixteen offsets averaged
+   +1.1 mV at each corner. Ramped up and then down, with the two thresholds of each latch averaged, the
+   mean is +0.5 to +0.65 mV.
+
+Power grid on a narrow core
+   The first floorplan of cal_ctrl, a 55 um core, stopped at power-grid generation (PDN-0185), because the
+   platform's TopMetal2 stripes, at a 75.6 um pitch and a 13.6 um offset, need a core wider than about
+   54 um. A 65 um core at 56 % utilisation passes.

@@ -1,5 +1,7 @@
 """plots of the typical whole-circuit run and the calibrated ac response, from the folders that
-`signoff sim ... --corner typical` leaves; writes doc/calibration.png and doc/passband.png"""
+`signoff sim ... --corner typical` leaves; writes doc/calibration.png and doc/passband.png.
+`plots.py corners [OUT]` draws doc/passband_corners.png from every calibrated run of a sign-off run
+(default build/signoff/complexfilter)"""
 import sys
 from pathlib import Path
 
@@ -79,7 +81,52 @@ def measure_code(folder):
     sys.exit(f"error: {folder / 'command.log'} names no code_found")
 
 
+COLOURS = {"typical": "tab:blue", "slow_cold": "tab:green", "slow_hot": "tab:red", "fast_cold": "tab:purple"}
+
+
+def corners(out):
+    folders = sorted((out / "spec" / "calibrated").glob("*/"))
+    if not folders:
+        sys.exit(f"error: no calibrated runs under {out}; run signoff run signoff/complexfilter.toml first")
+    figure, (whole, band) = plt.subplots(2, 1, figsize=(8, 7))
+    named = set()
+    for folder in folders:
+        corner = folder.name.split("_sample")[0]
+        code = int(measure_code(folder))
+        frequency, inphase, quadrature = measure.read_ac(folder / f"pos_{code}.txt")
+        _, negative_inphase, negative_quadrature = measure.read_ac(folder / f"neg_{code}.txt")
+        wanted = measure.db(measure.positive_part(inphase, quadrature))
+        image = measure.db(measure.negative_part(negative_inphase, negative_quadrature))
+        label = None if corner in named else corner
+        named.add(corner)
+        colour = COLOURS.get(corner, "0.3")
+        # the grid is dense to 7.5 mhz and then holds the points near 12.276 mhz alone
+        dense = frequency <= 7.6e6
+        whole.plot(frequency[dense] / 1e6, wanted[dense], color=colour, linewidth=0.8, label=label)
+        whole.plot(frequency[dense] / 1e6, image[dense], color=colour, linewidth=0.8, linestyle="--")
+        whole.plot(frequency[~dense] / 1e6, wanted[~dense], color=colour, marker=".", linestyle="none")
+        whole.plot(frequency[~dense] / 1e6, image[~dense], color=colour, marker="x", linestyle="none")
+        band.plot(frequency / 1e6, wanted, color=colour, linewidth=0.8, label=label)
+    for axis in (whole, band):
+        axis.axvspan(3.092, 5.092, color="0.92")
+        axis.grid(True, color="0.85")
+        axis.set_ylabel("gain (dB)")
+    whole.set_ylim(-75, 5)
+    whole.set_title(f"calibrated filter, H(+f) solid and H(-f) dashed, {len(folders)} runs, stage2 extracted")
+    whole.set_xlabel("|frequency| (MHz)")
+    whole.legend(loc="lower left")
+    band.set_xlim(2.6, 5.6)
+    band.set_ylim(-4, 1)
+    band.set_xlabel("|frequency| (MHz)")
+    band.set_title("passband")
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "passband_corners.png", dpi=80)
+
+
 if __name__ == "__main__":
-    corner = sys.argv[1] if len(sys.argv) > 1 else "typical"
-    calibration(corner)
-    passband(corner)
+    if sys.argv[1:2] == ["corners"]:
+        corners(Path(sys.argv[2]) if len(sys.argv) > 2 else SIM / "complexfilter")
+    else:
+        corner = sys.argv[1] if len(sys.argv) > 1 else "typical"
+        calibration(corner)
+        passband(corner)

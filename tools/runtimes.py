@@ -27,8 +27,17 @@ def table(out):
     times = defaultdict(list)
     for folder in folders:
         times[folder.parent.name].append(minutes(folder))
-    for folder in sorted((out / "faults").glob("*/")):
-        times[f"fault {folder.name}"].append(minutes(folder))
+    # a fault that reruns a row's bench has a run folder for each corner, which may run side by side;
+    # one that reruns a drawn check is timed whole
+    for fault in sorted((out / "faults").glob("*/")):
+        runs = sorted((fault / "run" / "spec").glob("*/*/"))
+        if not runs:
+            times[f"fault {fault.name}"].append(minutes(fault))
+            continue
+        times[f"fault {fault.name}"] += [minutes(folder) for folder in runs]
+        build = fault / "build.log"
+        if build.exists():
+            times[f"fault {fault.name}"][0] += (build.stat().st_mtime - (fault / "build.log.cmd").stat().st_mtime) / 60
     report = out / "report.json"
     if not report.exists():
         sys.exit(f"error: {report} is missing")

@@ -1,0 +1,290 @@
+import csv
+import resource
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tools"))
+import measure  # noqa: E402
+import model  # noqa: E402
+import spice  # noqa: E402
+
+CORNERS = ["typical", "slow_cold", "slow_hot", "fast_cold"]
+CONFIG = ROOT / "signoff/complexfilter.toml"
+BUILD = ROOT / "build/model-sweep"
+TEXT = ROOT / "doc/results/model_sweep.txt"
+PLOT = ROOT / "doc/model_sweep.png"
+TESTBENCH = "benches/model/sweep.sv"
+CODES = range(32)
+SEEDS = range(1, 1001)
+LIMIT_PCT = 4.0
+PARAMETERS = ["a0_db", "gbw_eff_mhz", "rc_zero_ns", "rc_step_ns", "offset_mean_mv", "offset_sigma_mv"]
+FIGURES = PARAMETERS + ["offset_mv", "code", "model_centre_mhz", "transistor_centre_mhz", "centre_agreement_pct"]
+
+# the sweep's centre at the bench's code against the bench's own, whose impulse falls at another phase of the step
+AGREEMENT = 1e-4
+
+
+class SweepError(RuntimeError):
+    pass
+
+
+def corner_settings(name):
+    settings = tomllib.loads(CONFIG.read_text())
+    corners = list(settings.get("corner", []))
+    includes = settings.get("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        corners += tomllib.loads((ROOT / include).read_text()).get("corner", [])
+    for corner in corners:
+        if corner.get("name") == name:
+            return corner
+    raise SweepError(f"{CONFIG.relative_to(ROOT)} has no corner {name}")
+
+
+def execute(command, folder, minutes):
+    try:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=60 * minutes)
+    except subprocess.TimeoutExpired:
+        raise SweepError(f"{Path(command[0]).name} ran past {minutes} minutes") from None
+    return done.returncode, done.stdout + done.stderr
+
+
+def bench(corner, folder):
+    """the model bench at the corner, through signoff: the figures that its command printed, and its netlist"""
+    status, output = execute(["signoff", "sim", str(CONFIG.relative_to(ROOT)), "model", "--corner", corner, "-j", "1",
+                            "--out", str(folder.relative_to(ROOT))], ROOT, 30)
+    (BUILD / f"{corner}.log").write_text(output)
+    log = folder / "spec" / "model" / corner / "command.log"
+    if not log.exists():
+        raise SweepError(f"the model bench left no {log.relative_to(ROOT)}: {output.strip()[-300:]}")
+    text = log.read_text()
+    if status:
+        raise SweepError(f"signoff sim exited {status}: {text.strip()[-300:] or output.strip()[-300:]}")
+    found = spice.values(text)
+    missing = [name for name in FIGURES if name not in found]
+    if missing:
+        raise SweepError(f"{log.relative_to(ROOT)} has no value for {', '.join(missing)}")
+
+    table = folder / "spec" / "values.csv"
+    with open(table, newline="") as source:
+        netlists = [row.get("netlist") for row in csv.DictReader(source) if row.get("where") == corner]
+    if not netlists or not all(netlists):
+        raise SweepError(f"{table.relative_to(ROOT)} names no netlist for the model row at {corner}")
+    return {name: found[name] for name in FIGURES}, " and ".join(sorted(set(netlists)))
+
+
+def compile_top(top, sources, folder):
+    status, output = execute(["iverilog", "-g2012", "-o", f"{top}.vvp", "-s", top,
+                              *[str(ROOT / source) for source in sources], str(ROOT / TESTBENCH)], folder, 5)
+    if status:
+        raise SweepError(f"iverilog failed on {top}: {output.strip()[:300]}")
+
+
+def simulate(top, arguments, folder):
+    status, output = execute(["vvp", "-n", f"{top}.vvp", *[f"+{key}={value}" for key, value in arguments.items()]],
+                             folder, 20)
+    (folder / f"{top}.log").write_text(output)
+    if status or "error" in output.lower():
+        raise SweepError(f"{top} failed: {output.strip()[-300:]}")
+    return spice.values(output)
+
+
+def response(path):
+    try:
+        return model.response(path)
+    except spice.SimulationError as error:
+        raise SweepError(str(error)) from None
+
+
+def code_sweep(figures, folder):
+    compile_top("sweep_codes", ["model/filter.sv"], folder)
+    arguments = {"a0": f"{10 ** (figures['a0_db'] / 20):.9g}", "gbw_eff_hz": f"{figures['gbw_eff_mhz'] * 1e6:.9g}",
+                 "rc_zero_ns": f"{figures['rc_zero_ns']:.9g}", "rc_step_ns": f"{figures['rc_step_ns']:.9g}"}
+    if simulate("sweep_codes", arguments, folder).get("codes") != len(CODES):
+        raise SweepError("sweep_codes did not finish every code")
+    rows = []
+    for code in CODES:
+        wanted = response(folder / f"impulse_{code}.txt")
+        try:
+            rows.append((measure.centre_hz(model.GRID, wanted) / 1e6, measure.ripple_db(model.GRID, wanted)))
+        except measure.MeasureError as error:
+            raise SweepError(f"code {code}: {error}") from None
+    return np.array(rows)
+
+
+def calibration(figures, vdd, folder):
+    """codes for the bench's own offset, then for one draw at each seed"""
+    draws = np.array([np.random.default_rng(seed).standard_normal() for seed in SEEDS])
+    offsets = np.concatenate([[figures["offset_mv"]], figures["offset_mean_mv"] + figures["offset_sigma_mv"] * draws]) / 1e3
+    (folder / "offsets.txt").write_text("".join(f"{offset:.9e}\n" for offset in offsets))
+
+    compile_top("sweep_calibration", ["rtl/cal_ctrl.sv", "model/replica.sv"], folder)
+    arguments = {"vdd": f"{vdd:.9g}", "threshold_ratio": f"{model.THRESHOLD:.12g}",
+                 "rc_zero_ns": f"{figures['rc_zero_ns']:.9g}", "rc_step_ns": f"{figures['rc_step_ns']:.9g}",
+                 "offsets": "offsets.txt"}
+    if simulate("sweep_calibration", arguments, folder).get("offsets") != len(offsets):
+        raise SweepError("sweep_calibration did not take every offset")
+    try:
+        table = np.loadtxt(folder / "codes.txt", ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SweepError(f"cannot read codes.txt: {error}") from None
+    if table.shape != (len(offsets), 3) or not np.allclose(table[:, 0], offsets, rtol=1e-6, atol=1e-12):
+        raise SweepError("codes.txt does not hold one code for each offset")
+    codes = table[:, 1].astype(int)
+    if codes[0] != figures["code"]:
+        raise SweepError(f"the calibration finds code {codes[0]} at the bench's offset, the bench {figures['code']:.0f}")
+    return codes[1:]
+
+
+def sweep(corner):
+    folder = BUILD / corner
+    vdd = float(corner_settings(corner)["vdd"])
+    figures, netlist = bench(corner, folder)
+
+    work = folder / "sweep"
+    work.mkdir(parents=True, exist_ok=True)
+    table = code_sweep(figures, work)
+    bench_code = int(figures["code"])
+    if abs(table[bench_code, 0] / figures["model_centre_mhz"] - 1) > AGREEMENT:
+        raise SweepError(f"the sweep's centre at code {bench_code} is {table[bench_code, 0]:.5f} MHz, "
+                         f"the bench's {figures['model_centre_mhz']:.5f} MHz")
+
+    codes = calibration(figures, vdd, work)
+    errors = 100 * (table[codes, 0] * 1e6 - measure.CENTRE) / measure.CENTRE
+    return {"figures": figures, "netlist": netlist, "vdd": vdd, "table": table, "codes": codes, "errors": errors}
+
+
+def summary(errors):
+    return {"mean_pct": errors.mean(), "sigma_pct": errors.std(ddof=1), "mean_abs_pct": np.abs(errors).mean(),
+            "worst_abs_pct": np.abs(errors).max(),
+            "within_4pct": 100 * np.mean(np.abs(errors) <= LIMIT_PCT)}
+
+
+def report(corners, results, failures):
+    command = f"python3 benches/model_sweep.py {' '.join(corners)}"
+    lines = [f"Generated by make model-sweep ({command}). Do not edit.",
+             "The figures come from the real-number model in Icarus, not from transistors, except the transistor",
+             "filter's centre that each corner quotes from the model bench. The model's parameters come from the",
+             "transistor OTA, replica and StrongARM benches at each corner, which",
+             "signoff sim signoff/complexfilter.toml model --corner CORNER runs.",
+             "",
+             "The centre and ripple at each code are those of tools/measure.py, taken from an impulse response of",
+             "filter_model on the model bench's frequency grid. The calibration runs rtl/cal_ctrl.sv with replica_model",
+             f"once for each of the seeds {SEEDS[0]} to {SEEDS[-1]}, with a comparator offset of mean + sigma times",
+             "numpy default_rng(seed).standard_normal(). The centre error after calibration is",
+             "100 (f(code) - 4.092 MHz) / 4.092 MHz, read from the code sweep at the code found. within_4pct is the",
+             f"share of seeds, in percent, whose absolute error meets the specification's {LIMIT_PCT:g}%.",
+             "",
+             "Summary",
+             "",
+             "corner      codes found  mean_pct  sigma_pct  worst_abs_pct  within_4pct",
+             ]
+    for corner in corners:
+        if corner in results:
+            result = results[corner]
+            figures = summary(result["errors"])
+            lines.append(f"{corner:<11} {result['codes'].min():>5} to {result['codes'].max():<3} {figures['mean_pct']:9.3f}"
+                         f"  {figures['sigma_pct']:9.3f}  {figures['worst_abs_pct']:13.3f}  {figures['within_4pct']:10.1f}")
+        else:
+            lines.append(f"{corner:<11} failed: {failures[corner]}")
+
+    for corner in corners:
+        lines += ["", f"Corner {corner}", ""]
+        if corner not in results:
+            lines.append(f"The sweep failed at this corner and gives no figures: {failures[corner]}")
+            continue
+        result = results[corner]
+        figures = result["figures"]
+        lines += [f"Parameters from the transistor benches ({result['netlist']} netlist) at vdd {result['vdd']:g} V:", ""]
+        lines += [f"  {name:<16} {figures[name]:.6g}" for name in PARAMETERS]
+        lines += ["", f"The model bench's own draw ({figures['offset_mv']:.4g} mV) calibrates to code {figures['code']:.0f} "
+                  "here as in the bench.",
+                  f"At that code the model's centre is {figures['model_centre_mhz']:.4f} MHz and the transistor filter's "
+                  f"{figures['transistor_centre_mhz']:.4f} MHz ({figures['centre_agreement_pct']:.2f}% apart).", "",
+                  "  code  centre_mhz  ripple_db"]
+        lines += [f"  {code:>4}  {centre:10.4f}  {ripple:9.3f}" for code, (centre, ripple) in zip(CODES, result["table"])]
+        found, counts = np.unique(result["codes"], return_counts=True)
+        lines += ["", f"Codes found over {len(SEEDS)} seeds:", "", "  code  seeds  centre_error_pct"]
+        lines += [f"  {code:>4}  {count:>5}  {100 * (result['table'][code, 0] * 1e6 - measure.CENTRE) / measure.CENTRE:16.3f}"
+                  for code, count in zip(found, counts)]
+        lines += ["", "Centre error after calibration:", ""]
+        lines += [f"  {name:<14} {value:.3f}" for name, value in summary(result["errors"]).items()]
+    TEXT.write_text("\n".join(lines) + "\n")
+
+
+def plot(corners, results):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (left, right) = plt.subplots(1, 2, figsize=(10, 4))
+    edges = None
+    done = [corner for corner in corners if corner in results]
+    if done:
+        low = min(results[corner]["errors"].min() for corner in done)
+        high = max(results[corner]["errors"].max() for corner in done)
+        edges = np.arange(np.floor(low * 10) / 10 - 0.05, high + 0.15, 0.1)
+    for corner in done:
+        result = results[corner]
+        left.plot(list(CODES), result["table"][:, 0], marker=".", label=corner)
+        right.hist(result["errors"], bins=edges, histtype="step", linewidth=1.5, label=corner)
+    left.axhline(measure.CENTRE / 1e6, color="0.3", linestyle="--", linewidth=1)
+    left.set_xlabel("code")
+    left.set_ylabel("centre (MHz)")
+    left.set_title("model: centre against code")
+    right.axvline(-LIMIT_PCT, color="0.3", linestyle=":", linewidth=1)
+    right.axvline(LIMIT_PCT, color="0.3", linestyle=":", linewidth=1)
+    right.set_xlabel("centre error after calibration (%)")
+    right.set_ylabel("seeds")
+    right.set_title(f"model: calibrated centre error, {len(SEEDS)} seeds")
+    for axis, place in ((left, "upper right"), (right, "upper left")):
+        axis.grid(True, color="0.85")
+        if done:
+            axis.legend(fontsize=8, loc=place)
+    figure.tight_layout()
+    figure.savefig(PLOT, dpi=72)
+    plt.close(figure)
+
+
+def main(corners):
+    unknown = [corner for corner in corners if corner not in CORNERS]
+    if not corners or unknown:
+        sys.exit(f"error: give one or more of the corners {' '.join(CORNERS)}, not {' '.join(unknown) or 'none'}")
+    missing = [tool for tool in ("signoff", "iverilog", "vvp") if not shutil.which(tool)]
+    if missing:
+        sys.exit(f"error: {', '.join(missing)} not on PATH")
+
+    BUILD.mkdir(parents=True, exist_ok=True)
+    results, failures = {}, {}
+    for corner in corners:
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            results[corner] = sweep(corner)
+        except (SweepError, spice.SimulationError, OSError) as error:
+            failures[corner] = str(error).replace("\n", " ")
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        if corner in results:
+            figures = summary(results[corner]["errors"])
+            print(f"{corner}: codes {results[corner]['codes'].min()} to {results[corner]['codes'].max()}, "
+                  f"centre error mean {figures['mean_pct']:.3f}% sigma {figures['sigma_pct']:.3f}% "
+                  f"worst {figures['worst_abs_pct']:.3f}%, {figures['within_4pct']:.1f}% within {LIMIT_PCT:g}%, "
+                  f"{seconds:.0f} cpu s", flush=True)
+        else:
+            print(f"{corner}: failed: {failures[corner]} ({seconds:.0f} cpu s)", flush=True)
+
+    report(corners, results, failures)
+    plot(corners, results)
+    print(f"wrote {TEXT.relative_to(ROOT)} and {PLOT.relative_to(ROOT)}")
+    if failures:
+        sys.exit(f"error: the sweep failed at {', '.join(failures)}; see {TEXT.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,372 @@
+wigglefree-complexfilter datasheet
+==================================
+
+wigglefree-complexfilter is the low-IF channel filter of a GPS L1 receiver in IHP SG13G2 at 1.2 V: a
+self-calibrating third-order complex band-pass filter centred on 4.092 MHz with a 2.6 MHz passband. Two
+third-order Chebyshev-I active-RC ladders, one for I and one for Q, are shifted to 4.092 MHz by
+cross-coupling resistors. Every resistor into a virtual ground carries phase-lag compensation of the OTA's
+finite gain-bandwidth, so the passband does not tilt. After reset a replica RC and a StrongARM latch time
+RC against the 16.368 MHz clock, and a successive-approximation search (cal_ctrl, SystemVerilog) sets one
+5-bit capacitor code for all six integrators. The IP is delivered as SPICE subcircuits on the kit's
+devices, with stage2 drawn, the synthesisable cal_ctrl, and a real-number SystemVerilog model.
+
+.. code-block:: text
+
+    inip,inin ──►┌────────┐   ┌────────┐   ┌────────┐──► outip,outin
+                 │ stage1 │◄─►│ stage2 │◄─►│ stage3 │
+    inqp,inqn ──►└────────┘   └────────┘   └────────┘──► outqp,outqn
+                      ▲ code[4:0] to six integrator banks and the replica bank
+    clk, rst_n ──► cal_ctrl ──► rep_en, rep_dis, rep_chg, strobe ──► replica RC ──► StrongARM ──► cmp
+    iref ──► bias tree ──► six OTAs          vcm divider ──► OTA common-mode reference
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - inip, inin, inqp, inqn
+     - analog input
+     - differential I and Q, common mode 0.29 vdd (0.35 V at 1.2 V); I leads Q by 90 degrees in the passband
+   * - outip, outin, outqp, outqn
+     - analog output
+     - filtered I and Q, common mode 0.29 vdd
+   * - iref
+     - analog input
+     - 10 uA reference current, sunk from vdd into the bias tree
+   * - clk
+     - input
+     - 16.368 MHz calibration clock
+   * - rst_n
+     - input
+     - active-low reset; calibration starts at its release, which must meet the clock's setup as a
+       synchronised reset does
+   * - code[4:0]
+     - output
+     - calibrated capacitor code, held until the next reset
+   * - done
+     - output
+     - high once the code is held and the replica is off
+
+The analog macro (cells/complexfilter.spice) takes the logic's outputs on c0 to c4, en, dis, chg and stb
+and returns the latch's decision on cmp. Each logic output drives a kit buffer inside the macro
+(sg13g2_buf_4 on each code bit, sg13g2_buf_2 on the replica controls and the strobe).
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - supply
+     - 1.08 to 1.32 V
+   * - temperature
+     - -20 to 85 C
+   * - process corners signed off
+     - typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C),
+       fast_cold (ff, 1.32 V, -20 C); resistors and capacitors at their typical, worst and best corners
+       with the MOS corner
+   * - source
+     - 1 kOhm per leg (2 kOhm differential), counted in the first input resistor
+   * - load
+     - one StrongARM input on each output, with its wiring
+   * - output level for THD
+     - 600 mV differential peak-to-peak
+   * - clock
+     - 16.368 MHz; without a clock the code stays at 10000 and the filter works uncalibrated
+   * - reference current
+     - 10 uA, constant over the corners
+
+Electrical characteristics
+--------------------------
+
+Every row holds at the four corners, with ten mismatch seeds for the calibrated response and four for
+THD. Figures marked extracted come from ``signoff run signoff/complexfilter.toml`` in the clean-clone CI
+run of commit RUN, with stage2's extraction (capacitance only) in every filter row and the other cells as
+schematics with estimated wire loads. Worst is the value nearest the limit over corners and seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - passband ripple, 3.092 to 5.092 MHz, after calibration
+     - at most 1.0 dB (0.5 stretch)
+     - 0.380 dB
+     - slow_cold, seed 7
+     - extracted
+   * - centre frequency error after calibration, comparator offset included
+     - at most 4 %
+     - 1.15 %
+     - typical, seed 2
+     - extracted
+   * - centre frequency error before calibration (code 10000)
+     - reported
+     - 2.5 to 20.8 %
+     - typical to fast_cold
+     - extracted
+   * - image rejection at -4.092 MHz
+     - at least 30 dB (40 stretch)
+     - 46.71 dB
+     - slow_cold, seed 6
+     - extracted
+   * - attenuation at 12.276 MHz below the centre
+     - at least 35 dB
+     - 46.99 dB
+     - fast_cold, seed 10
+     - extracted
+   * - THD, 4.092 MHz tone at 600 mV differential peak-to-peak
+     - at most -40 dBc
+     - -78.8 dBc
+     - slow_hot, seed 2
+     - extracted
+   * - whole circuit: image rejection of its own tones after its own calibration
+     - at least 30 dB
+     - 46.85 dB (47.12 dB at typical)
+     - slow_cold
+     - extracted
+   * - calibration done after reset release
+     - at most 10 us
+     - 6.41 us
+     - every corner
+     - extracted
+   * - supply current, 1.2 V, 27 C, typical, replica off
+     - at most 3.6 mA
+     - 3.102 mA
+     - typical
+     - extracted
+   * - differential loop phase margin, worst of six OTAs, codes 0 and 31
+     - at least 55 deg
+     - 67.0 deg
+     - fast_cold
+     - extracted
+   * - common-mode loop phase margin, worst of six OTAs
+     - at least 55 deg
+     - 64.1 deg
+     - fast_cold
+     - extracted
+   * - start-up from every output and virtual ground at vdd, within 50 mV of vcm
+     - at most 3 us
+     - 1.88 us
+     - slow_cold
+     - extracted
+   * - output noise over the band, an estimate from .noise
+     - reported
+     - 132 to 181 uVrms
+     - typical to slow_hot
+     - extracted
+   * - drawn stage2: worst loop phase margin of its OTAs on its extraction
+     - at least 55 deg
+     - 61.3 deg
+     - fast_cold
+     - extracted (signoff/stage2.toml)
+   * - drawn stage2: DRC errors, LVS
+     - 0, match
+     - 0, match
+     -
+     - layout
+   * - model centre against the transistors at the same corner
+     - at most 2 %
+     - 1.12 %
+     - fast_cold
+     - model and extracted
+   * - failures of the logic bench around the model
+     - 0
+     - 0
+     - 458 cases
+     - RTL
+   * - outputs unknown after reset
+     - 0
+     - 0
+     - clock running and stopped
+     - RTL
+   * - setup slack of the routed logic, slow and fast, 5 % derate
+     - at least 0 ns
+     - 29.96 ns
+     - slow
+     - routed netlist
+   * - hold slack of the routed logic
+     - at least 0 ns
+     - 0.117 ns
+     - fast
+     - routed netlist
+   * - routing violations
+     - 0
+     - 0
+     -
+     - routed layout
+
+The fifth-order version with its IF gain stage is not built, and its rows stand open in signoff/pending.
+
+Calibration
+-----------
+
+cal_ctrl holds the code at 10000 while rst_n is low. After release it enables the replica for 4 clock
+cycles, then tries each bit from b4 down.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Cycles
+   * - threshold divider settles (rep_en high)
+     - 4
+   * - per bit: discharge (rep_dis), charge (rep_chg), decision after the strobe
+     - 2, 16, 2
+   * - done after release
+     - 105 (6.41 us)
+
+A trial charges the replica for exactly 16 cycles and strobes the StrongARM on the 16th edge. A high
+decision means the ramp crossed the threshold early, so the bit is kept. done rises on the 105th rising
+edge after release, with rep_en low and the code held. The code's step is 1.3 % (fast_cold) to 1.9 %
+(slow_hot) of the centre frequency, and the search finds code 3 to 4 at the slow corners, 14 at typical
+and 29 at fast_cold, inside the bank's range of 0 to 31.
+
+Supply current
+--------------
+
+The IP draws 3.102 mA at 1.2 V, 27 C, typical, with the replica off, measured on the whole circuit in a
+quiet window after done. Six OTAs take 0.47 mA each (OTA open-loop bench, typical), and the bias tree and
+the vcm divider take the rest. The replica and the StrongARM draw no static current, and the logic's
+leakage is not simulated.
+
+Physical
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+   * - stage2, drawn (layout/stage2.py)
+     - 322 by 327 um, 1.0518e5 um2
+   * - cal_ctrl, routed on sg13g2_stdcell (flow/run.sh)
+     - 100 by 100 um die, 65 by 65 um core, 136 cells
+
+.. figure:: stage2_layout.png
+
+   stage2 as drawn: the I and Q OTAs, the bank array in common centroid and the twelve networks.
+
+.. figure:: cal_ctrl_routed.png
+
+   cal_ctrl after the stock flow.
+
+Model
+-----
+
+model/complexfilter.sv (module complexfilter_model) is the filter and its calibration in SystemVerilog
+with real variables, around the real cal_ctrl. It is stepped at 0.25 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Description
+   * - clk, rst_n
+     - logic input
+     - as the IP's pins
+   * - in_i, in_q
+     - real input
+     - differential source voltages, V
+   * - vdd, a0, gbw_eff_hz, rc_zero_ns, rc_step_ns, offset
+     - real input
+     - supply (V), OTA DC gain (V/V), OTA gain-bandwidth in place (Hz), replica RC at code 0 and per
+       code (ns), comparator offset (V)
+   * - out_i, out_q
+     - real output
+     - differential outputs, V
+   * - code, done
+     - logic output
+     - as the IP's pins
+
+It is compiled with ``iverilog -g2012 rtl/cal_ctrl.sv model/replica.sv model/filter.sv
+model/complexfilter.sv`` and the user's testbench. ``make model`` runs the model bench at one corner: it
+takes the parameters from the OTA, replica and StrongARM benches at that corner, calibrates the model,
+and compares its centre with the transistor filter's at the same code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - A0 (dB)
+     - GBW_eff (MHz)
+     - RC at code 0 (ns)
+     - RC a code (ns)
+     - offset, mean and sigma (mV)
+     - code
+     - centre, model and transistors (MHz)
+   * - typical
+     - 52.6
+     - 168.3
+     - 747.6
+     - 15.61
+     - 0.63, 0.81
+     - 14
+     - 4.147, 4.113
+   * - slow_cold
+     - 52.8
+     - 188.1
+     - 894.6
+     - 18.75
+     - 0.48, 0.76
+     - 4
+     - 4.108, 4.066
+   * - slow_hot
+     - 50.2
+     - 136.7
+     - 912.1
+     - 19.09
+     - 0.63, 0.81
+     - 3
+     - 4.084, 4.066
+   * - fast_cold
+     - 54.4
+     - 202.5
+     - 603.7
+     - 12.56
+     - 0.65, 0.82
+     - 29
+     - 4.182, 4.135
+
+The model's centre lies 0.5 to 1.1 % above the transistors'. At 0.75 and 1.35 of GBW_eff it moves by
+-0.5 and +0.4 % at typical.
+
+``make model-sweep`` sweeps the model over every code and calibrates it with a thousand comparator
+offsets drawn from each corner's mean and sigma (doc/results/model_sweep.txt). These figures come from
+the model, not from the transistors. The search lands on one code, or two neighbouring ones, at each
+corner, and the model's centre after calibration lies between -0.19 % (slow_hot) and +2.19 %
+(fast_cold) of 4.092 MHz for every seed. An offset sigma of 0.8 mV moves RC by about 0.2 %, so the
+code's quantization sets the spread, not the comparator.
+
+.. figure:: model_sweep.png
+
+   The model's centre against code, and its centre error after calibration over a thousand seeds, at
+   every corner (``make model-sweep``, model).
+
+Plots
+-----
+
+.. figure:: passband_corners.png
+
+   The calibrated response at the code found, every corner and seed, stage2 extracted (CI run RUN).
+
+.. figure:: calibration.png
+
+   The whole circuit at typical: the code during calibration and the outputs for tones at +4.092 and
+   -4.092 MHz (``make``, stage2 extracted).
+
+.. figure:: passband.png
+
+   The calibrated response and the image response at typical (``make``, stage2 extracted).

@@ -10,7 +10,17 @@ the OTA's finite gain-bandwidth: it is sized R' = R(1 - 1/(R C A0 w0)) and has a
 time RC against the 16.368 MHz clock, and a successive-approximation search in SystemVerilog sets one
 5-bit capacitor code that all six integrators share. stage2 is drawn from the kit's PCells
 (layout/stage2.py), passes DRC and LVS, and the sign-off run simulates its extraction in every row of
-the filter.
+the filter. A real-number SystemVerilog model of the filter and its calibration takes its parameters
+from the block benches at each corner and agrees with the transistors, and cal_ctrl goes through the
+kit's stock OpenROAD flow.
+
+| Document | Contents |
+|---|---|
+| [doc/datasheet.rst](doc/datasheet.rst) | the IP's datasheet: pins, operating conditions, electrical characteristics, calibration, model, plots |
+| [doc/design.rst](doc/design.rst) | the design: filter, compensation, calibration, blocks, drawn stage, model, logic and flow |
+| [doc/design_review.rst](doc/design_review.rst) | faults found in the plan, their fixes and the runs that cover them |
+| [doc/failures.rst](doc/failures.rst) | design failures met while building, with cause and fix |
+| doc/results/ | recorded results of sign-off and of the make targets |
 
 ```
  inip,inin ──►┌────────┐   ┌────────┐   ┌────────┐──► outip,outin ──► slicer (StrongARM)
@@ -35,8 +45,8 @@ mismatch seeds for the calibrated response and four for THD:
   parameterised schematic with estimated wire loads.
 
 The worst value over corners and seeds is given, with where it falls. Lost is how much nearer the limit
-the extracted figure lies (negative: further from it). The rows of the model, the logic bench, the flow
-and the fifth-order version are not built yet and stand in signoff/pending.
+the extracted figure lies (negative: further from it). The fifth-order version is not built yet, and its
+rows stand in signoff/pending.
 
 | Row | Limit | Schematic | Extracted stage2 | Lost |
 |---|---|---|---|---|
@@ -54,6 +64,20 @@ and the fifth-order version are not built yet and stand in signoff/pending.
 | Common-mode loop phase margin, worst of six OTAs | at least 55 deg | 64.5 deg, fast_cold | 64.1 deg, fast_cold | 0.4 deg |
 | Start-up from every output at vdd, settled within 50 mV | at most 3 us (own row) | 1.84 us, slow_cold | 1.88 us, slow_cold | 0.04 us |
 | Output noise over the band, estimate from .noise | reported | 131 to 177 uVrms | 132 to 181 uVrms | |
+
+The model, logic and flow rows, from the same extracted run:
+
+| Row | Limit | Figure |
+|---|---|---|
+| Model's centre against the transistors' at the same corner and code | at most 2 % | 1.12 %, fast_cold (0.46 to 1.12 %, model above the transistors) |
+| Failures of the logic bench around the model | 0 | 0 of 458 cases |
+| cal_ctrl outputs unknown after reset, clock running and stopped | 0 | 0 |
+| Setup slack of routed cal_ctrl, slow and fast corners, 5 % derate | at least 0 ns | 29.96 ns, slow |
+| Hold slack of routed cal_ctrl | at least 0 ns | 0.117 ns, fast |
+| Routing violations of cal_ctrl | 0 | 0 |
+
+`make model-sweep` runs the model over every code and a thousand comparator offsets at each corner
+(doc/results/model_sweep.txt and doc/model_sweep.png, figures of the model).
 
 The drawn stage's own configuration (`signoff run signoff/stage2.toml`, same CI run): DRC 0 errors, LVS
 match, worst loop phase margin of its two OTAs at codes 0 and 31 on the extraction 61.3 degrees at
@@ -86,6 +110,10 @@ stage as its parameterised schematic, nominal models, the code from the calibrat
 | `make compare` | the calibrated filter with every path compensated, the cross paths only and none, at typical and slow_hot, on the parameterised schematic |
 | `make blocks` | block benches outside sign-off (OTA open loop and in place, bank codes, replica ramp, StrongARM offset, co-simulation) and the calibrated filter with the codes beside the best one (calibrated_search), at every corner |
 | `make crossed` | each block's shortest bench at the crossed corners of the specification's ranges, outside sign-off |
+| `make model` | the real-number model against the transistors at one corner (`CORNER=`), with its parameters from the OTA, replica and StrongARM benches |
+| `make model-sweep` | the model's code sweep and calibration over a thousand seeds at every corner, into doc/results/model_sweep.txt and doc/model_sweep.png |
+| `make logic` | the search bench and the reset test of cal_ctrl in Icarus |
+| `make flow` | cal_ctrl through the stock OpenROAD flow on sg13g2_stdcell into build/flow, with its slacks at the slow and fast corners and its routing violations (`make flow-plot` redraws doc/cal_ctrl_routed.png) |
 
 `CORNER=slow_cold make` runs the whole circuit at another corner. Results of `make blocks`, `make compare`
 and `make crossed` are written to doc/results/, failures included.
@@ -97,7 +125,8 @@ and `make crossed` are written to doc/results/, failures included.
 | IHP SG13G2 kit under `PDK_ROOT` (ihp-sg13g2) | device models, standard cells, KLayout PCells and the DRC and LVS decks |
 | ngspice 45 with XSPICE d_cosim and Icarus' libvvp (ivlng) | every bench |
 | Icarus Verilog 13 (iverilog, vvp) | cal_ctrl, compiled for co-simulation |
-| KLayout 0.30 | layout/stage2.py, the drawn stage |
+| KLayout 0.30 | layout/stage2.py, the drawn stage, and the picture of routed cal_ctrl |
+| OpenROAD, OpenSTA (sta) and Yosys with read_slang, OpenROAD-flow-scripts under `FLOW_HOME` | flow/run.sh, cal_ctrl's stock flow on the ihp-sg13g2 platform; the flow's make lvs fails as installed and is not run |
 | signoff | the project's sign-off, with Magic and Netgen for the drawn stage's extraction and LVS; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | Python 3.11 with numpy, matplotlib, pytest (requirements.txt) | measurement code, bench scripts, plots, tests |
 
@@ -111,7 +140,9 @@ install the Python packages of requirements.txt before anything runs.
 | cells/ | one SPICE subcircuit a block: ota, capbank, capfixed, strongarm, slicer, bias and stage2 (the cells that sign-off lists, stage2 drawn), and integrator, leadr, stage1, stage3, filter, replica, calibrator, complexfilter above them |
 | layout/ | stage2.py, the drawn stage |
 | rtl/ | cal_ctrl.sv (the search) and cal_cosim.sv (its wrapper for d_cosim) |
-| benches/ | sign-off benches (calibrated, thd, whole, loops, noise, startup, stage) and block benches in benches/blocks/ |
+| model/ | the real-number model: filter.sv, replica.sv and complexfilter.sv, which joins them to rtl/cal_ctrl.sv |
+| flow/ | the OpenROAD flow of cal_ctrl: config.mk, constraint.sdc, run.sh and its hooks |
+| benches/ | sign-off benches (calibrated, thd, whole, loops, noise, startup, stage, model in benches/model/, logic in benches/logic/) and block benches in benches/blocks/ |
 | tools/ | measurement code (measure.py) and the run-time table of a sign-off run |
 | tests/ | measurement tests, their cases, and planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits and the pending list |
@@ -120,8 +151,6 @@ install the Python packages of requirements.txt before anything runs.
 ## Open items
 
 Every figure not yet met and every part not yet built stands in signoff/pending, which CI prints: the
-real-number model, the logic bench and reset test, the OpenROAD flow of cal_ctrl, the fifth-order
-version, the two planted faults that come with the model and the logic, the datasheet, and the rows of
-these parts. Until every such row is gone, `signoff run signoff/complexfilter.toml` ends with SIGNOFF
-OPEN at best, which is not a sign-off. `signoff run signoff/stage2.toml`, the drawn stage's own
-configuration, ends with SIGNOFF PASS.
+fifth-order version with its IF gain stage and its rows. Until they are gone, `signoff run
+signoff/complexfilter.toml` ends with SIGNOFF OPEN at best, which is not a sign-off. `signoff run
+signoff/stage2.toml`, the drawn stage's own configuration, ends with SIGNOFF PASS.
