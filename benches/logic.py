@@ -8,7 +8,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 
-SOURCES = [spice.ROOT / "rtl" / "cal_ctrl.sv", spice.ROOT / "model" / "replica.sv"]
+SOURCES = [spice.ROOT / "rtl" / "cal_ctrl.sv", spice.ROOT / "model" / "replica.sv",
+           spice.ROOT / "model" / "calibration.sv"]
 BENCHES = {"search": ("search_bench", ["cases", "undecided_trials", "failures"]),
            "reset": ("reset_bench", ["samples", "unknown_outputs"])}
 SHOWN = 10

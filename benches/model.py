@@ -20,7 +20,8 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 
 ROOT = spice.ROOT
-SOURCES = ["rtl/cal_ctrl.sv", "model/replica.sv", "model/filter.sv", "model/complexfilter.sv", "benches/model/testbench.sv"]
+SOURCES = ["rtl/cal_ctrl.sv", "model/replica.sv", "model/calibration.sv", "model/filter.sv", "model/complexfilter.sv",
+           "benches/model/testbench.sv"]
 THRESHOLD = 12 / 19
 PERIOD = 1 / 16.368e6
 LATCHES = 10

@@ -124,9 +124,8 @@ def calibration(figures, vdd, folder):
     offsets = np.concatenate([[figures["offset_mv"]], figures["offset_mean_mv"] + figures["offset_sigma_mv"] * draws]) / 1e3
     (folder / "offsets.txt").write_text("".join(f"{offset:.9e}\n" for offset in offsets))
 
-    compile_top("sweep_calibration", ["rtl/cal_ctrl.sv", "model/replica.sv"], folder)
-    arguments = {"vdd": f"{vdd:.9g}", "threshold_ratio": f"{model.THRESHOLD:.12g}",
-                 "rc_zero_ns": f"{figures['rc_zero_ns']:.9g}", "rc_step_ns": f"{figures['rc_step_ns']:.9g}",
+    compile_top("sweep_calibration", ["rtl/cal_ctrl.sv", "model/replica.sv", "model/calibration.sv"], folder)
+    arguments = {"vdd": f"{vdd:.9g}", "rc_zero_ns": f"{figures['rc_zero_ns']:.9g}", "rc_step_ns": f"{figures['rc_step_ns']:.9g}",
                  "offsets": "offsets.txt"}
     if simulate("sweep_calibration", arguments, folder).get("offsets") != len(offsets):
         raise SweepError("sweep_calibration did not take every offset")

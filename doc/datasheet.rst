@@ -291,8 +291,8 @@ with real variables, around the real cal_ctrl. It is stepped at 0.25 ns.
      - logic output
      - as the IP's pins
 
-It is compiled with ``iverilog -g2012 rtl/cal_ctrl.sv model/replica.sv model/filter.sv
-model/complexfilter.sv`` and the user's testbench. ``make model`` runs the model bench at one corner: it
+It is compiled with ``iverilog -g2012 rtl/cal_ctrl.sv model/replica.sv model/calibration.sv
+model/filter.sv model/complexfilter.sv`` and the user's testbench. ``make model`` runs the model bench at one corner: it
 takes the parameters from the OTA, replica and StrongARM benches at that corner, calibrates the model,
 and compares its centre with the transistor filter's at the same code.
 

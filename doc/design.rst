@@ -68,7 +68,7 @@ RC too short) keeps the bit. done rises 105 cycles after release (6.41 us at 16.
 is held and the replica is off.
 
 The replica is four bank copies on the shared code (8 pF at code 14), top plate on vc and bottom plate
-on vss, charged from vdd through R_rep (four rppd segments of 1 um by 120.2 um). The threshold divider
+on vss, charged from vdd through R_rep (four rppd segments of 1 um by 119.05 um). The threshold divider
 (19 equal rppd units, k = 12/19) is ratiometric to vdd, so RC_rep = T_N/ln(1/(1 - k)) with T_N = 16
 clock periods. R_rep carries half an LSB so that the truncating search centres its quantization error,
 and the replica's fixed capacitance is cut by the junction and wire capacitance on vc.
@@ -141,7 +141,7 @@ Real-number model
 -----------------
 
 model/ holds the filter and its calibration in SystemVerilog with real variables, around the calibration
-logic itself (rtl/cal_ctrl.sv, not a copy). complexfilter_model joins three parts.
+logic itself (rtl/cal_ctrl.sv, not a copy). complexfilter_model joins filter_model and calibration_model.
 
 .. list-table::
    :header-rows: 1
@@ -159,8 +159,9 @@ logic itself (rtl/cal_ctrl.sv, not a copy). complexfilter_model joins three part
      - The ramp vdd (1 - exp(-t/RC_rep(code))) while rep_chg is high, emptied by rep_dis, parked while
        rep_en is low, with RC_rep(code) = RC_0 + code RC_step. The comparator decides on the rising strobe
        whether vc exceeds k vdd plus its offset (k = 12/19).
-   * - cal_ctrl
-     - The search as synthesised.
+   * - calibration_model
+     - cal_ctrl as synthesised around replica_model. The logic benches and the model's sweep use it
+       alone.
 
 The filter's resistors and banks are rppd and cmim like the replica's, so the replica's RC against its
 design value (R_rep = four 119.05 um segments, four banks) scales every time constant of the filter.

@@ -18,39 +18,26 @@ module complexfilter_model (
   output logic       done
 );
 
-  // threshold divider: 12 of 19 units below vth
-  localparam real THRESHOLD_RATIO = 12.0 / 19.0;
-
   logic rep_en, rep_dis, rep_chg, strobe, cmp;
   real vc, vth;
 
-  cal_ctrl control (
-    .clk    (clk),
-    .rst_n  (rst_n),
-    .cmp    (cmp),
-    .rep_en (rep_en),
-    .rep_dis(rep_dis),
-    .rep_chg(rep_chg),
-    .strobe (strobe),
-    .code   (code),
-    .done   (done)
-  );
-
-  replica_model replica (
-    .rep_en         (rep_en),
-    .rep_dis        (rep_dis),
-    .rep_chg        (rep_chg),
-    .strobe         (strobe),
-    .code           (code),
-    .vdd            (vdd),
-    .threshold_ratio(THRESHOLD_RATIO),
-    .rc_zero_ns     (rc_zero_ns),
-    .rc_step_ns     (rc_step_ns),
-    .offset         (offset),
-    .undecided      (0.0),
-    .vc             (vc),
-    .vth            (vth),
-    .cmp            (cmp)
+  calibration_model calibration (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .vdd       (vdd),
+    .rc_zero_ns(rc_zero_ns),
+    .rc_step_ns(rc_step_ns),
+    .offset    (offset),
+    .undecided (0.0),
+    .rep_en    (rep_en),
+    .rep_dis   (rep_dis),
+    .rep_chg   (rep_chg),
+    .strobe    (strobe),
+    .cmp       (cmp),
+    .code      (code),
+    .done      (done),
+    .vc        (vc),
+    .vth       (vth)
   );
 
   filter_model filter (

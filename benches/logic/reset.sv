@@ -16,33 +16,23 @@ module reset_pair (
   real        vc;
   real        vth;
 
-  cal_ctrl control (
-    .clk    (clk),
-    .rst_n  (rst_n),
-    .cmp    (cmp),
-    .rep_en (rep_en),
-    .rep_dis(rep_dis),
-    .rep_chg(rep_chg),
-    .strobe (strobe),
-    .code   (code),
-    .done   (done)
-  );
-
-  replica_model replica (
-    .rep_en         (rep_en),
-    .rep_dis        (rep_dis),
-    .rep_chg        (rep_chg),
-    .strobe         (strobe),
-    .code           (code),
-    .vdd            (1.2),
-    .threshold_ratio(12.0 / 19.0),
-    .rc_zero_ns     (747.6),
-    .rc_step_ns     (15.6),
-    .offset         (0.0),
-    .undecided      (1.0e-3),
-    .vc             (vc),
-    .vth            (vth),
-    .cmp            (cmp)
+  calibration_model calibration (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .vdd       (1.2),
+    .rc_zero_ns(747.6),
+    .rc_step_ns(15.6),
+    .offset    (0.0),
+    .undecided (1.0e-3),
+    .rep_en    (rep_en),
+    .rep_dis   (rep_dis),
+    .rep_chg   (rep_chg),
+    .strobe    (strobe),
+    .cmp       (cmp),
+    .code      (code),
+    .done      (done),
+    .vc        (vc),
+    .vth       (vth)
   );
 
   assign outputs = {done, code, strobe, rep_chg, rep_dis, rep_en};

@@ -25,7 +25,6 @@ module search_bench;
   logic       done;
 
   real vdd = 1.2;
-  real ratio = RATIO;
   real rc_zero = 747.6;
   real rc_step = 15.6;
   real offset = 0.0;
@@ -41,33 +40,23 @@ module search_bench;
   int     failures = 0;
   int     undecided_trials = 0;
 
-  cal_ctrl control (
-    .clk    (clk),
-    .rst_n  (rst_n),
-    .cmp    (cmp),
-    .rep_en (rep_en),
-    .rep_dis(rep_dis),
-    .rep_chg(rep_chg),
-    .strobe (strobe),
-    .code   (code),
-    .done   (done)
-  );
-
-  replica_model replica (
-    .rep_en         (rep_en),
-    .rep_dis        (rep_dis),
-    .rep_chg        (rep_chg),
-    .strobe         (strobe),
-    .code           (code),
-    .vdd            (vdd),
-    .threshold_ratio(ratio),
-    .rc_zero_ns     (rc_zero),
-    .rc_step_ns     (rc_step),
-    .offset         (offset),
-    .undecided      (undecided),
-    .vc             (vc),
-    .vth            (vth),
-    .cmp            (cmp)
+  calibration_model calibration (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .vdd       (vdd),
+    .rc_zero_ns(rc_zero),
+    .rc_step_ns(rc_step),
+    .offset    (offset),
+    .undecided (undecided),
+    .rep_en    (rep_en),
+    .rep_dis   (rep_dis),
+    .rep_chg   (rep_chg),
+    .strobe    (strobe),
+    .cmp       (cmp),
+    .code      (code),
+    .done      (done),
+    .vc        (vc),
+    .vth       (vth)
   );
 
   always #(PERIOD / 2.0) clk = ~clk;

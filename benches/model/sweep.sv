@@ -69,7 +69,7 @@ module sweep_calibration;
   localparam real HALF_PERIOD_NS = 30.5474;
   localparam int LIMIT_NS = 20000;
 
-  real vdd, threshold_ratio, rc_zero_ns, rc_step_ns;
+  real vdd, rc_zero_ns, rc_step_ns;
   real offset = 0.0;
   real vc, vth;
   logic clk = 1'b0;
@@ -82,33 +82,23 @@ module sweep_calibration;
   integer source, sink;
   string offsets;
 
-  cal_ctrl control (
-    .clk    (clk),
-    .rst_n  (rst_n),
-    .cmp    (cmp),
-    .rep_en (rep_en),
-    .rep_dis(rep_dis),
-    .rep_chg(rep_chg),
-    .strobe (strobe),
-    .code   (code),
-    .done   (done)
-  );
-
-  replica_model replica (
-    .rep_en         (rep_en),
-    .rep_dis        (rep_dis),
-    .rep_chg        (rep_chg),
-    .strobe         (strobe),
-    .code           (code),
-    .vdd            (vdd),
-    .threshold_ratio(threshold_ratio),
-    .rc_zero_ns     (rc_zero_ns),
-    .rc_step_ns     (rc_step_ns),
-    .offset         (offset),
-    .undecided      (0.0),
-    .vc             (vc),
-    .vth            (vth),
-    .cmp            (cmp)
+  calibration_model calibration (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .vdd       (vdd),
+    .rc_zero_ns(rc_zero_ns),
+    .rc_step_ns(rc_step_ns),
+    .offset    (offset),
+    .undecided (0.0),
+    .rep_en    (rep_en),
+    .rep_dis   (rep_dis),
+    .rep_chg   (rep_chg),
+    .strobe    (strobe),
+    .cmp       (cmp),
+    .code      (code),
+    .done      (done),
+    .vc        (vc),
+    .vth       (vth)
   );
 
   always #(HALF_PERIOD_NS) clk = ~clk;
@@ -126,7 +116,6 @@ module sweep_calibration;
 
   initial begin
     argument("vdd", vdd);
-    argument("threshold_ratio", threshold_ratio);
     argument("rc_zero_ns", rc_zero_ns);
     argument("rc_step_ns", rc_step_ns);
     if (!$value$plusargs("offsets=%s", offsets)) begin

@@ -140,7 +140,7 @@ install the Python packages of requirements.txt before anything runs.
 | cells/ | one SPICE subcircuit a block: ota, capbank, capfixed, strongarm, slicer, bias and stage2 (the cells that sign-off lists, stage2 drawn), and integrator, leadr, stage1, stage3, filter, replica, calibrator, complexfilter above them |
 | layout/ | stage2.py, the drawn stage |
 | rtl/ | cal_ctrl.sv (the search) and cal_cosim.sv (its wrapper for d_cosim) |
-| model/ | the real-number model: filter.sv, replica.sv and complexfilter.sv, which joins them to rtl/cal_ctrl.sv |
+| model/ | the real-number model: filter.sv, replica.sv, calibration.sv (rtl/cal_ctrl.sv around the replica) and complexfilter.sv, which joins them |
 | flow/ | the OpenROAD flow of cal_ctrl: config.mk, constraint.sdc, run.sh and its hooks |
 | benches/ | sign-off benches (calibrated, thd, whole, loops, noise, startup, stage, model in benches/model/, logic in benches/logic/) and block benches in benches/blocks/ |
 | tools/ | measurement code (measure.py) and the run-time table of a sign-off run |
