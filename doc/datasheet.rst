@@ -39,14 +39,14 @@ Pins
      - filtered I and Q, common mode 0.29 vdd
    * - iref
      - analog input
-     - 10 uA reference current, sunk from vdd into the bias tree
+     - 10 uA reference current driven into the pin and sunk by the bias tree's NMOS diode
    * - clk
      - input
      - 16.368 MHz calibration clock
    * - rst_n
      - input
-     - active-low reset; calibration starts at its release, which must meet the clock's setup as a
-       synchronised reset does
+     - active-low reset, asynchronous assertion; calibration starts at its release, which must be
+       synchronous to clk (the flow times it as an input with 10 ns of delay)
    * - code[4:0]
      - output
      - calibrated capacitor code, held until the next reset
@@ -71,9 +71,8 @@ Operating conditions
    * - temperature
      - -20 to 85 C
    * - process corners signed off
-     - typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C),
-       fast_cold (ff, 1.32 V, -20 C); resistors and capacitors at their typical, worst and best corners
-       with the MOS corner
+     - typical (tt, 1.2 V, 27 C, typical passives), slow_cold (ss, 1.08 V, -20 C, wcs passives),
+       slow_hot (ss, 1.08 V, 85 C, wcs passives), fast_cold (ff, 1.32 V, -20 C, bcs passives)
    * - source
      - 1 kOhm per leg (2 kOhm differential), counted in the first input resistor
    * - load
@@ -90,7 +89,7 @@ Electrical characteristics
 
 Every row holds at the four corners, with ten mismatch seeds for the calibrated response and four for
 THD. Figures marked extracted come from ``signoff run signoff/complexfilter.toml`` in the clean-clone CI
-run of commit RUN, with stage2's extraction (capacitance only) in every filter row and the other cells as
+run of commit 7b0bdde, with stage2's extraction (capacitance only) in every filter row and the other cells as
 schematics with estimated wire loads. Worst is the value nearest the limit over corners and seeds.
 
 .. list-table::
@@ -114,7 +113,7 @@ schematics with estimated wire loads. Worst is the value nearest the limit over 
    * - centre frequency error before calibration (code 10000)
      - reported
      - 2.5 to 20.8 %
-     - typical to fast_cold
+     - over the corners
      - extracted
    * - image rejection at -4.092 MHz
      - at least 30 dB (40 stretch)
@@ -164,7 +163,7 @@ schematics with estimated wire loads. Worst is the value nearest the limit over 
    * - output noise over the band, an estimate from .noise
      - reported
      - 132 to 181 uVrms
-     - typical to slow_hot
+     - over the corners
      - extracted
    * - drawn stage2: worst loop phase margin of its OTAs on its extraction
      - at least 55 deg
@@ -360,7 +359,8 @@ Plots
 
 .. figure:: passband_corners.png
 
-   The calibrated response at the code found, every corner and seed, stage2 extracted (CI run RUN).
+   The calibrated response at the code found, every corner and seed, stage2 extracted (clean-clone CI run of
+   commit 7b0bdde).
 
 .. figure:: calibration.png
 

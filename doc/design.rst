@@ -178,7 +178,7 @@ own mismatch draw, on a ramp up and down through the threshold. The model draws 
 with the run's seed, calibrates, and gives its centre from an impulse response on the AC benches'
 frequency grid and with their centre definition. The transistor filter's AC at the same code, stage2
 extracted, gives the other centre. The model's centre lies 0.5 to 1.1 % above the transistors' at the
-four corners (``signoff sim ... model``, single runs of commit d8d1b03), because the extracted filter's
+four corners (model bench in the clean-clone CI run of commit 7b0bdde), because the extracted filter's
 time constants come out about 1 % longer than the design equations give. The model also gives its centre
 at 0.75 and 1.35 of GBW_eff, which moves it by -0.5 % and +0.4 % at typical.
 

@@ -184,8 +184,10 @@ the run that shows it.
        every finger of the extraction is a PSP device of its own. Then, with the extraction in every row
        (178.6 CPU minutes): the calibrated bench at the code found and the reset code only, the
        whole-circuit bench with its clock stopped before the tones and the sparse solver klu, the
-       start-up bench at a tolerance of 1e-3. 121.3 CPU minutes and 18.5 minutes on 8 cores.
-     - doc/results/runtimes.txt, from the clean-clone run of .ci/run at commit d57f346
+       start-up bench at a tolerance of 1e-3. 121.3 CPU minutes and 18.5 minutes on 8 cores at commit
+       d57f346. With the model bench and its fault, the logic bench and its fault and the flow added (15
+       CPU minutes), 152.1 CPU minutes and 22.1 minutes at commit 7b0bdde, against the 160 of the plan.
+     - doc/results/runtimes.txt, from the clean-clone runs of .ci/run
    * - R2
      - The whole-circuit run stopped at slow_cold with a timestep too small when the bench clock started
        at 1.5 us, and went through a quarter period later, which hid the cause: the output comparators

@@ -37,10 +37,10 @@ Two runs give the figures, each at the four corners of the locked limits (typica
 slow_cold: ss, 1.08 V, -20 C; slow_hot: ss, 1.08 V, 85 C; fast_cold: ff, 1.32 V, -20 C) with ten
 mismatch seeds for the calibrated response and four for THD:
 
-- extracted: `signoff run signoff/complexfilter.toml` in .ci/run's clean-clone run of commit d57f346, with
+- extracted: `signoff run signoff/complexfilter.toml` in .ci/run's clean-clone run of commit 7b0bdde, with
   stage2 drawn and its extraction (capacitance only) in every row, and the other cells on their
   schematics with estimated wire loads. doc/results/signoff.md is its table and doc/results/runtimes.txt
-  its run time (121 CPU minutes, 18.5 minutes on 8 cores).
+  its run time (152 CPU minutes, 22 minutes on 8 cores).
 - schematic: the reference run of doc/results/schematic.md, the same filter with stage2 as its
   parameterised schematic with estimated wire loads.
 

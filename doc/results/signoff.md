@@ -1,6 +1,6 @@
 # Sign-off table
 
-Written by `signoff run signoff/complexfilter.toml` (build/signoff/complexfilter/spec/table.md) in a clean clone of commit d57f346, run by .ci/run with an empty HOME. Stage2 is drawn (layout/stage2.py) and every row simulates its extraction (capacitance only); ota, capbank, capfixed, strongarm, slicer, bias and the levels above them are schematics with estimated wire loads. signoff labels a row "met on the schematic" because those other leaf cells have no layout. The drawn stage's own configuration, `signoff run signoff/stage2.toml`, in the same run: DRC 0, LVS match, stage_phase_margin 61.282 degrees worst (fast_cold, 61.282 to 64.92), area 1.0518e5 um2, SIGNOFF PASS.
+Written by `signoff run signoff/complexfilter.toml` (build/signoff/complexfilter/spec/table.md) in a clean clone of commit 7b0bdde, run by .ci/run with an empty HOME. Stage2 is drawn (layout/stage2.py) and every filter row simulates its extraction (capacitance only); ota, capbank, capfixed, strongarm, slicer, bias and the levels above them are schematics with estimated wire loads. signoff labels a row "met on the schematic" because those other leaf cells have no layout. The model row compares the real-number model with the transistor filter, stage2 extracted; the logic rows are Icarus simulations of rtl/cal_ctrl.sv and the flow rows come from the routed cal_ctrl, all three with no transistor corner. The rows of the fifth-order version are not measured because it is not built. The three planted faults of this configuration (Miller nulling resistor shorted, stage3's cross-coupling resistors sized for the band edge, the search keeping bit b1 on a low decision) each failed their row. The drawn stage's own configuration, `signoff run signoff/stage2.toml`, in the same run: DRC 0, LVS match, stage_phase_margin 61.282 degrees worst (fast_cold, 61.282 to 64.92), area 1.0518e5 um2, the Q-bank fault caught by lvs, SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -19,12 +19,12 @@ Written by `signoff run signoff/complexfilter.toml` (build/signoff/complexfilter
 | Differential loop phase margin, worst of the six OTAs in the filter | at least 55 | 66.952 | deg | fast_cold | 66.952 | 74.475 | met on the schematic |
 | Common-mode feedback loop phase margin, worst of the six OTAs in the filter | at least 55 | 64.054 | deg | fast_cold | 64.054 | 66.223 | met on the schematic |
 | Integrated output noise over 3.092 to 5.092 MHz, an estimate from .noise, reported | no limit | 144.35 | uVrms | typical | 131.77 | 181.1 | measured on the schematic (stretch) |
-| Centre frequency of the real-number model against the transistors at the same corner | at most 2 |  | % |  |  |  | not measured |
-| Failures of the self-checking logic bench around the model | at most 0 |  |  |  |  |  | not measured |
-| Outputs left unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing violations of the logic after the stock flow | at most 0 |  |  |  |  |  | not measured |
+| Centre frequency of the real-number model against the transistors at the same corner | at most 2 | 1.1209 | % | fast_cold | 0.45785 | 1.1209 | met on the schematic |
+| Failures of the self-checking logic bench around the model | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Outputs left unknown after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Worst setup slack of the routed logic at the slow and fast corners, 5% derate | at least 0 | 29.958 | ns | typical | 29.958 | 29.958 | met |
+| Worst hold slack of the routed logic at the slow and fast corners, 5% derate | at least 0 | 0.1168 | ns | typical | 0.1168 | 0.1168 | met |
+| Routing violations of the logic after the stock flow | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Fifth-order version: passband ripple over 3.092 to 5.092 MHz after calibration | at most 1 |  | dB |  |  |  | not measured |
 | Fifth-order version: passband ripple, stretch | at most 0.5 |  | dB |  |  |  | not measured (stretch) |
 | Fifth-order version: centre frequency error after calibration, comparator offset included | at most 4 |  | % |  |  |  | not measured |
