@@ -229,8 +229,9 @@ cycles, then tries each bit from b4 down.
 A trial charges the replica for exactly 16 cycles and strobes the StrongARM on the 16th edge. A high
 decision means the ramp crossed the threshold early, so the bit is kept. done rises on the 105th rising
 edge after release, with rep_en low and the code held. The code's step is 1.3 % (fast_cold) to 1.9 %
-(slow_hot) of the centre frequency, and the search finds code 3 to 4 at the slow corners, 14 at typical
-and 29 at fast_cold, inside the bank's range of 0 to 31.
+(slow_hot) of the centre frequency. Over the ten seeds of the CI run of commit 7b0bdde the search
+finds code 4 at slow_cold, 3 at slow_hot, 14 or 15 at typical and 29 or 30 at fast_cold, inside the
+bank's range of 0 to 31.
 
 Supply current
 --------------
