@@ -86,7 +86,6 @@ flow-plot: flow
 	$(KLAYOUT) -b -r flow/render.py
 
 # the drawn stage2, build/layout/stage2.gds, and its picture in doc/
-
 layout:
 	@command -v $(KLAYOUT) >/dev/null || { echo "error: $(KLAYOUT) not found; make layout needs KLayout" >&2; exit 1; }
 	rm -f build/layout/stage2.gds
