@@ -9,7 +9,7 @@ VVP = build/rtl/cal_cosim.vvp
 KLAYOUT = klayout
 PACKAGES = build/python.stamp
 
-.PHONY: all rtl whole calibrated plots test unit signoff blocks compare crossed layout layout-plot model model-sweep logic flow flow-plot clean
+.PHONY: all rtl whole calibrated whole5 calibrated5 plots test unit signoff blocks compare crossed layout layout-plot model model-sweep phasor logic flow flow-plot clean
 
 all: $(PACKAGES)
 	@echo "make runs the whole circuit at $(CORNER) (about 7 CPU minutes on one core), then the calibrated response over"
@@ -34,6 +34,13 @@ whole: $(VVP) $(PACKAGES) layout
 
 calibrated: $(VVP) $(PACKAGES) layout
 	signoff sim signoff/complexfilter.toml calibrated --corner $(CORNER)
+
+# the fifth-order version with its if gain stage, whole circuit and calibrated response at one corner
+whole5: $(VVP) $(PACKAGES) layout
+	signoff sim signoff/complexfilter.toml whole5 --corner $(CORNER)
+
+calibrated5: $(VVP) $(PACKAGES) layout
+	signoff sim signoff/complexfilter.toml calibrated5 --corner $(CORNER)
 
 plots: whole calibrated
 	$(PYTHON) doc/plots.py $(CORNER)
@@ -72,6 +79,10 @@ model: $(PACKAGES) layout
 
 model-sweep: $(PACKAGES) layout
 	$(PYTHON) benches/model_sweep.py $(CORNERS)
+
+# phasor model of both ladders over the ota's gbw, kept in doc/results/phasor.txt
+phasor: $(PACKAGES)
+	$(PYTHON) model/phasor.py doc/results/phasor.txt
 
 # the search bench and the reset test of cal_ctrl in icarus
 logic:

@@ -1,5 +1,6 @@
 """calibration transient, then the filter's ac response at the code found and at the reset code 10000;
-with --search also at the codes around the one whose centre is nearest 4.092 mhz"""
+with --search also at the codes around the one whose centre is nearest 4.092 mhz, and with --order 5
+the fifth-order version's"""
 import sys
 from pathlib import Path
 
@@ -12,20 +13,19 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 
 RESET_CODE = 0b10000
-# dense from 1.5 to 7.5 mhz, where the band and its edges lie even at the reset code, then 12.276 mhz,
-# written to one file; both drives take the same grid
-SWEEPS = ["ac lin 121 1.5meg 7.5meg", "ac lin 3 12.1meg 12.276meg"]
+# one sweep of 75 khz steps from 1.5 to 12.276 mhz for each drive, because every ac command solves its
+# operating point again, which costs more than the points above the band. The fifth-order ripple repeats about
+# every mhz, so the step misses one of its peaks by about 0.01 db, and the third-order ripple repeats more slowly
+SWEEP = "ac lin 145 1.5meg 12.276meg"
 
 
-def responses(vdd, codes, tag, seeds):
+def responses(vdd, codes, tag, seeds, top="filter"):
     lines = [".control", circuit.SAVE, "set wr_singlescale", "set wr_vecnames"]
     for code in codes:
         lines += [circuit.set_code(code, vdd), circuit.OPERATING_POINT]
         for sign, name in ((1, "pos"), (-1, "neg")):
-            lines += [circuit.set_drive(sign), SWEEPS[0], f"wrdata {name}_{code}.txt v(outip,outin) v(outqp,outqn)",
-                      SWEEPS[1], "set appendwrite", "unset wr_vecnames", f"wrdata {name}_{code}.txt v(outip,outin) v(outqp,outqn)",
-                      "unset appendwrite", "set wr_vecnames"]
-    body = "\n".join([circuit.testbench(vdd, codes[0]), seeds] + lines + [".endc"])
+            lines += [circuit.set_drive(sign), SWEEP, f"wrdata {name}_{code}.txt v(outip,outin) v(outqp,outqn)"]
+    body = "\n".join([circuit.testbench(vdd, codes[0], top=top), seeds] + lines + [".endc"])
     log = spice.run(f"ac_{tag}", body, minutes=10)
     problem = circuit.check_operating_points(log, len(codes))
     if problem:
@@ -42,12 +42,14 @@ def responses(vdd, codes, tag, seeds):
 
 def work():
     _, _, netlist, _, vdd = spice.setting()
-    extracted.check(netlist.read_text())
-    found, done_us = calibration.calibrate(vdd)
+    version = circuit.version()
+    if version.drawn:
+        extracted.check(netlist.read_text())
+    found, done_us = calibration.calibrate(vdd, version.banks)
     search = "--search" in sys.argv[1:]
     codes = sorted({found, RESET_CODE, *(range(max(found - 1, 0), min(found + 1, 31) + 1) if search else ())})
-    seeds = circuit.seeded("ac", circuit.testbench(vdd, found))
-    figures = responses(vdd, codes, "first", seeds)
+    seeds = circuit.seeded("ac", circuit.testbench(vdd, found, top=version.top))
+    figures = responses(vdd, codes, "first", seeds, version.top)
     result = dict(figures[found])
     result["uncal_error_pct"] = figures[RESET_CODE]["centre_error_pct"]
     result["code_found"] = found
@@ -58,7 +60,7 @@ def work():
             more = [code for code in (best - 1, best + 1) if 0 <= code <= 31 and code not in figures]
             if not more:
                 break
-            figures |= responses(vdd, more, f"more{more[0]}", seeds)
+            figures |= responses(vdd, more, f"more{more[0]}", seeds, version.top)
         result["code_best"] = best
         result["code_offset_lsb"] = found - best
     return result

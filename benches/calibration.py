@@ -13,7 +13,7 @@ DONE_CYCLES = 105
 STOP = RELEASE + (DONE_CYCLES + 2.5) * PERIOD
 
 
-def deck(vdd):
+def deck(vdd, banks=12):
     return f"""\
 .include $ROOT/benches/logic.inc
 .param period = {PERIOD:.9g}
@@ -22,12 +22,12 @@ vclk clksource 0 pulse(0 {vdd} 0 1n 1n {PERIOD / 2 - 1e-9:.9g} {PERIOD:.9g})
 rclk clksource clk 100
 vrst rst_n 0 pwl(0 0 {RELEASE} 0 {RELEASE + 1e-9} {vdd})
 xcal c0 c1 c2 c3 c4 en dis chg stb b0 b1 b2 b3 b4 cmp vdd 0 calibrator
-* the code lines also reach the twelve filter banks
-xwb0 b0 0 cparasitic c=0.6p
-xwb1 b1 0 cparasitic c=0.6p
-xwb2 b2 0 cparasitic c=0.6p
-xwb3 b3 0 cparasitic c=0.6p
-xwb4 b4 0 cparasitic c=0.6p
+* the code lines also reach the {banks} filter banks
+xwb0 b0 0 cparasitic c={0.05 * banks:.3g}p
+xwb1 b1 0 cparasitic c={0.05 * banks:.3g}p
+xwb2 b2 0 cparasitic c={0.05 * banks:.3g}p
+xwb3 b3 0 cparasitic c={0.05 * banks:.3g}p
+xwb4 b4 0 cparasitic c={0.05 * banks:.3g}p
 * the ramp is smooth between clock edges, whose breakpoints set the step anyway
 .options reltol=1e-3
 .control
@@ -46,11 +46,11 @@ print cal_done_us bit0 bit1 bit2 bit3 bit4
 """
 
 
-def calibrate(vdd):
-    """the code that the search settles on, and the time it took"""
+def calibrate(vdd, banks=12):
+    """the code that the search settles on, and the time it took, with the code lines loaded by BANKS filter banks"""
     if not VVP.exists():
         raise spice.SimulationError(f"{VVP} is missing: build the logic first (make rtl)")
-    found = spice.values(spice.run("calibration", deck(vdd), minutes=10))
+    found = spice.values(spice.run("calibration", deck(vdd, banks), minutes=10))
     done, *bits = spice.require(found, "cal_done_us", "bit0", "bit1", "bit2", "bit3", "bit4")
     levels = [bit > vdd / 2 for bit in bits]
     if any(min(bit, vdd - bit) > 0.1 * vdd for bit in bits):

@@ -5,8 +5,34 @@ comparator on each output with its clock low
 the idle calibrator is left out here: with its comparator and replica at rest the operating point of
 the whole circuit needs ngspice's transient fallback at slow_cold, about a minute for every code"""
 import re
+import sys
+from dataclasses import dataclass
 
 import spice
+
+
+@dataclass
+class Version:
+    top: str
+    banks: int
+    gain: float
+    drawn: bool
+
+
+# the third-order filter holds the drawn stage2; the fifth-order version with its if gain stage is schematic
+VERSIONS = {3: Version("filter", 12, 1.0, True), 5: Version("filter5", 20, 4.0, False)}
+
+
+def version():
+    """the filter version that --order N on the command line names, the third-order one without it"""
+    arguments = sys.argv[1:]
+    if "--order" not in arguments:
+        return VERSIONS[3]
+    index = arguments.index("--order")
+    try:
+        return VERSIONS[int(arguments[index + 1])]
+    except (IndexError, ValueError, KeyError):
+        raise spice.SimulationError(f"--order takes one of {', '.join(map(str, VERSIONS))}")
 
 
 LEGS = {"ip": 0, "in": 180, "qp": -90, "qn": 90}
@@ -26,13 +52,13 @@ def drive(vdd, ac=0.5, tone=0.0, frequency=4.092e6):
     return "\n".join(lines)
 
 
-def testbench(vdd, code, ac=0.5, tone=0.0, params=""):
+def testbench(vdd, code, ac=0.5, tone=0.0, params="", top="filter"):
     return "\n".join([
         f"vdd vdd 0 {vdd}",
         "iref vdd iref dc 10u",
         drive(vdd, ac, tone),
         code_sources(code, vdd),
-        f"xdut inip inin inqp inqn outip outin outqp outqn b0 b1 b2 b3 b4 iref vdd 0 filter {params}".strip(),
+        f"xdut inip inin inqp inqn outip outin outqp outqn b0 b1 b2 b3 b4 iref vdd 0 {top} {params}".strip(),
         "vlclk lclk 0 0",
         "xloadi outip outin lclk loadip loadin vdd 0 slicer",
         "xloadq outqp outqn lclk loadqp loadqn vdd 0 slicer",
@@ -55,17 +81,23 @@ SAVE = "save v(outip) v(outin) v(outqp) v(outqn) v(xdut.vcm)"
 FAST_OPERATING_POINT = ".options noopiter gminsteps=0"
 
 
-def seeded(name, body, netlist=None):
+def seeded(name, body, netlist=None, then=()):
     """nodesets at one operating point of the same circuit, so that every later operating point of a
     deck converges in a few newton iterations instead of hundreds of source steps; each later point is
-    still solved in full and checked against vcm"""
-    log = spice.run(f"{name}_seed", "\n".join([body, FAST_OPERATING_POINT, ".control", "op", "print all", ".endc"]),
-                    netlist=netlist)
-    values = re.findall(r"(?m)^([a-z][\w.]*) = (\S+)$", log)
-    nodes = [(node, value) for node, value in values if not re.fullmatch(r"b\d", node)]
+    still solved in full and checked against vcm. The control lines THEN run on in the same deck after
+    the operating point, and with them the log is returned as well"""
+    control = [".control", "op", "print all", "echo end of nodes", *then, ".endc"]
+    log = spice.run(f"{name}_seed", "\n".join([body, FAST_OPERATING_POINT, *control]), netlist=netlist)
+    nodes_part = log.split("end of nodes")[0]
+    values = re.findall(r"(?m)^([a-z][\w.]*) = (\S+)$", nodes_part)
+    # the kit models' own internal nodes (the numbered node inside cap_cmim, the thermal node dt) follow their
+    # terminals, and every nodeset costs a search of the node list at each iteration, so they are left out
+    nodes = [(node, value) for node, value in values
+             if not re.fullmatch(r"b\d", node) and not re.search(r"\.(\d+|dt)$", node)]
     if len(nodes) < 100:
         raise spice.SimulationError(f"{name}: the seed operating point printed {len(nodes)} node voltages")
-    return "\n".join(f".nodeset v({node})={value}" for node, value in nodes)
+    nodesets = "\n".join(f".nodeset v({node})={value}" for node, value in nodes)
+    return (nodesets, log) if then else nodesets
 
 OPERATING_POINT = """op
 let outcm = (v(outip) + v(outin) + v(outqp) + v(outqn))/4

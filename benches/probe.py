@@ -9,7 +9,6 @@ import numpy
 
 import spice
 
-SENSE = "ota_sense"
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
@@ -29,26 +28,28 @@ def subcircuit(text, name):
     return match
 
 
-def split_ota(text):
-    """the ota subcircuit with its output devices moved behind probes vprobep, vproben, iprobep, iproben"""
-    match = subcircuit(text, "ota")
+def split_ota(text, name="ota"):
+    """the NAME subcircuit with its output devices moved behind probes vprobep, vproben, iprobep, iproben;
+    its output sense is the instance of NAME_sense"""
+    sense = f"{name}_sense"
+    match = subcircuit(text, name)
     lines = match.group(0).split("\n")
     outp, outn = lines[0].split()[4:6]
     lines[1:-1] = [re.split(r"\s+\$\s|;", line)[0] for line in lines[1:-1]]
     positional = [[word for word in line.split() if "=" not in word] for line in lines[1:-1]]
-    if not any(words and words[-1].lower() == SENSE for words in positional):
-        raise spice.SimulationError(f"the ota holds no {SENSE} instance to keep outside the probe")
+    if not any(words and words[-1].lower() == sense for words in positional):
+        raise spice.SimulationError(f"{name} holds no {sense} instance to keep outside the probe")
     body, moved = [], 0
     rename = {outp.lower(): f"{outp}_drive", outn.lower(): f"{outn}_drive"}
     for line, named in zip(lines[1:-1], positional):
         words = line.split()
-        if words and words[0][0] not in "*.+$" and named[-1].lower() != SENSE:
+        if words and words[0][0] not in "*.+$" and named[-1].lower() != sense:
             renamed = " ".join([words[0]] + [rename.get(word.lower(), word) for word in words[1:]])
             moved += renamed != line.strip()
             line = renamed
         body.append(line)
     if not moved:
-        raise spice.SimulationError("no output device of the ota was found to put behind the probe")
+        raise spice.SimulationError(f"no output device of {name} was found to put behind the probe")
     probes = [f"vprobep {outp}_drive {outp} dc 0 ac 0", f"iprobep 0 {outp}_drive dc 0 ac 0",
               f"vproben {outn}_drive {outn} dc 0 ac 0", f"iproben 0 {outn}_drive dc 0 ac 0"]
     changed = "\n".join([lines[0], *body, *probes, lines[-1]])
@@ -138,4 +139,5 @@ def margin(path):
     cross = numpy.nonzero((gain[:-1] >= 1) & (gain[1:] < 1))[0][0]
     share = numpy.log(gain[cross]) / (numpy.log(gain[cross]) - numpy.log(gain[cross + 1]))
     phase_at = phase[cross] + share * (phase[cross + 1] - phase[cross])
-    return 180 + phase_at - 360 * round(phase[0] / 360), frequency[cross] * (frequency[cross + 1] / frequency[cross]) ** share
+    # the unwrapped phase may start a turn away when the sweep starts near -180 degrees
+    return (360 + phase_at) % 360 - 180, frequency[cross] * (frequency[cross + 1] / frequency[cross]) ** share

@@ -7,7 +7,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ["leadr", "integrator", "stage1", "stage2", "stage3", "filter", "replica", "calibrator", "complexfilter"]
+LEVELS = ["leadr", "integrator", "stage1", "stage2", "stage3", "filter", "replica", "calibrator", "complexfilter",
+          "leadr5", "integrator5", "stage5first", "stage5middle", "stage5last", "ifstage", "filter5", "complexfilter5"]
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 ERROR = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|timestep too small|"
                    r"no such command|is not a valid .* line|^undefined parameter|unable to open|too (few|many) parameters",

@@ -1,4 +1,6 @@
-"""time after which every ota output stays within 50 mv of vcm, from the start-up run"""
+"""time after which every ota output stays within 50 mv of vcm, from the start-up run
+
+usage as a deck's post: python3 benches/startup_post.py [--order 5]"""
 import os
 import sys
 from pathlib import Path
@@ -16,13 +18,18 @@ TOLERANCE = 0.05
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     path = folder / "startup.txt"
+    fifth = sys.argv[1:] == ["--order", "5"]
+    if sys.argv[1:] and not fifth:
+        sys.exit(f"error: unknown arguments {' '.join(sys.argv[1:])}; the only option is --order 5")
+    count = 24 if fifth else 12
     try:
-        extracted.check((folder / "run.sp").read_text() + (folder / "cells.spice").read_text())
+        if not fifth:
+            extracted.check((folder / "run.sp").read_text() + (folder / "cells.spice").read_text())
         table = measure.read_table(path, "time")
     except (OSError, extracted.NotExtracted, measure.MeasureError) as error:
         sys.exit(f"error: {error}")
-    if table.shape[1] != 14:
-        sys.exit(f"error: {path} has {table.shape[1]} columns, not time, vcm and twelve outputs")
+    if table.shape[1] != count + 2:
+        sys.exit(f"error: {path} has {table.shape[1]} columns, not time, vcm and {count} outputs")
     time, reference, outputs = table[:, 0], table[:, 1], table[:, 2:]
     error = np.abs(outputs - reference[:, None]).max(axis=1)
     if error[0] < 0.5:

@@ -1,4 +1,6 @@
-"""figures of the whole-circuit run: calibration time, idle supply current, image rejection of the tones"""
+"""figures of the whole-circuit run: calibration time, idle supply current, image rejection of the tones
+
+usage as a deck's post: python3 benches/whole_post.py [--order 5]"""
 import os
 import sys
 from pathlib import Path
@@ -17,6 +19,8 @@ SETTLE = 7
 MEASURED = 2
 MINUS = PLUS + (SETTLE + MEASURED) * PERIOD
 CLOCKS = 4
+# the fifth-order version's tones settle for nine periods and are measured over three (whole5.sp)
+FIFTH = {"settle": 9, "measured": 3}
 COLUMNS = ["reset", "ready", "idd", "strobe", "xi", "xq", "yi", "yq", "bit4", "bit3", "bit2", "bit1", "bit0"]
 
 
@@ -72,9 +76,16 @@ def figures(path, vdd, plus=PLUS, minus=MINUS, settle=SETTLE, measured=MEASURED)
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    fifth = sys.argv[1:] == ["--order", "5"]
+    if sys.argv[1:] and not fifth:
+        sys.exit(f"error: unknown arguments {' '.join(sys.argv[1:])}; the only option is --order 5")
     try:
-        extracted.check((folder / "run.sp").read_text() + (folder / "cells.spice").read_text())
-        results = figures(folder / "whole.txt", vdd)
+        if fifth:
+            times = {**FIFTH, "minus": PLUS + (FIFTH["settle"] + FIFTH["measured"]) * PERIOD}
+            results = figures(folder / "whole.txt", vdd, **times)
+        else:
+            extracted.check((folder / "run.sp").read_text() + (folder / "cells.spice").read_text())
+            results = figures(folder / "whole.txt", vdd)
     except (OSError, extracted.NotExtracted, measure.MeasureError) as error:
         sys.exit(f"error: {error}")
     for name, value in results.items():

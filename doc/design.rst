@@ -208,6 +208,86 @@ rst_n as released in step with clk, as a reset synchroniser on the chip releases
 
    cal_ctrl routed on sg13g2_stdcell (136 cells, 65 by 65 um core).
 
+Fifth-order version
+-------------------
+
+The fifth-order version takes the same techniques to a fifth-order ladder and adds an IF gain stage, within
+the same 3.6 mA. Each path is a leapfrog realisation of the doubly terminated 0.25 dB Chebyshev-I ladder with
+g = 1.4145, 1.3180, 2.2414, 1.3180, 1.4145 and the 1.3 MHz ripple corner, shifted to 4.092 MHz by the same
+cross-coupling. The ten integrators use the same bank, and the same replica, StrongARM and cal_ctrl set one
+code for all of them. The unity-coefficient resistors are 86.6 kOhm (integrators 1 and 5), 80.7 kOhm
+(2 and 4) and 137.2 kOhm (3) on C_nom = 2 pF, and the cross-coupling resistor is 19.45 kOhm.
+
+.. list-table:: Integrator inputs of the fifth-order version (coefficient, resistor before compensation)
+   :header-rows: 1
+
+   * - Integrator
+     - Inputs
+     - Cross-coupling
+   * - 1
+     - +2 in (43.3 kOhm with the 1 kOhm source leg), -x1 (86.6 kOhm), -x2 (86.6 kOhm)
+     - 19.45 kOhm
+   * - 2
+     - +x1 (80.7 kOhm), -x3 (80.7 kOhm)
+     - 19.45 kOhm
+   * - 3
+     - +x2 (137.2 kOhm), -x4 (137.2 kOhm)
+     - 19.45 kOhm
+   * - 4
+     - +x3 (80.7 kOhm), -x5/2 (161.4 kOhm)
+     - 19.45 kOhm
+   * - 5
+     - +2 x4 (43.3 kOhm), -x5 (86.6 kOhm)
+     - 19.45 kOhm
+
+The last integrator's output is scaled up by 2 (x5 is twice the ladder's state), so its input from x4 is
+halved and integrator 4's input from it doubled, which takes 6 dB of the gain into the filter. The IF gain
+stage takes the other 6 dB: on each path a fully differential inverting amplifier on its own ota5 with
+40 kOhm of rppd input resistance and 80 kOhm of feedback, so the passband gain from the mixer is 12 dB.
+Its closed-loop pole near GBW_eff/3 would droop the band by about 0.1 dB, so it carries lead compensation
+like every other path. An 80 fF capacitor across each feedback resistor keeps the loop's feedback factor
+from falling with the capacitance of the virtual ground, and the input lead capacitor (144 fF) keeps the
+gain flat to the second order in w/GBW_eff with it. cells/leadr5.spice holds the fifth-order constants and
+these equations, with GBW_eff = 115 MHz.
+
+Twelve OTAs in 3.6 mA leave 0.28 mA each, so the fifth-order version has an OTA of its own, ota5, at
+0.25 mA. It keeps the topology of ota with a PMOS cascode on each input device (gate at vss, body at vdd,
+so it needs no bias line), 6 kOhm of rppd between the split tails against about 2.6 kOhm of 1/gm a side,
+175 fF of Miller capacitance with 6.9 kOhm of nulling resistance, 80 uA in each second-stage branch and
+common-mode pairs scaled down (200 kOhm fast error resistor, 2 x 100 kOhm sense with 150 fF leads).
+Its in-place gain-bandwidth, taken from the integrator's phase lag at 4.092 MHz with the lead capacitors
+off, is 115.5 MHz at typical and runs from 89 MHz (slow_hot) to 148 MHz (fast_cold). The lead capacitors
+are cap_cmim on rppd and move with the same corners (94 to 143 MHz), so the ratio that sets the ripple, the
+OTA's gain-bandwidth over the leads' own corner frequency, stays within 0.947 (slow_hot) and 1.113
+(slow_cold). The degenerated pair makes the OTA follow 1/(R C) of the kit's rppd and cap_cmim, which is
+what lets the lead capacitors track it.
+
+The phasor model of model/phasor.py (``make phasor``, doc/results/phasor.txt) solves both ladders with a
+single-pole OTA at a given ratio of its gain-bandwidth to the one the leads are sized for. It gives the
+fifth-order ladder 0.34 dB at the design point, 1.0 dB at 0.8 and 1.05 dB at 1.28 of it, and 0.35 to
+0.65 dB at ota5's ratios of the four corners. The filter measured 0.27 to 0.71 dB.
+
+.. list-table:: Blocks of the fifth-order version
+   :header-rows: 1
+
+   * - Block
+     - Design
+   * - ota5
+     - The scaled OTA above, 0.25 mA at typical, A0 50.8 to 57.3 dB.
+   * - stage5first, stage5middle, stage5last
+     - Two integrators each (integrator5: ota5 and two bank halves on each side), with every input resistor
+       R' and its lead capacitor (leadr5). stage5middle is used three times with its resistors as
+       parameters.
+   * - ifstage
+     - The IF gain stage of both paths, two ota5 with their resistors, lead and feedback capacitors.
+   * - bias5
+     - The bias tree with twelve 1:1 mirrors and the same vcm divider.
+   * - filter5, complexfilter5
+     - The five stages and the IF stage with their wire loads, and the same calibrator.
+
+The fifth-order version is simulated on its schematic with estimated wire loads. Only stage2 of the
+third-order filter is drawn, so no fifth-order figure is an extracted one.
+
 Budgets not met
 ---------------
 

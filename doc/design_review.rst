@@ -111,11 +111,18 @@ the ladder that reproduces the first cut's comparison. These findings keep the n
        at a 2 ns step over four periods; the whole run's loads clocked only where they are measured.
      - doc/results/runtimes.txt from the clean-clone run
    * - 12
-     - The fifth-order version misses the 1.0 dB ripple by the phasor model at the OTA's GBW spread.
+     - The fifth-order version misses the 1.0 dB ripple by the phasor model at the OTA's GBW spread: with
+       lead capacitors sized for 115 MHz, 1.34 dB at 0.76 of GBW and 1.12 dB at 1.35. The 12 dB IF stage's
+       closed-loop pole adds 0.13 to 0.22 dB of droop, and twelve OTAs in 3.6 mA leave 0.28 mA each.
      - medium
-     - Lead compensation of the IF gain stage, the ripple checked by a phasor model over the measured
-       GBW spread before the OTA is sized.
-     - rows ripple5 and supply_current5 (the fifth-order version is not built yet)
+     - The phasor model is kept as model/phasor.py. Run before sizing (``make phasor``), it gives 1.31 dB at
+       0.76 and 1.18 dB at 1.35 with fixed leads, and 1.0 dB at 0.8 and 1.05 dB at 1.28, so the OTA's
+       spread had to be held near 0.85 to 1.2. The leads are cap_cmim on rppd and follow the kit's corners,
+       so ota5 (0.25 mA) has a degenerated pair whose GBW follows the same rppd and cmim: its GBW in place
+       runs 89 to 148 MHz, but its ratio to the leads' corner frequency only 0.947 to 1.113, for which the
+       model gives 0.35 to 0.65 dB. The IF stage is a gain of 2 with an input lead capacitor and a feedback
+       capacitor, and the other factor of 2 is taken in the last integrator's output scaling.
+     - ``make phasor`` (doc/results/phasor.txt); rows ripple5 and supply_current5 (doc/results/signoff.md)
    * - 13
      - A drawn or plain-sized stage2 keeps R' and its lead capacitors, so the comparison "without
        compensation" would lose a third of its effect.

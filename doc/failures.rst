@@ -460,3 +460,43 @@ Power grid on a narrow core
    The first floorplan of cal_ctrl, a 55 um core, stopped at power-grid generation (PDN-0185), because the
    platform's TopMetal2 stripes, at a 75.6 um pitch and a 13.6 um offset, need a core wider than about
    54 um. A 65 um core at 56 % utilisation passes.
+
+Fifth-order version
+-------------------
+
+Common-mode margin of 28 to 30 degrees in ota5
+   With its first-stage loads at L = 1 um, the cmfb diode's pole fell near the common-mode crossing and the
+   margin in the integrator bench was 28 to 30 degrees. Loads at L = 0.75 um and a 200 kOhm fast error
+   resistor, which puts the crossing at 14 to 24 MHz, gave 66 to 70 degrees.
+
+A0 of 46 dB at slow_hot with strong degeneration
+   With gm times the per-side degeneration at 2.3, the open-loop gain at slow_hot fell to 46 dB, because
+   the NMOS cascode side has little headroom and the thin-oxide devices little gain there. A PMOS cascode
+   on each input device, gate at vss and body at vdd, and 6 kOhm between the tails bring it to 50.8 dB.
+
+GBW spread of ota5 against a fixed target
+   ota5's gain-bandwidth in place runs from 89 MHz (slow_hot) to 148 MHz (fast_cold), 1.66 to 1, which a
+   phasor model with fixed lead capacitors reads as 1.2 dB of ripple. The lead capacitors are cap_cmim on
+   rppd and follow the same corners, so the figure that sets the ripple is the ratio of the OTA's GBW to the
+   leads' own corner frequency, 0.947 to 1.113. The filter measured 0.33 to 0.71 dB.
+
+IF gain stage with 47 degrees of differential margin
+   The IF stage's feedback resistor and the capacitance of its virtual ground (the input lead capacitor and
+   the OTA's input) made a pole in the feedback factor near 13 MHz, and the loops bench gave 47 degrees for
+   the IF stage with an early ota5. An 80 fF capacitor across each feedback resistor holds the feedback
+   factor flat, and the input lead capacitor was sized again for a flat gain with it. The IF stage's
+   differential loops are now the best of the twelve (84 to 90 degrees).
+
+Phase margin a turn too high
+   The loops bench of the fifth-order version first read 426 to 435 degrees for four of its twelve OTAs.
+   Its sweep started at 1 MHz, where their loop phase is already past -180 degrees, and the margin was
+   taken a whole turn from the unwrapped phase. The margin is now brought into -180 to 180 degrees, and a
+   test holds a loop that starts past half a turn.
+
+Start-up that rang for 3.7 us at slow_hot
+   After the start from vdd, the falling tails of the slow error pairs coupled through the reference gates
+   of all twelve OTAs onto vcm, which sagged by 80 mV behind the 24.7 kOhm divider and 4 pF. The slow pairs
+   then held the outputs low until their filtered gates reached the sagging vcm, and the outputs overshot
+   into the input pairs' headroom limit three times, with ngspice stopping on a timestep too small at
+   typical and slow_cold. The vcm capacitor of bias5 went to 16 pF, which cuts the sag to about 50 mV and
+   brings start-up to 1.1 to 1.45 us, for about 0.7 degrees of common-mode margin.

@@ -1,7 +1,8 @@
 """plots of the typical whole-circuit run and the calibrated ac response, from the folders that
 `signoff sim ... --corner typical` leaves; writes doc/calibration.png and doc/passband.png.
 `plots.py corners [OUT]` draws doc/passband_corners.png from every calibrated run of a sign-off run
-(default build/signoff/complexfilter)"""
+(default build/signoff/complexfilter), and `plots.py orders [OUT]` doc/passband_orders.png from its first
+typical sample of the third-order filter and of the fifth-order version"""
 import sys
 from pathlib import Path
 
@@ -100,12 +101,8 @@ def corners(out):
         label = None if corner in named else corner
         named.add(corner)
         colour = COLOURS.get(corner, "0.3")
-        # the grid is dense to 7.5 mhz and then holds the points near 12.276 mhz alone
-        dense = frequency <= 7.6e6
-        whole.plot(frequency[dense] / 1e6, wanted[dense], color=colour, linewidth=0.8, label=label)
-        whole.plot(frequency[dense] / 1e6, image[dense], color=colour, linewidth=0.8, linestyle="--")
-        whole.plot(frequency[~dense] / 1e6, wanted[~dense], color=colour, marker=".", linestyle="none")
-        whole.plot(frequency[~dense] / 1e6, image[~dense], color=colour, marker="x", linestyle="none")
+        whole.plot(frequency / 1e6, wanted, color=colour, linewidth=0.8, label=label)
+        whole.plot(frequency / 1e6, image, color=colour, linewidth=0.8, linestyle="--")
         band.plot(frequency / 1e6, wanted, color=colour, linewidth=0.8, label=label)
     for axis in (whole, band):
         axis.axvspan(3.092, 5.092, color="0.92")
@@ -123,9 +120,47 @@ def corners(out):
     figure.savefig(ROOT / "doc" / "passband_corners.png", dpi=80)
 
 
+ORDERS = {"calibrated": ("third order, stage2 extracted", "tab:blue"),
+          "calibrated5": ("fifth order with if stage, schematic", "tab:red")}
+
+
+def orders(out):
+    figure, (whole, band) = plt.subplots(2, 1, figsize=(8, 7))
+    for bench, (name, colour) in ORDERS.items():
+        folder = out / "spec" / bench / "typical_sample_1"
+        if not (folder / "command.log").exists():
+            sys.exit(f"error: no {bench} run in {folder}; run signoff run signoff/complexfilter.toml first")
+        code = int(measure_code(folder))
+        frequency, inphase, quadrature = measure.read_ac(folder / f"pos_{code}.txt")
+        _, negative_inphase, negative_quadrature = measure.read_ac(folder / f"neg_{code}.txt")
+        wanted = measure.positive_part(inphase, quadrature)
+        image = measure.db(measure.negative_part(negative_inphase, negative_quadrature))
+        level = measure.level_db(frequency, wanted, measure.CENTRE)
+        whole.plot(frequency / 1e6, measure.db(wanted), color=colour, linewidth=0.9, label=f"{name}, code {code}")
+        whole.plot(frequency / 1e6, image, color=colour, linewidth=0.9, linestyle="--")
+        band.plot(frequency / 1e6, measure.db(wanted) - level, color=colour, linewidth=0.9, label=name)
+    for axis in (whole, band):
+        axis.axvspan(3.092, 5.092, color="0.92")
+        axis.grid(True, color="0.85")
+        axis.set_xlabel("|frequency| (MHz)")
+    whole.set_ylim(-100, 20)
+    whole.set_ylabel("gain (dB)")
+    whole.set_title("calibrated response at typical, first mismatch sample, H(+f) solid and H(-f) dashed")
+    whole.legend(loc="lower left")
+    band.set_xlim(2.4, 5.8)
+    band.set_ylim(-4, 1)
+    band.set_ylabel("gain against 4.092 MHz (dB)")
+    band.set_title("passband")
+    band.legend(loc="lower center")
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "passband_orders.png", dpi=80)
+
+
 if __name__ == "__main__":
     if sys.argv[1:2] == ["corners"]:
         corners(Path(sys.argv[2]) if len(sys.argv) > 2 else SIM / "complexfilter")
+    elif sys.argv[1:2] == ["orders"]:
+        orders(Path(sys.argv[2]) if len(sys.argv) > 2 else SIM / "complexfilter")
     else:
         corner = sys.argv[1] if len(sys.argv) > 1 else "typical"
         calibration(corner)

@@ -1,0 +1,184 @@
+ota5 integrator loops, lag and distortion
+* the common-mode loop is broken between ota5_core and ota5_sense
+.include $ROOT/cells/ota5.spice
+
+.param vcm={0.29*vdd}
+.param cfb=2p
+.param side={sqrt(cfb/1.5e-15)*1e-6}
+.param amplitude=0.821
+.param ftone=4.092e6
+.param dmv=0 dmi=0 cmv=0 tone=0 drive=0 lead=1
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vreference vcm 0 {vcm}
+ireference ibias 0 10u
+
+* ota with its common-mode loop broken at the sense gate
+xcore inp inn otap otan sensegate vcm ibias vdd vss ota5_core
+xsense otap otan sensereturn vss ota5_sense
+vinjectcm sensegate sensereturn dc 0 ac {cmv}
+
+* differential loop broken at the outputs
+vmeasurep otap injectp 0
+vmeasuren otan injectn 0
+vinjectp outp injectp dc 0 ac {dmv}
+vinjectn outn injectn dc 0 ac {-dmv}
+iinjectp 0 injectp dc 0 ac {dmi}
+iinjectn 0 injectn dc 0 ac {-dmi}
+
+* feedback bank and dc servo
+xfeedbackp outp inn cap_cmim w={side} l={side}
+xfeedbackn outn inp cap_cmim w={side} l={side}
+rservop outp inn 20meg
+rservon outn inp 20meg
+
+* input resistors with lead capacitors sized for 115 mhz
+* lead = 0 ties the input leads back to vcm, so that the virtual ground keeps its load and the lag shows
+vdrive drive 0 dc 0 ac {drive} sin(0 {tone*amplitude} {ftone} 0 0 90)
+edrivep drivep vcm drive 0 1
+edriven driven vcm drive 0 -1
+xinputp drivep inp vss rppd w=1u l=308.5u
+xinputn driven inn vss rppd w=1u l=308.5u
+eleaddrivep leaddrivep vcm drivep vcm {lead}
+eleaddriven leaddriven vcm driven vcm {lead}
+xleadp leaddrivep inp cap_cmim w=3.358u l=3.358u
+xleadn leaddriven inn cap_cmim w=3.358u l=3.358u
+
+* remaining virtual-ground resistors, leads and junctions
+xwidep inp vcm vss rppd w=1u l=150.6u
+xwiden inn vcm vss rppd w=1u l=150.6u
+xwideleadp inp vcm cap_cmim w=4.826u l=4.826u
+xwideleadn inn vcm cap_cmim w=4.826u l=4.826u
+xlongp inp vcm vss rppd w=1u l=308.5u
+xlongn inn vcm vss rppd w=1u l=308.5u
+xlongleadp inp vcm cap_cmim w=3.358u l=3.358u
+xlongleadn inn vcm cap_cmim w=3.358u l=3.358u
+xcrossp inp vcm vss rppd w=1u l=75.0u
+xcrossn inn vcm vss rppd w=1u l=75.0u
+xcrossleadp inp vcm cap_cmim w=6.854u l=6.854u
+xcrossleadn inn vcm cap_cmim w=6.854u l=6.854u
+cjunctionp inp 0 30f
+cjunctionn inn 0 30f
+
+* input resistor and lead alone, for the lead's own corner frequency
+vprobe probe 0 dc 0 ac {drive}
+xproberesistor probe probeend vss rppd w=1u l=308.5u
+xprobelead probe probeend cap_cmim w=3.358u l=3.358u
+vprobeend probeend 0 0
+
+* next-stage loads
+rloadp outp vcm 12k
+rloadn outn vcm 12k
+cloadp outp 0 0.6p
+cloadn outn 0 0.6p
+
+.options method=gear reltol=1e-4
+.control
+set worstdm = 180
+set worstcm = 180
+set crossing2p = 0
+foreach bank 2p 1.56p 2.58p
+  alterparam cfb=$bank
+  alterparam dmv=0.5
+  alterparam dmi=0
+  alterparam cmv=0
+  reset
+  ac dec 40 1k 3g
+  let tv = -(v(otap) - v(otan)) / (v(outp) - v(outn))
+  set voltageplot = $curplot
+  alterparam dmv=0
+  alterparam dmi=0.5
+  reset
+  ac dec 40 1k 3g
+  let ix = -(i(vmeasurep) - i(vmeasuren))
+  let iy = -(i(vinjectp) - i(vinjectn))
+  let ti = ix / iy
+  let tvi = {$voltageplot}.tv
+  let loop = (tvi * ti - 1) / (tvi + ti + 2)
+  let loop_db = db(loop)
+  let loop_phase = 180 / pi * cph(loop)
+  meas ac crossing when loop_db=0 fall=1
+  meas ac phase_cross find loop_phase when loop_db=0 fall=1
+  let dm_pm = 180 + phase_cross
+  if dm_pm > 180
+    let dm_pm = dm_pm - 360
+  end
+  echo bank $bank crossing $&crossing dm_pm $&dm_pm
+  if dm_pm < $worstdm
+    set worstdm = "$&dm_pm"
+  end
+  if $crossing2p = 0
+    set crossing2p = "$&crossing"
+  end
+  alterparam dmi=0
+  alterparam cmv=1
+  reset
+  ac dec 40 1k 3g
+  let cmloop = -v(sensereturn) / v(sensegate)
+  let cm_db = db(cmloop)
+  let cm_phase = 180 / pi * cph(cmloop)
+  meas ac cm_crossing when cm_db=0 fall=1
+  meas ac cm_phase_cross find cm_phase when cm_db=0 fall=1
+  let cm_pm = 180 + cm_phase_cross
+  if cm_pm > 180
+    let cm_pm = cm_pm - 360
+  end
+  if cm_pm < $worstcm
+    set worstcm = "$&cm_pm"
+  end
+  echo bank $bank cm_crossing $&cm_crossing cm_pm $&cm_pm
+end
+
+* lag of the integrator at the tone, input leads off
+alterparam cfb=2p
+alterparam cmv=0
+alterparam drive=1
+alterparam lead=0
+reset
+ac lin 3 4.082e6 4.102e6
+let transfer = (v(outp) - v(outn)) / (v(drivep) - v(driven))
+let transfer_phase = 180 / pi * cph(transfer)
+meas ac phase_tone find transfer_phase at=4.092e6
+let lag_deg = -90 - phase_tone
+let gbw_lag_mhz = 4.092 / tan(lag_deg * pi / 180)
+let admittance_real = real(i(vprobeend))
+let admittance_imag = imag(i(vprobeend))
+meas ac lead_real find admittance_real at=4.092e6
+meas ac lead_imag find admittance_imag at=4.092e6
+let lead_mhz = 4.092 * lead_real / lead_imag
+let lag_over_lead = gbw_lag_mhz / lead_mhz
+set lagline = "$&gbw_lag_mhz"
+set leadline = "$&lead_mhz"
+
+alterparam drive=0
+alterparam lead=1
+alterparam tone=1
+reset
+* drive rescaled once so that each output swings 200 mV at this corner
+tran 0.25n 4.15503u 2.2u
+linearize v(outp) v(outn)
+let vd = v(outp) - v(outn)
+let phase1 = 2 * pi * 4.092e6 * time
+let h1 = 2 * sqrt(mean(vd * cos(phase1))^2 + mean(vd * sin(phase1))^2)
+let scaled = 0.821 * 0.4 / h1
+alterparam amplitude = $&scaled
+reset
+tran 0.25n 4.15503u 2.2u
+linearize v(outp) v(outn)
+let vd = v(outp) - v(outn)
+let phase1 = 2 * pi * 4.092e6 * time
+let h1 = 2 * sqrt(mean(vd * cos(phase1))^2 + mean(vd * sin(phase1))^2)
+let h3 = 2 * sqrt(mean(vd * cos(3 * phase1))^2 + mean(vd * sin(3 * phase1))^2)
+let hd3_dbc = 20 * log10(h3 / h1)
+let swing_mv = 1e3 * h1
+echo
+let gbw_eff_mhz = $crossing2p / 1e6
+let dm_pm_deg = $worstdm
+let cm_pm_deg = $worstcm
+let gbw_lag_mhz = $lagline
+let lead_mhz = $leadline
+let lag_over_lead = gbw_lag_mhz / lead_mhz
+print gbw_eff_mhz gbw_lag_mhz lead_mhz lag_over_lead dm_pm_deg cm_pm_deg hd3_dbc swing_mv
+.endc
+.end

@@ -14,6 +14,11 @@ the filter. A real-number SystemVerilog model of the filter and its calibration 
 from the block benches at each corner and agrees with the transistors, and cal_ctrl goes through the
 kit's stock OpenROAD flow.
 
+A fifth-order version follows the same design: two fifth-order ladders of the same ripple and corner with
+ten integrators on the same bank, replica and search, and an IF gain stage of 12 dB on each path, within
+the same 3.6 mA. It has an OTA of its own, ota5 (0.25 mA), whose gain-bandwidth follows the rppd and
+cap_cmim of the lead capacitors over the corners, and is simulated on its schematic.
+
 | Document | Contents |
 |---|---|
 | [doc/datasheet.rst](doc/datasheet.rst) | the IP's datasheet: pins, operating conditions, electrical characteristics, calibration, model, plots |
@@ -108,8 +113,10 @@ stage as its parameterised schematic, nominal models, the code from the calibrat
 | `make test` | the measurement unit tests, then `signoff run` on signoff/complexfilter.toml and signoff/stage2.toml over every corner and mismatch sample |
 | `make layout` | draws stage2 from the kit's PCells into build/layout/stage2.gds (`make layout-plot` redraws doc/stage2_layout.png) |
 | `make compare` | the calibrated filter with every path compensated, the cross paths only and none, at typical and slow_hot, on the parameterised schematic |
-| `make blocks` | block benches outside sign-off (OTA open loop and in place, bank codes, replica ramp, StrongARM offset, co-simulation) and the calibrated filter with the codes beside the best one (calibrated_search), at every corner |
+| `make blocks` | block benches outside sign-off (OTA and ota5 open loop and in place, bank codes, replica ramp, StrongARM offset, co-simulation) and the calibrated filter with the codes beside the best one (calibrated_search), at every corner |
 | `make crossed` | each block's shortest bench at the crossed corners of the specification's ranges, outside sign-off |
+| `make whole5`, `make calibrated5` | the fifth-order version's whole circuit and calibrated response at one corner (`CORNER=`) |
+| `make phasor` | the phasor model of both ladders over the OTA's gain-bandwidth, into doc/results/phasor.txt |
 | `make model` | the real-number model against the transistors at one corner (`CORNER=`), with its parameters from the OTA, replica and StrongARM benches |
 | `make model-sweep` | the model's code sweep and calibration over a thousand seeds at every corner, into doc/results/model_sweep.txt and doc/model_sweep.png |
 | `make logic` | the search bench and the reset test of cal_ctrl in Icarus |
@@ -137,14 +144,14 @@ install the Python packages of requirements.txt before anything runs.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block: ota, capbank, capfixed, strongarm, slicer, bias and stage2 (the cells that sign-off lists, stage2 drawn), and integrator, leadr, stage1, stage3, filter, replica, calibrator, complexfilter above them |
+| cells/ | one SPICE subcircuit a block: ota, capbank, capfixed, strongarm, slicer, bias, stage2, ota5 and bias5 (the cells that sign-off lists, stage2 drawn), and integrator, leadr, stage1, stage3, filter, replica, calibrator, complexfilter above them; the fifth-order version's levels are leadr5, integrator5, stage5first, stage5middle, stage5last, ifstage, filter5 and complexfilter5 |
 | layout/ | stage2.py, the drawn stage |
 | rtl/ | cal_ctrl.sv (the search) and cal_cosim.sv (its wrapper for d_cosim) |
-| model/ | the real-number model: filter.sv, replica.sv, calibration.sv (rtl/cal_ctrl.sv around the replica) and complexfilter.sv, which joins them |
+| model/ | the real-number model: filter.sv, replica.sv, calibration.sv (rtl/cal_ctrl.sv around the replica) and complexfilter.sv, which joins them; phasor.py, the phasor model of both ladders |
 | flow/ | the OpenROAD flow of cal_ctrl: config.mk, constraint.sdc, run.sh and its hooks |
-| benches/ | sign-off benches (calibrated, thd, whole, loops, noise, startup, stage, model in benches/model/, logic in benches/logic/) and block benches in benches/blocks/ |
+| benches/ | sign-off benches (calibrated, thd, whole, loops, noise, startup, stage, model in benches/model/, logic in benches/logic/; calibrated.py, thd.py and loops.py with --order 5, whole5.sp, noise5.sp and startup5.sp for the fifth-order version) and block benches in benches/blocks/ |
 | tools/ | measurement code (measure.py) and the run-time table of a sign-off run |
-| tests/ | measurement tests, their cases, and planted faults in tests/faults/ |
+| tests/ | measurement and loop-margin tests, their cases, and planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | design, design review, design failures, plots and recorded results |
 
