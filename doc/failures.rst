@@ -500,3 +500,9 @@ Start-up that rang for 3.7 us at slow_hot
    into the input pairs' headroom limit three times, with ngspice stopping on a timestep too small at
    typical and slow_cold. The vcm capacitor of bias5 went to 16 pF, which cuts the sag to about 50 mV and
    brings start-up to 1.1 to 1.45 us, for about 0.7 degrees of common-mode margin.
+
+Common-mode margin of ota5 taken at the wrong code
+   The fifth-order loops bench first ran the common-mode loop at code 0, where it is worst for the
+   third-order OTA. Both codes at every corner (doc/results/loops_codes.txt) showed ota5's common-mode loop
+   worst at code 31, by up to 1.5 degrees (58.0 against 59.5 degrees at slow_cold), so loops5 runs both
+   loops at code 31.
