@@ -8,7 +8,9 @@ cross-coupling resistors. Every resistor into a virtual ground carries phase-lag
 finite gain-bandwidth, so the passband does not tilt. After reset a replica RC and a StrongARM latch time
 RC against the 16.368 MHz clock, and a successive-approximation search (cal_ctrl, SystemVerilog) sets one
 5-bit capacitor code for all six integrators. The IP is delivered as SPICE subcircuits on the kit's
-devices, with stage2 drawn, the synthesisable cal_ctrl, and a real-number SystemVerilog model.
+devices, with stage2 drawn, the synthesisable cal_ctrl, and a real-number SystemVerilog model. A
+fifth-order version with an IF gain stage of 12 dB (complexfilter5) follows the same design and has the
+same pins.
 
 .. code-block:: text
 
@@ -89,7 +91,7 @@ Electrical characteristics
 
 Every row holds at the four corners, with ten mismatch seeds for the calibrated response and four for
 THD. Figures marked extracted come from ``signoff run signoff/complexfilter.toml`` in the clean-clone CI
-run of commit 7b0bdde, with stage2's extraction (capacitance only) in every filter row and the other cells as
+run of commit 4d57a3a, with stage2's extraction (capacitance only) in every filter row and the other cells as
 schematics with estimated wire loads. Worst is the value nearest the limit over corners and seeds.
 
 .. list-table::
@@ -102,7 +104,7 @@ schematics with estimated wire loads. Worst is the value nearest the limit over 
      - Source
    * - passband ripple, 3.092 to 5.092 MHz, after calibration
      - at most 1.0 dB (0.5 stretch)
-     - 0.380 dB
+     - 0.379 dB
      - slow_cold, seed 7
      - extracted
    * - centre frequency error after calibration, comparator offset included
@@ -122,7 +124,7 @@ schematics with estimated wire loads. Worst is the value nearest the limit over 
      - extracted
    * - attenuation at 12.276 MHz below the centre
      - at least 35 dB
-     - 46.99 dB
+     - 46.98 dB
      - fast_cold, seed 10
      - extracted
    * - THD, 4.092 MHz tone at 600 mV differential peak-to-peak
@@ -177,7 +179,7 @@ schematics with estimated wire loads. Worst is the value nearest the limit over 
      - layout
    * - model centre against the transistors at the same corner
      - at most 2 %
-     - 1.12 %
+     - 1.11 %
      - fast_cold
      - model and extracted
    * - failures of the logic bench around the model
@@ -206,7 +208,98 @@ schematics with estimated wire loads. Worst is the value nearest the limit over 
      -
      - routed layout
 
-The fifth-order version with its IF gain stage is not built, and its rows stand open in signoff/pending.
+Fifth-order version
+-------------------
+
+complexfilter5 (cells/complexfilter5.spice) has the pins and the operating conditions of the third-order
+filter. Each path is a fifth-order 0.25 dB Chebyshev-I ladder with the same 1.3 MHz ripple corner, shifted
+to 4.092 MHz, followed by an IF gain stage, so the outputs carry 12 dB of passband gain. Ten integrators on
+the same bank share the calibrated code. Its twelve OTAs are ota5 (0.25 mA each). The figures below come
+from the same CI run of commit 4d57a3a, on the version's schematic with estimated wire loads, with four
+mismatch seeds for the calibrated response and two for THD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - passband ripple, 3.092 to 5.092 MHz, after calibration
+     - at most 1.0 dB (0.5 stretch)
+     - 0.714 dB (0.27 to 0.33 dB at typical and fast_cold)
+     - slow_cold, seed 3
+     - schematic
+   * - centre frequency error after calibration, comparator offset included
+     - at most 4 %
+     - 1.33 %
+     - typical, seed 2
+     - schematic
+   * - centre frequency error before calibration (code 10000)
+     - reported
+     - 2.8 to 20.6 %
+     - over the corners
+     - schematic
+   * - image rejection at -4.092 MHz
+     - at least 30 dB (40 stretch)
+     - 56.89 dB
+     - slow_hot, seed 3
+     - schematic
+   * - attenuation at 12.276 MHz below the centre
+     - at least 35 dB
+     - 89.92 dB
+     - fast_cold, seed 3
+     - schematic
+   * - THD, 4.092 MHz tone at 600 mV differential peak-to-peak at the IF stage's output
+     - at most -40 dBc
+     - -61.8 dBc
+     - slow_hot, seed 1
+     - schematic
+   * - whole circuit: image rejection of its own tones after its own calibration
+     - at least 30 dB
+     - 54.15 dB (55.73 dB at typical)
+     - slow_hot
+     - schematic
+   * - calibration done after reset release
+     - at most 10 us
+     - 6.41 us
+     - every corner
+     - schematic
+   * - supply current, 1.2 V, 27 C, typical, replica off
+     - at most 3.6 mA
+     - 3.373 mA
+     - typical
+     - schematic
+   * - differential loop phase margin, worst of twelve OTAs, IF stage included
+     - at least 55 deg
+     - 65.5 deg
+     - fast_cold
+     - schematic
+   * - common-mode loop phase margin, worst of twelve OTAs
+     - at least 55 deg
+     - 58.0 deg
+     - slow_cold
+     - schematic
+   * - start-up from every output and virtual ground at vdd, within 50 mV of vcm
+     - at most 3 us
+     - 1.45 us
+     - slow_cold
+     - schematic
+   * - output noise over the band at the IF stage's output, an estimate from .noise
+     - reported
+     - 1264 to 1691 uVrms
+     - over the corners
+     - schematic
+
+The supply current is that of twelve ota5, the bias tree with its twelve mirrors and the vcm divider.
+The search finds the same codes as in the third-order filter (3 at slow_hot, 4 at slow_cold, 14 or 15 at
+typical, 29 or 30 at fast_cold).
+
+.. figure:: passband_orders.png
+
+   The calibrated response and the image response of both versions at typical, first mismatch seed (CI
+   run of commit 4d57a3a; third order with stage2 extracted, fifth order on its schematic).
 
 Calibration
 -----------
@@ -229,7 +322,7 @@ cycles, then tries each bit from b4 down.
 A trial charges the replica for exactly 16 cycles and strobes the StrongARM on the 16th edge. A high
 decision means the ramp crossed the threshold early, so the bit is kept. done rises on the 105th rising
 edge after release, with rep_en low and the code held. The code's step is 1.3 % (fast_cold) to 1.9 %
-(slow_hot) of the centre frequency. Over the ten seeds of the CI run of commit 7b0bdde the search
+(slow_hot) of the centre frequency. Over the ten seeds of the CI run of commit 4d57a3a the search
 finds code 4 at slow_cold, 3 at slow_hot, 14 or 15 at typical and 29 or 30 at fast_cold, inside the
 bank's range of 0 to 31.
 
@@ -361,7 +454,7 @@ Plots
 .. figure:: passband_corners.png
 
    The calibrated response at the code found, every corner and seed, stage2 extracted (clean-clone CI run of
-   commit 7b0bdde).
+   commit 4d57a3a).
 
 .. figure:: calibration.png
 

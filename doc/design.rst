@@ -175,10 +175,10 @@ A0 from the OTA's open loop with the DC loop closed through inductors, GBW_eff f
 the differential loop of the integrator on 2 pF with stage1's input networks, RC_0 and RC_step from the
 replica's ramps at codes 0 and 31, and the offset's mean and sigma from ten StrongARM latches, each its
 own mismatch draw, on a ramp up and down through the threshold. The model draws its offset from these
-with the run's seed, calibrates, and gives its centre from an impulse response on the AC benches'
-frequency grid and with their centre definition. The transistor filter's AC at the same code, stage2
+with the run's seed, calibrates, and gives its centre from an impulse response on a grid of 50 kHz steps
+from 1.5 to 7.5 MHz, with the AC benches' centre definition. The transistor filter's AC at the same code, stage2
 extracted, gives the other centre. The model's centre lies 0.5 to 1.1 % above the transistors' at the
-four corners (model bench in the clean-clone CI run of commit 7b0bdde), because the extracted filter's
+four corners (model bench in the clean-clone CI run of commit 4d57a3a), because the extracted filter's
 time constants come out about 1 % longer than the design equations give. The model also gives its centre
 at 0.75 and 1.35 of GBW_eff, which moves it by -0.5 % and +0.4 % at typical.
 
@@ -265,7 +265,8 @@ what lets the lead capacitors track it.
 The phasor model of model/phasor.py (``make phasor``, doc/results/phasor.txt) solves both ladders with a
 single-pole OTA at a given ratio of its gain-bandwidth to the one the leads are sized for. It gives the
 fifth-order ladder 0.34 dB at the design point, 1.0 dB at 0.8 and 1.05 dB at 1.28 of it, and 0.35 to
-0.65 dB at ota5's ratios of the four corners. The filter measured 0.27 to 0.71 dB.
+0.65 dB at ota5's ratios of the four corners. The filter measured 0.27 to 0.71 dB on its schematic in the
+clean-clone CI run of commit 4d57a3a, worst at slow_cold, where the ratio is highest.
 
 .. list-table:: Blocks of the fifth-order version
    :header-rows: 1
@@ -286,12 +287,18 @@ fifth-order ladder 0.34 dB at the design point, 1.0 dB at 0.8 and 1.05 dB at 1.2
      - The five stages and the IF stage with their wire loads, and the same calibrator.
 
 The fifth-order version is simulated on its schematic with estimated wire loads. Only stage2 of the
-third-order filter is drawn, so no fifth-order figure is an extracted one.
+third-order filter is drawn, so no fifth-order figure is an extracted one. In the CI run of commit 4d57a3a it
+draws 3.373 mA at typical, its worst differential loop margin is 65.5 degrees (fast_cold) and its worst
+common-mode margin 58.0 degrees (slow_cold, code 31), against 60 planned at typical and 55 at every corner,
+and it starts from every output at vdd within 1.45 us. The vcm line of bias5 carries 16 pF, four times the
+third-order filter's, because at start-up the falling error-pair tails of twelve OTAs couple onto it
+(doc/failures.rst). ota5's in-place gain-bandwidth, A0 and HD3 at each corner are in doc/results/blocks.txt,
+and its loop margins at both codes in doc/results/loops_codes.txt.
 
 Budgets not met
 ---------------
 
-The block budgets of the plan are not rows of the specification, and two of them are missed. The filter
+The block budgets of the plan are not rows of the specification, and three of them are missed. The filter
 rows hold with these figures, but the margins they leave are smaller than planned.
 
 .. list-table::
@@ -305,6 +312,9 @@ rows hold with these figures, but the margins they leave are smaller than planne
      - 50.2 dB (slow_hot) to 54.4 dB (fast_cold), 52.6 dB at typical, and 44.9 dB at the crossing of
        fast transistors, 1.08 V and 85 C, where the first-stage cascode leaves saturation; the thin-oxide
        NMOS has little output resistance at the 0.2 to 0.35 V drain voltages of both stages
+   * - ota5 open-loop gain A0
+     - at least 55 dB
+     - 50.8 dB (slow_hot) to 57.3 dB (fast_cold), 54.9 dB at typical (``make blocks``)
    * - GBW_eff spread over the corners
      - 0.8 to 1.35 of typical
      - 0.81 (slow_hot) to 1.20 (fast_cold) in the integrator bench (137 to 202 MHz against 168 MHz at

@@ -42,24 +42,23 @@ Two runs give the figures, each at the four corners of the locked limits (typica
 slow_cold: ss, 1.08 V, -20 C; slow_hot: ss, 1.08 V, 85 C; fast_cold: ff, 1.32 V, -20 C) with ten
 mismatch seeds for the calibrated response and four for THD:
 
-- extracted: `signoff run signoff/complexfilter.toml` in .ci/run's clean-clone run of commit 7b0bdde, with
-  stage2 drawn and its extraction (capacitance only) in every row, and the other cells on their
-  schematics with estimated wire loads. doc/results/signoff.md is its table and doc/results/runtimes.txt
-  its run time (152 CPU minutes, 22 minutes on 8 cores).
+- extracted: `signoff run signoff/complexfilter.toml` in .ci/run's clean-clone run of commit 4d57a3a, with
+  stage2 drawn and its extraction (capacitance only) in every row of the third-order filter, and the other
+  cells on their schematics with estimated wire loads. It ended SIGNOFF PASS. doc/results/signoff.md is its
+  table and doc/results/runtimes.txt its run time (215 CPU minutes, 33 minutes on 8 cores).
 - schematic: the reference run of doc/results/schematic.md, the same filter with stage2 as its
   parameterised schematic with estimated wire loads.
 
 The worst value over corners and seeds is given, with where it falls. Lost is how much nearer the limit
-the extracted figure lies (negative: further from it). The fifth-order version is not built yet, and its
-rows stand in signoff/pending.
+the extracted figure lies (negative: further from it).
 
 | Row | Limit | Schematic | Extracted stage2 | Lost |
 |---|---|---|---|---|
-| Passband ripple, 3.092 to 5.092 MHz, after calibration | at most 1.0 dB (stretch 0.5) | 0.371 dB, slow_hot seed 5 | 0.380 dB, slow_cold seed 7 | 0.009 dB |
+| Passband ripple, 3.092 to 5.092 MHz, after calibration | at most 1.0 dB (stretch 0.5) | 0.371 dB, slow_hot seed 5 | 0.379 dB, slow_cold seed 7 | 0.008 dB |
 | Centre frequency error after calibration | at most 4 % | 1.89 %, typical seed 8 | 1.15 %, typical seed 2 | -0.74 % |
 | Centre frequency error before calibration (code 10000) | reported | 3.1 to 21.0 % | 2.5 to 20.8 % | |
 | Image rejection at -4.092 MHz | at least 30 dB (stretch 40) | 46.81 dB, fast_cold seed 6 | 46.71 dB, slow_cold seed 6 | 0.10 dB |
-| Attenuation at 12.276 MHz below the centre | at least 35 dB | 47.18 dB, fast_cold seed 1 | 46.99 dB, fast_cold seed 10 | 0.20 dB |
+| Attenuation at 12.276 MHz below the centre | at least 35 dB | 47.18 dB, fast_cold seed 1 | 46.98 dB, fast_cold seed 10 | 0.20 dB |
 | THD, 4.092 MHz at 600 mV differential peak-to-peak | at most -40 dBc | -79.3 dBc, slow_hot seed 4 | -78.8 dBc, slow_hot seed 2 | 0.5 dB |
 | Whole circuit at typical, image rejection of its own tones | at least 30 dB | 47.20 dB | 47.12 dB | 0.08 dB |
 | Whole circuit at every corner | at least 30 dB | 46.97 dB, slow_cold | 46.85 dB, slow_cold | 0.12 dB |
@@ -70,11 +69,39 @@ rows stand in signoff/pending.
 | Start-up from every output at vdd, settled within 50 mV | at most 3 us (own row) | 1.84 us, slow_cold | 1.88 us, slow_cold | 0.04 us |
 | Output noise over the band, estimate from .noise | reported | 131 to 177 uVrms | 132 to 181 uVrms | |
 
+The fifth-order version with its IF gain stage, from the same run, on its schematic with estimated wire loads
+(four mismatch seeds for the calibrated response and two for THD, where the locked rows take them). Its
+outputs are the IF stage's, with 12 dB of passband gain.
+
+| Row | Limit | Schematic |
+|---|---|---|
+| Passband ripple, 3.092 to 5.092 MHz, after calibration | at most 1.0 dB (stretch 0.5) | 0.714 dB, slow_cold seed 3 (0.27 dB at typical); the stretch is missed at slow_cold and slow_hot |
+| Centre frequency error after calibration | at most 4 % | 1.33 %, typical seed 2 |
+| Centre frequency error before calibration (code 10000) | reported | 2.8 to 20.6 % |
+| Image rejection at -4.092 MHz | at least 30 dB (stretch 40) | 56.89 dB, slow_hot seed 3 |
+| Attenuation at 12.276 MHz below the centre | at least 35 dB | 89.92 dB, fast_cold seed 3 |
+| THD, 4.092 MHz at 600 mV differential peak-to-peak at the IF stage's output | at most -40 dBc | -61.8 dBc, slow_hot seed 1 |
+| Whole circuit at typical, image rejection of its own tones | at least 30 dB | 55.73 dB |
+| Whole circuit at every corner | at least 30 dB | 54.15 dB, slow_hot |
+| Calibration time after reset release | at most 10 us | 6.41 us |
+| Supply current, 1.2 V, 27 C, typical, replica off | at most 3.6 mA | 3.373 mA |
+| Differential loop phase margin, worst of twelve OTAs (IF stage included) | at least 55 deg | 65.5 deg, fast_cold |
+| Common-mode loop phase margin, worst of twelve OTAs | at least 55 deg | 58.0 deg, slow_cold |
+| Start-up from every output at vdd, settled within 50 mV | at most 3 us (own row) | 1.45 us, slow_cold |
+| Output noise over the band at the IF stage's output, estimate from .noise | reported | 1264 to 1691 uVrms |
+
+![passbands and image responses of both versions](doc/passband_orders.png)
+
+The phasor model of both ladders (`make phasor`, doc/results/phasor.txt, a model, not a circuit simulation)
+gives the fifth-order ladder 0.34 dB at its design point and 1.0 dB with the OTA's gain-bandwidth at 0.8 of
+the value its lead capacitors are sized for. ota5 keeps that ratio within 0.947 to 1.113 over the corners
+(`make blocks`), for which the model gives 0.35 to 0.65 dB.
+
 The model, logic and flow rows, from the same extracted run:
 
 | Row | Limit | Figure |
 |---|---|---|
-| Model's centre against the transistors' at the same corner and code | at most 2 % | 1.12 %, fast_cold (0.46 to 1.12 %, model above the transistors) |
+| Model's centre against the transistors' at the same corner and code | at most 2 % | 1.11 %, fast_cold (0.46 to 1.11 %, model above the transistors) |
 | Failures of the logic bench around the model | 0 | 0 of 458 cases |
 | cal_ctrl outputs unknown after reset, clock running and stopped | 0 | 0 |
 | Setup slack of routed cal_ctrl, slow and fast corners, 5 % derate | at least 0 ns | 29.96 ns, slow |
@@ -157,7 +184,8 @@ install the Python packages of requirements.txt before anything runs.
 
 ## Open items
 
-Every figure not yet met and every part not yet built stands in signoff/pending, which CI prints: the
-fifth-order version with its IF gain stage and its rows. Until they are gone, `signoff run
-signoff/complexfilter.toml` ends with SIGNOFF OPEN at best, which is not a sign-off. `signoff run
-signoff/stage2.toml`, the drawn stage's own configuration, ends with SIGNOFF PASS.
+signoff/pending, which CI prints, is empty: every row of the specification is built and met, and `signoff run
+signoff/complexfilter.toml` and `signoff run signoff/stage2.toml` both end with SIGNOFF PASS. Stretch rows
+gate nothing and are printed as they fall: the fifth-order version misses the 0.5 dB ripple stretch at
+slow_cold and slow_hot (0.54 to 0.71 dB). The fifth-order version is not drawn, so its figures are schematic
+ones.
