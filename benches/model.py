@@ -94,7 +94,8 @@ def simulate(vdd, a0_db, gbw_eff_mhz, rc_zero_ns, rc_step_ns, offset):
     if not shutil.which("iverilog") or not shutil.which("vvp"):
         raise spice.SimulationError("iverilog and vvp must be on PATH")
     folder = spice.setting()[0]
-    build = subprocess.run(["iverilog", "-g2012", "-o", "model.vvp", *[str(ROOT / source) for source in SOURCES]],
+    build = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "benches" / "model"), "-o", "model.vvp",
+                            *[str(ROOT / source) for source in SOURCES]],
                            cwd=folder, capture_output=True, text=True)
     if build.returncode:
         raise spice.SimulationError(f"iverilog failed: {build.stderr.strip()[:300]}")

@@ -80,7 +80,7 @@ def bench(corner, folder):
 
 
 def compile_top(top, sources, folder):
-    status, output = execute(["iverilog", "-g2012", "-o", f"{top}.vvp", "-s", top,
+    status, output = execute(["iverilog", "-g2012", "-I", str(ROOT / "benches" / "model"), "-o", f"{top}.vvp", "-s", top,
                               *[str(ROOT / source) for source in sources], str(ROOT / TESTBENCH)], folder, 5)
     if status:
         raise SweepError(f"iverilog failed on {top}: {output.strip()[:300]}")

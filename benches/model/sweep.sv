@@ -25,12 +25,7 @@ module sweep_codes;
     .out_q     (out_q)
   );
 
-  task automatic argument(input string name, output real value);
-    if (!$value$plusargs({name, "=%f"}, value)) begin
-      $display("error: +%s= not given", name);
-      $fatal(1);
-    end
-  endtask
+  `include "argument.svh"
 
   initial begin
     argument("a0", a0);
@@ -107,12 +102,7 @@ module sweep_calibration;
     if (rst_n)
       cycles <= cycles + 1;
 
-  task automatic argument(input string name, output real value);
-    if (!$value$plusargs({name, "=%f"}, value)) begin
-      $display("error: +%s= not given", name);
-      $fatal(1);
-    end
-  endtask
+  `include "argument.svh"
 
   initial begin
     argument("vdd", vdd);

@@ -41,12 +41,7 @@ module testbench;
     if (rst_n)
       cycles <= cycles + 1;
 
-  task automatic argument(input string name, output real value);
-    if (!$value$plusargs({name, "=%f"}, value)) begin
-      $display("error: +%s= not given", name);
-      $fatal(1);
-    end
-  endtask
+  `include "argument.svh"
 
   // impulse on i, a raised cosine of PULSE_NS; i and q are alike, so it gives the whole complex response
   task automatic impulse(input string name);
