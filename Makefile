@@ -96,15 +96,19 @@ flow-plot: flow
 	@command -v $(KLAYOUT) >/dev/null || { echo "error: $(KLAYOUT) not found; make flow-plot needs KLayout" >&2; exit 1; }
 	$(KLAYOUT) -b -r flow/render.py
 
+# the kit's pcell library writes and deletes fixed file names in TMPDIR as it loads, so two copies of the
+# project drawing at once (sign-off builds its faults side by side) each get a folder of their own
+PCELL_TMP = mkdir -p build/layout && tmp=$$(mktemp -d -p build/layout) && trap 'rm -rf "$$tmp"' EXIT && TMPDIR=$$PWD/$$tmp
+
 # the drawn stage2, build/layout/stage2.gds, and its picture in doc/
 layout:
 	@command -v $(KLAYOUT) >/dev/null || { echo "error: $(KLAYOUT) not found; make layout needs KLayout" >&2; exit 1; }
 	rm -f build/layout/stage2.gds
-	$(KLAYOUT) -b -r layout/stage2.py
+	$(PCELL_TMP) $(KLAYOUT) -b -r layout/stage2.py
 
 layout-plot:
 	@command -v $(KLAYOUT) >/dev/null || { echo "error: $(KLAYOUT) not found; make layout-plot needs KLayout" >&2; exit 1; }
-	$(KLAYOUT) -b -rd png=doc/stage2_layout.png -r layout/stage2.py
+	$(PCELL_TMP) $(KLAYOUT) -b -rd png=doc/stage2_layout.png -r layout/stage2.py
 
 clean:
 	rm -rf build spec

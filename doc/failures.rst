@@ -423,6 +423,13 @@ Common-mode margin from the error tails' wiring
    63.7 to 64.9 degrees at typical, slow_cold and slow_hot. Note that this margin rests on wiring that
    the schematic does not hold.
 
+Layout build lost to a file of another build
+   A clean-clone sign-off run failed the Miller fault, because its copy of the project could not draw
+   stage2: the kit's PCell library writes each preprocessed PCell module to a fixed name in TMPDIR and
+   deletes it after loading, and the layout fault of another copy, built at the same time, deleted
+   /tmp/via_stack_code_pre.py under it. Every KLayout run of the layout targets now gets its own temporary
+   folder under build/layout.
+
 Model, logic and flow
 ---------------------
 
