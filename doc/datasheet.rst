@@ -91,7 +91,7 @@ Electrical characteristics
 
 Every row holds at the four corners, with ten mismatch seeds for the calibrated response and four for
 THD. Figures marked extracted come from ``signoff run signoff/complexfilter.toml`` in the clean-clone CI
-run of commit 4d57a3a, with stage2's extraction (capacitance only) in every filter row and the other cells as
+run of commit 992abe4, with stage2's extraction (capacitance only) in every filter row and the other cells as
 schematics with estimated wire loads. Worst is the value nearest the limit over corners and seeds.
 
 .. list-table::
@@ -215,7 +215,7 @@ complexfilter5 (cells/complexfilter5.spice) has the pins and the operating condi
 filter. Each path is a fifth-order 0.25 dB Chebyshev-I ladder with the same 1.3 MHz ripple corner, shifted
 to 4.092 MHz, followed by an IF gain stage, so the outputs carry 12 dB of passband gain. Ten integrators on
 the same bank share the calibrated code. Its twelve OTAs are ota5 (0.25 mA each). The figures below come
-from the same CI run of commit 4d57a3a, on the version's schematic with estimated wire loads, with four
+from the same CI run of commit 992abe4, on the version's schematic with estimated wire loads, with four
 mismatch seeds for the calibrated response and two for THD.
 
 .. list-table::
@@ -299,7 +299,7 @@ typical, 29 or 30 at fast_cold).
 .. figure:: passband_orders.png
 
    The calibrated response and the image response of both versions at typical, first mismatch seed (CI
-   run of commit 4d57a3a; third order with stage2 extracted, fifth order on its schematic).
+   run of commit 992abe4; third order with stage2 extracted, fifth order on its schematic).
 
 Calibration
 -----------
@@ -322,7 +322,7 @@ cycles, then tries each bit from b4 down.
 A trial charges the replica for exactly 16 cycles and strobes the StrongARM on the 16th edge. A high
 decision means the ramp crossed the threshold early, so the bit is kept. done rises on the 105th rising
 edge after release, with rep_en low and the code held. The code's step is 1.3 % (fast_cold) to 1.9 %
-(slow_hot) of the centre frequency. Over the ten seeds of the CI run of commit 4d57a3a the search
+(slow_hot) of the centre frequency. Over the ten seeds of the CI run of commit 992abe4 the search
 finds code 4 at slow_cold, 3 at slow_hot, 14 or 15 at typical and 29 or 30 at fast_cold, inside the
 bank's range of 0 to 31.
 
@@ -454,7 +454,7 @@ Plots
 .. figure:: passband_corners.png
 
    The calibrated response at the code found, every corner and seed, stage2 extracted (clean-clone CI run of
-   commit 4d57a3a).
+   commit 992abe4).
 
 .. figure:: calibration.png
 

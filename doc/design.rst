@@ -178,7 +178,7 @@ own mismatch draw, on a ramp up and down through the threshold. The model draws 
 with the run's seed, calibrates, and gives its centre from an impulse response on a grid of 50 kHz steps
 from 1.5 to 7.5 MHz, with the AC benches' centre definition. The transistor filter's AC at the same code, stage2
 extracted, gives the other centre. The model's centre lies 0.5 to 1.1 % above the transistors' at the
-four corners (model bench in the clean-clone CI run of commit 4d57a3a), because the extracted filter's
+four corners (model bench in the clean-clone CI run of commit 992abe4), because the extracted filter's
 time constants come out about 1 % longer than the design equations give. The model also gives its centre
 at 0.75 and 1.35 of GBW_eff, which moves it by -0.5 % and +0.4 % at typical.
 
@@ -266,7 +266,7 @@ The phasor model of model/phasor.py (``make phasor``, doc/results/phasor.txt) so
 single-pole OTA at a given ratio of its gain-bandwidth to the one the leads are sized for. It gives the
 fifth-order ladder 0.34 dB at the design point, 1.0 dB at 0.8 and 1.05 dB at 1.28 of it, and 0.35 to
 0.65 dB at ota5's ratios of the four corners. The filter measured 0.27 to 0.71 dB on its schematic in the
-clean-clone CI run of commit 4d57a3a, worst at slow_cold, where the ratio is highest.
+clean-clone CI run of commit 992abe4, worst at slow_cold, where the ratio is highest.
 
 .. list-table:: Blocks of the fifth-order version
    :header-rows: 1
@@ -287,7 +287,7 @@ clean-clone CI run of commit 4d57a3a, worst at slow_cold, where the ratio is hig
      - The five stages and the IF stage with their wire loads, and the same calibrator.
 
 The fifth-order version is simulated on its schematic with estimated wire loads. Only stage2 of the
-third-order filter is drawn, so no fifth-order figure is an extracted one. In the CI run of commit 4d57a3a it
+third-order filter is drawn, so no fifth-order figure is an extracted one. In the CI run of commit 992abe4 it
 draws 3.373 mA at typical, its worst differential loop margin is 65.5 degrees (fast_cold) and its worst
 common-mode margin 58.0 degrees (slow_cold, code 31), against 60 planned at typical and 55 at every corner,
 and it starts from every output at vdd within 1.45 us. The vcm line of bias5 carries 16 pF, four times the

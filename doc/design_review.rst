@@ -123,7 +123,7 @@ the ladder that reproduces the first cut's comparison. These findings keep the n
        model gives 0.35 to 0.65 dB. The IF stage is a gain of 2 with an input lead capacitor and a feedback
        capacitor, and the other factor of 2 is taken in the last integrator's output scaling.
      - ``make phasor`` (doc/results/phasor.txt); rows ripple5 (0.27 to 0.71 dB) and supply_current5
-       (3.373 mA) in the CI run of commit 4d57a3a (doc/results/signoff.md)
+       (3.373 mA) in the CI run of commit 992abe4 (doc/results/signoff.md)
    * - 13
      - A drawn or plain-sized stage2 keeps R' and its lead capacitors, so the comparison "without
        compensation" would lose a third of its effect.
@@ -195,9 +195,9 @@ the run that shows it.
        start-up bench at a tolerance of 1e-3. 121.3 CPU minutes and 18.5 minutes on 8 cores at commit
        d57f346. With the model bench and its fault, the logic bench and its fault and the flow added (15
        CPU minutes), 152.1 CPU minutes and 22.1 minutes at commit 7b0bdde, against the 160 of the plan.
-       With the fifth-order version (80.9 CPU minutes of benches), and every ac operating point without
+       With the fifth-order version (77.1 CPU minutes of benches), and every ac operating point without
        the nodesets of the kit models' internal nodes, one sweep a drive in the calibrated bench and the
-       THD gain from the seed's operating point, 215.3 CPU minutes and 33.1 minutes at commit 4d57a3a,
+       THD gain from the seed's operating point, 213.0 CPU minutes and 31.6 minutes at commit 992abe4,
        against the 240 of the plan.
      - doc/results/runtimes.txt, from the clean-clone runs of .ci/run
    * - R2

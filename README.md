@@ -42,10 +42,10 @@ Two runs give the figures, each at the four corners of the locked limits (typica
 slow_cold: ss, 1.08 V, -20 C; slow_hot: ss, 1.08 V, 85 C; fast_cold: ff, 1.32 V, -20 C) with ten
 mismatch seeds for the calibrated response and four for THD:
 
-- extracted: `signoff run signoff/complexfilter.toml` in .ci/run's clean-clone run of commit 4d57a3a, with
+- extracted: `signoff run signoff/complexfilter.toml` in .ci/run's clean-clone run of commit 992abe4, with
   stage2 drawn and its extraction (capacitance only) in every row of the third-order filter, and the other
   cells on their schematics with estimated wire loads. It ended SIGNOFF PASS. doc/results/signoff.md is its
-  table and doc/results/runtimes.txt its run time (215 CPU minutes, 33 minutes on 8 cores).
+  table and doc/results/runtimes.txt its run time (213 CPU minutes, 32 minutes on 8 cores).
 - schematic: the reference run of doc/results/schematic.md, the same filter with stage2 as its
   parameterised schematic with estimated wire loads.
 

@@ -1,6 +1,6 @@
 # Sign-off table
 
-Written by `signoff run signoff/complexfilter.toml` (build/signoff/complexfilter/spec/table.md) in a clean clone of commit 4d57a3a, run by .ci/run with an empty HOME, which ended SIGNOFF PASS. Stage2 is drawn (layout/stage2.py) and every row of the third-order filter simulates its extraction (capacitance only); ota, capbank, capfixed, strongarm, slicer, bias and the levels above them are schematics with estimated wire loads. signoff labels a row "met on the schematic" because those other leaf cells have no layout. The rows of the fifth-order version (ripple5 to startup5) simulate its schematic only (ota5, bias5 and the fifth-order levels with estimated wire loads), since none of its stages is drawn. The model row compares the real-number model with the third-order transistor filter, stage2 extracted; the logic rows are Icarus simulations of rtl/cal_ctrl.sv and the flow rows come from the routed cal_ctrl, all three with no transistor corner. The three planted faults of this configuration (Miller nulling resistor shorted, stage3's cross-coupling resistors sized for the band edge, the search keeping bit b1 on a low decision) each failed their row. The drawn stage's own configuration, `signoff run signoff/stage2.toml`, in the same run: DRC 0, LVS match, stage_phase_margin 61.282 degrees worst (fast_cold), area 1.0518e5 um2, the Q-bank fault caught by lvs, SIGNOFF PASS.
+Written by `signoff run signoff/complexfilter.toml` (build/signoff/complexfilter/spec/table.md) in a clean clone of commit 992abe4, run by .ci/run with an empty HOME, which ended SIGNOFF PASS. Stage2 is drawn (layout/stage2.py) and every row of the third-order filter simulates its extraction (capacitance only); ota, capbank, capfixed, strongarm, slicer, bias and the levels above them are schematics with estimated wire loads. signoff labels a row "met on the schematic" because those other leaf cells have no layout. The rows of the fifth-order version (ripple5 to startup5) simulate its schematic only (ota5, bias5 and the fifth-order levels with estimated wire loads), since none of its stages is drawn. The model row compares the real-number model with the third-order transistor filter, stage2 extracted; the logic rows are Icarus simulations of rtl/cal_ctrl.sv and the flow rows come from the routed cal_ctrl, all three with no transistor corner. The three planted faults of this configuration (Miller nulling resistor shorted, stage3's cross-coupling resistors sized for the band edge, the search keeping bit b1 on a low decision) each failed their row. The drawn stage's own configuration, `signoff run signoff/stage2.toml`, in the same run: DRC 0, LVS match, stage_phase_margin 61.282 degrees worst (fast_cold), area 1.0518e5 um2, the Q-bank fault caught by lvs, SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
