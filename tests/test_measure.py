@@ -116,6 +116,21 @@ def test_centre_error_sign():
     assert measure.centre_error_pct(1.06 * CENTRE) == pytest.approx(6.0)
 
 
+def test_crossing_in_a_gap_is_refused():
+    frequency, inphase, quadrature = measure.read_ac(CASES / "gap_pos.txt")
+    with pytest.raises(measure.MeasureError, match="gap"):
+        measure.band_edges(frequency, measure.positive_part(inphase, quadrature))
+
+
+def test_gap_away_from_the_edges_is_kept():
+    frequency, inphase, quadrature = measure.read_ac(CASES / "pole_pair_pos.txt")
+    kept = (frequency < 7.5e6) | (frequency > 12e6)
+    assert np.diff(frequency[kept]).max() > 50 * np.diff(frequency[kept]).min()
+    full = measure.band_edges(frequency, measure.positive_part(inphase, quadrature))
+    gapped = measure.band_edges(frequency[kept], measure.positive_part(inphase, quadrature)[kept])
+    assert gapped == pytest.approx(full, abs=1e-6)
+
+
 # tilted passband, both directions
 
 @pytest.mark.parametrize("name, tilt", [("tilt_up", 0.1), ("tilt_down", -0.1)])
@@ -223,6 +238,7 @@ def test_harmonic_amplitudes():
     ["ac", CASES / "pole_pair_pos.txt", CASES / "short_grid_neg.txt"],
     ["ac", CASES / "short_grid_pos.txt", CASES / "short_grid_neg.txt"],
     ["ac", CASES / "too_wide_pos.txt", CASES / "too_wide_neg.txt"],
+    ["ac", CASES / "gap_pos.txt", CASES / "gap_neg.txt"],
     ["ac", CASES / "pole_pair_mirrored_pos.txt", CASES / "pole_pair_mirrored_neg.txt"],
     ["thd", CASES / "missing.txt"],
     ["thd", CASES / "empty.txt"],

@@ -17,6 +17,7 @@ EDGE_DB = 3.0
 HARMONICS = range(2, 6)
 SAMPLES_PER_PERIOD = 256
 SLACK = 1e-9
+GAP = 1.5
 
 
 class MeasureError(Exception):
@@ -140,9 +141,21 @@ def crossing(frequency, levels, start, stop, threshold):
     for index in range(start + step, stop, step):
         if levels[index] < threshold:
             inner = index - step
+            check_gap(frequency, min(inner, index))
             fraction = (levels[inner] - threshold) / (levels[inner] - levels[index])
             return float(frequency[inner] + fraction * (frequency[index] - frequency[inner]))
     return None
+
+
+def check_gap(frequency, low):
+    """a straight line across a gap in the grid is no measurement, so an interval wider than GAP times the
+    widest of its neighbours is refused"""
+    width = frequency[low + 1] - frequency[low]
+    neighbours = [frequency[place + 1] - frequency[place] for place in (low - 1, low + 1) if 0 <= place < len(frequency) - 1]
+    if neighbours and width > GAP * max(neighbours):
+        raise MeasureError(f"the -3 dB crossing falls in a gap of the frequency grid, {frequency[low]:.6g} to "
+                           f"{frequency[low + 1]:.6g} Hz, wider than {GAP:g} times the grid step beside it "
+                           f"({max(neighbours):.6g} Hz)")
 
 
 def band_edges(frequency, response):

@@ -93,6 +93,9 @@ def main():
     write_ac("short_grid", shifted(butterworth2), decade_grid(2e6, 10e6, 200))
     write_ac("too_wide", shifted(butterworth2, width=6e6), grid)
 
+    # the upper edge at 5.392 MHz in a gap from 5 to 12.1 MHz, as in a dense band sweep with the stop point added
+    write_ac("gap", shifted(butterworth2), np.concatenate([np.linspace(1.5e6, 5e6, 71), np.linspace(12.1e6, 12.3e6, 3)]))
+
     time = uneven_time(4.4e-6)
     write_rows(HERE / "tone_diff.txt", [time, tone(time, THD_AMPLITUDES, offset=0.01)])
     positive = 0.35 + tone(time, {order: amplitude / 2 for order, amplitude in THD_AMPLITUDES.items()})
