@@ -12,6 +12,8 @@ module complexfilter_model (
   input  real        rc_zero_ns,
   input  real        rc_step_ns,
   input  real        offset,
+  input  real        ratio_error,
+  input  real        divider_error,
   output real        out_i,
   output real        out_q,
   output logic [4:0] code,
@@ -21,13 +23,17 @@ module complexfilter_model (
   logic rep_en, rep_dis, rep_chg, strobe, cmp;
   real vc, vth;
 
+  // the replica's mismatch against the filter scales its rc alone, and the divider's error moves vth, which
+  // the comparator cannot tell from its own offset
+  localparam real THRESHOLD_RATIO = 12.0 / 19.0;
+
   calibration_model calibration (
     .clk       (clk),
     .rst_n     (rst_n),
     .vdd       (vdd),
-    .rc_zero_ns(rc_zero_ns),
-    .rc_step_ns(rc_step_ns),
-    .offset    (offset),
+    .rc_zero_ns(rc_zero_ns * (1.0 + ratio_error)),
+    .rc_step_ns(rc_step_ns * (1.0 + ratio_error)),
+    .offset    (offset + THRESHOLD_RATIO * divider_error * vdd),
     .undecided (0.0),
     .rep_en    (rep_en),
     .rep_dis   (rep_dis),

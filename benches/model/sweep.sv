@@ -58,14 +58,18 @@ module sweep_codes;
 endmodule
 
 
-// the calibration logic and the replica model once for each offset in a file, with a reset between runs
+// the calibration logic and the replica model once for each line of offset, ratio error and divider error in a
+// file, with a reset between runs
 module sweep_calibration;
 
   localparam real HALF_PERIOD_NS = 30.5474;
   localparam int LIMIT_NS = 20000;
+  localparam real THRESHOLD_RATIO = 12.0 / 19.0;
 
   real vdd, rc_zero_ns, rc_step_ns;
   real offset = 0.0;
+  real ratio_error = 0.0;
+  real divider_error = 0.0;
   real vc, vth;
   logic clk = 1'b0;
   logic rst_n = 1'b0;
@@ -81,9 +85,9 @@ module sweep_calibration;
     .clk       (clk),
     .rst_n     (rst_n),
     .vdd       (vdd),
-    .rc_zero_ns(rc_zero_ns),
-    .rc_step_ns(rc_step_ns),
-    .offset    (offset),
+    .rc_zero_ns(rc_zero_ns * (1.0 + ratio_error)),
+    .rc_step_ns(rc_step_ns * (1.0 + ratio_error)),
+    .offset    (offset + THRESHOLD_RATIO * divider_error * vdd),
     .undecided (0.0),
     .rep_en    (rep_en),
     .rep_dis   (rep_dis),
@@ -119,7 +123,7 @@ module sweep_calibration;
       $fatal(1);
     end
 
-    while ($fscanf(source, "%f\n", offset) == 1) begin
+    while ($fscanf(source, "%f %f %f\n", offset, ratio_error, divider_error) == 3) begin
 
       // reset and release on falling edges, away from the logic's clock edge
       @(negedge clk) rst_n = 1'b0;
@@ -135,7 +139,7 @@ module sweep_calibration;
         end
       join_any
       disable fork;
-      $fwrite(sink, "%.9e %0d %0d\n", offset, code, cycles);
+      $fwrite(sink, "%.9e %.9e %.9e %0d %0d\n", offset, ratio_error, divider_error, code, cycles);
       count++;
     end
     $fclose(source);

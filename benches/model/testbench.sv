@@ -6,7 +6,7 @@ module testbench;
   localparam int RECORD_NS = 8000;
   localparam int PULSE_NS = 20;
 
-  real vdd, a0, gbw_eff_hz, rc_zero_ns, rc_step_ns, offset, gbw;
+  real vdd, a0, gbw_eff_hz, rc_zero_ns, rc_step_ns, offset, ratio_error, divider_error, gbw;
   real in_i = 0.0;
   real in_q = 0.0;
   real out_i, out_q;
@@ -19,20 +19,22 @@ module testbench;
   integer file;
 
   complexfilter_model model (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .in_i      (in_i),
-    .in_q      (in_q),
-    .vdd       (vdd),
-    .a0        (a0),
-    .gbw_eff_hz(gbw),
-    .rc_zero_ns(rc_zero_ns),
-    .rc_step_ns(rc_step_ns),
-    .offset    (offset),
-    .out_i     (out_i),
-    .out_q     (out_q),
-    .code      (code),
-    .done      (done)
+    .clk          (clk),
+    .rst_n        (rst_n),
+    .in_i         (in_i),
+    .in_q         (in_q),
+    .vdd          (vdd),
+    .a0           (a0),
+    .gbw_eff_hz   (gbw),
+    .rc_zero_ns   (rc_zero_ns),
+    .rc_step_ns   (rc_step_ns),
+    .offset       (offset),
+    .ratio_error  (ratio_error),
+    .divider_error(divider_error),
+    .out_i        (out_i),
+    .out_q        (out_q),
+    .code         (code),
+    .done         (done)
   );
 
   always #(HALF_PERIOD_NS) clk = ~clk;
@@ -65,6 +67,8 @@ module testbench;
     argument("rc_zero_ns", rc_zero_ns);
     argument("rc_step_ns", rc_step_ns);
     argument("offset", offset);
+    argument("ratio_error", ratio_error);
+    argument("divider_error", divider_error);
     gbw = gbw_eff_hz;
 
     // calibration from reset release
