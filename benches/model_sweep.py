@@ -1,4 +1,5 @@
 import csv
+import re
 import resource
 import shutil
 import subprocess
@@ -19,13 +20,19 @@ CORNERS = ["typical", "slow_cold", "slow_hot", "fast_cold"]
 CONFIG = ROOT / "signoff/complexfilter.toml"
 BUILD = ROOT / "build/model-sweep"
 TEXT = ROOT / "doc/results/model_sweep.txt"
+SIGNOFF_RECORD = ROOT / "doc/results/signoff.md"
+CENTRE_ROW = "Centre frequency error after calibration, comparator offset included"
 PLOT = ROOT / "doc/model_sweep.png"
 TESTBENCH = "benches/model/sweep.sv"
 CODES = range(32)
 SEEDS = range(1, 1001)
+FEW_SEEDS = range(1, 11)
 LIMIT_PCT = 4.0
-PARAMETERS = ["a0_db", "gbw_eff_mhz", "rc_zero_ns", "rc_step_ns", "offset_mean_mv", "offset_sigma_mv"]
-FIGURES = PARAMETERS + ["offset_mv", "code", "model_centre_mhz", "transistor_centre_mhz", "centre_agreement_pct"]
+PARAMETERS = ["a0_db", "gbw_eff_mhz", "rc_zero_ns", "rc_step_ns", "offset_mean_mv", "offset_sigma_mv", "ratio_sigma_pct",
+              "divider_sigma_pct"]
+QUOTES = [f"transistor_centre_code{code}_mhz" for code in model.QUOTED]
+FIGURES = PARAMETERS + ["offset_mv", "ratio_error_pct", "divider_error_pct", "code", "model_centre_mhz",
+                        "transistor_centre_mhz", "centre_agreement_pct"] + QUOTES
 
 # the sweep's centre at the bench's code against the bench's own, whose impulse falls at another phase of the step
 AGREEMENT = 1e-4
@@ -56,13 +63,15 @@ def execute(command, folder, minutes):
 
 
 def bench(corner, folder):
-    """the model bench at the corner, through signoff: the figures that its command printed, and its netlist"""
+    """the model bench at the corner with the transistor filter quoted at QUOTED codes, through signoff: the
+    figures that its command printed, and its netlist"""
     status, output = execute(["signoff", "sim", str(CONFIG.relative_to(ROOT)), "model", "--corner", corner, "-j", "1",
-                            "--out", str(folder.relative_to(ROOT))], ROOT, 30)
+                              "--at", "quotes=1", "--out", str(folder.relative_to(ROOT))], ROOT, 30)
     (BUILD / f"{corner}.log").write_text(output)
-    log = folder / "spec" / "model" / corner / "command.log"
-    if not log.exists():
-        raise SweepError(f"the model bench left no {log.relative_to(ROOT)}: {output.strip()[-300:]}")
+    logs = sorted((folder / "spec" / "model").glob(f"{corner}_quotes*/command.log"))
+    if len(logs) != 1:
+        raise SweepError(f"the model bench left {len(logs)} command logs at {corner}, not one: {output.strip()[-300:]}")
+    log = logs[0]
     text = log.read_text()
     if status:
         raise SweepError(f"signoff sim exited {status}: {text.strip()[-300:] or output.strip()[-300:]}")
@@ -73,7 +82,8 @@ def bench(corner, folder):
 
     table = folder / "spec" / "values.csv"
     with open(table, newline="") as source:
-        netlists = [row.get("netlist") for row in csv.DictReader(source) if row.get("where") == corner]
+        netlists = [row.get("netlist") for row in csv.DictReader(source)
+                    if (row.get("where") or "").split(" ")[0] == corner]
     if not netlists or not all(netlists):
         raise SweepError(f"{table.relative_to(ROOT)} names no netlist for the model row at {corner}")
     return {name: found[name] for name in FIGURES}, " and ".join(sorted(set(netlists)))
@@ -119,23 +129,28 @@ def code_sweep(figures, folder):
 
 
 def calibration(figures, vdd, folder):
-    """codes for the bench's own offset, then for one draw at each seed"""
-    draws = np.array([np.random.default_rng(seed).standard_normal() for seed in SEEDS])
-    offsets = np.concatenate([[figures["offset_mv"]], figures["offset_mean_mv"] + figures["offset_sigma_mv"] * draws]) / 1e3
-    (folder / "offsets.txt").write_text("".join(f"{offset:.9e}\n" for offset in offsets))
+    """codes for the bench's own draws, then for the draws of each seed: comparator offset, replica-to-filter ratio
+    error and divider ratio error"""
+    draws = np.array([model.draws(seed) for seed in SEEDS])
+    spreads = np.array([[figures["offset_sigma_mv"] / 1e3, figures["ratio_sigma_pct"] / 100,
+                         figures["divider_sigma_pct"] / 100]])
+    means = np.array([[figures["offset_mean_mv"] / 1e3, 0.0, 0.0]])
+    own = np.array([[figures["offset_mv"] / 1e3, figures["ratio_error_pct"] / 100, figures["divider_error_pct"] / 100]])
+    errors = np.concatenate([own, means + spreads * draws])
+    (folder / "offsets.txt").write_text("".join(" ".join(f"{value:.9e}" for value in row) + "\n" for row in errors))
 
     compile_top("sweep_calibration", ["rtl/cal_ctrl.sv", "model/replica.sv", "model/calibration.sv"], folder)
     arguments = {"vdd": f"{vdd:.9g}", "rc_zero_ns": f"{figures['rc_zero_ns']:.9g}", "rc_step_ns": f"{figures['rc_step_ns']:.9g}",
                  "offsets": "offsets.txt"}
-    if simulate("sweep_calibration", arguments, folder).get("offsets") != len(offsets):
-        raise SweepError("sweep_calibration did not take every offset")
+    if simulate("sweep_calibration", arguments, folder).get("offsets") != len(errors):
+        raise SweepError("sweep_calibration did not take every line of offsets.txt")
     try:
         table = np.loadtxt(folder / "codes.txt", ndmin=2)
     except (OSError, ValueError) as error:
         raise SweepError(f"cannot read codes.txt: {error}") from None
-    if table.shape != (len(offsets), 3) or not np.allclose(table[:, 0], offsets, rtol=1e-6, atol=1e-12):
-        raise SweepError("codes.txt does not hold one code for each offset")
-    codes = table[:, 1].astype(int)
+    if table.shape != (len(errors), 5) or not np.allclose(table[:, :3], errors, rtol=1e-6, atol=1e-12):
+        raise SweepError("codes.txt does not hold one code for each line of offsets.txt")
+    codes = table[:, 3].astype(int)
     if codes[0] != figures["code"]:
         raise SweepError(f"the calibration finds code {codes[0]} at the bench's offset, the bench {figures['code']:.0f}")
     return codes[1:]
@@ -165,20 +180,46 @@ def summary(errors):
             "within_4pct": 100 * np.mean(np.abs(errors) <= LIMIT_PCT)}
 
 
+def transistor_record():
+    """the sign-off record's centre_error row: its words, least and greatest over every corner and seed, where the
+    worst fell, and the commit of that run"""
+    text = SIGNOFF_RECORD.read_text()
+    run = re.search(r"clean clone of commit (\w+)", text)
+    row = next((line for line in text.split("\n") if line.startswith(f"| {CENTRE_ROW} |")), None)
+    if not run or not row:
+        raise SweepError(f"{SIGNOFF_RECORD.relative_to(ROOT)} names no commit or has no row '{CENTRE_ROW}'")
+    cells = [cell.strip() for cell in row.strip("|").split("|")]
+    if len(cells) != 8:
+        raise SweepError(f"the row '{CENTRE_ROW}' of {SIGNOFF_RECORD.relative_to(ROOT)} has {len(cells)} columns, not 8")
+    return {"commit": run[1], "where": cells[4], "least": float(cells[5]), "greatest": float(cells[6])}
+
+
+def quotes(result):
+    """transistor and model centres at the quoted codes, and the model's difference in percent"""
+    rows = []
+    for code, name in zip(model.QUOTED, QUOTES):
+        transistor, sweep = result["figures"][name], result["table"][code, 0]
+        rows.append((code, transistor, sweep, 100 * (sweep - transistor) / transistor))
+    return rows
+
+
 def report(corners, results, failures):
     command = f"python3 benches/model_sweep.py {' '.join(corners)}"
     lines = [f"Generated by make model-sweep ({command}). Do not edit.",
              "The figures come from the real-number model in Icarus, not from transistors, except the transistor",
-             "filter's centre that each corner quotes from the model bench. The model's parameters come from the",
-             "transistor OTA, replica and StrongARM benches at each corner, which",
-             "signoff sim signoff/complexfilter.toml model --corner CORNER runs.",
+             "filter's centres that each corner quotes from the model bench (stage2 extracted, the other cells",
+             "schematic) and the sign-off record's calibrated spread quoted below. The model's parameters and the",
+             "spreads that its seeds draw from come from the transistor OTA, replica, StrongARM and pairing benches at",
+             "each corner, which signoff sim signoff/complexfilter.toml model --corner CORNER --at quotes=1 runs.",
              "",
              "The centre and ripple at each code are those of tools/measure.py, taken from an impulse response of",
-             "filter_model on the model bench's frequency grid. The calibration runs rtl/cal_ctrl.sv with replica_model",
-             f"once for each of the seeds {SEEDS[0]} to {SEEDS[-1]}, with a comparator offset of mean + sigma times",
-             "numpy default_rng(seed).standard_normal(). The centre error after calibration is",
-             "100 (f(code) - 4.092 MHz) / 4.092 MHz, read from the code sweep at the code found. within_4pct is the",
-             f"share of seeds, in percent, whose absolute error meets the specification's {LIMIT_PCT:g}%.",
+             "filter_model on the transistor benches' frequency grid. The calibration runs rtl/cal_ctrl.sv with",
+             f"replica_model once for each of the seeds {SEEDS[0]} to {SEEDS[-1]}, with three draws of numpy",
+             "default_rng(seed).standard_normal(3): a comparator offset of offset_mean + offset_sigma times the first,",
+             "a replica-to-filter ratio error of ratio_sigma times the second, which scales the replica's rc alone,",
+             "and a divider ratio error of divider_sigma times the third, which moves vth. The centre error after",
+             "calibration is 100 (f(code) - 4.092 MHz) / 4.092 MHz, read from the code sweep at the code found.",
+             f"within_4pct is the share of seeds, in percent, whose absolute error meets the specification's {LIMIT_PCT:g}%.",
              "",
              "Summary",
              "",
@@ -193,6 +234,34 @@ def report(corners, results, failures):
         else:
             lines.append(f"{corner:<11} failed: {failures[corner]}")
 
+    lines += ["", "Model against transistors", "",
+              "Centre of the transistor filter (AC of the calibrated bench's filter, stage2 extracted) and of the",
+              "model at the same code, and the model's difference.", "",
+              "corner      code  transistor_mhz  model_mhz  difference_pct"]
+    for corner in corners:
+        if corner in results:
+            lines += [f"{corner:<11} {code:>4}  {transistor:14.4f}  {sweep:9.4f}  {difference:14.2f}"
+                      for code, transistor, sweep, difference in quotes(results[corner])]
+
+    done = [corner for corner in corners if corner in results]
+    record = transistor_record()
+    lines += ["", "Calibrated spread", "",
+              f"The transistors' centre_error_pct in the sign-off record (clean-clone run of {record['commit']}, ten",
+              "seeds at each of the four corners) runs from "
+              f"{record['least']:.3f} to {record['greatest']:.3f}%, worst at {record['where']}; the record keeps",
+              "no figure for each seed. The model's absolute error after calibration over the same ten seed numbers",
+              "and over every seed, at each corner:", "",
+              f"corner      seeds {FEW_SEEDS[0]}-{FEW_SEEDS[-1]} least  greatest  all seeds least  greatest"]
+    for corner in done:
+        errors = np.abs(results[corner]["errors"])
+        few = errors[[SEEDS.index(seed) for seed in FEW_SEEDS]]
+        lines.append(f"{corner:<11} {few.min():17.3f}  {few.max():8.3f}  {errors.min():15.3f}  {errors.max():8.3f}")
+    if done:
+        few = np.concatenate([np.abs(results[corner]["errors"])[[SEEDS.index(seed) for seed in FEW_SEEDS]] for corner in done])
+        lines.append(f"{'every':<11} {few.min():17.3f}  {few.max():8.3f}  "
+                     f"{min(np.abs(results[corner]['errors']).min() for corner in done):15.3f}  "
+                     f"{max(np.abs(results[corner]['errors']).max() for corner in done):8.3f}")
+
     for corner in corners:
         lines += ["", f"Corner {corner}", ""]
         if corner not in results:
@@ -201,9 +270,10 @@ def report(corners, results, failures):
         result = results[corner]
         figures = result["figures"]
         lines += [f"Parameters from the transistor benches ({result['netlist']} netlist) at vdd {result['vdd']:g} V:", ""]
-        lines += [f"  {name:<16} {figures[name]:.6g}" for name in PARAMETERS]
-        lines += ["", f"The model bench's own draw ({figures['offset_mv']:.4g} mV) calibrates to code {figures['code']:.0f} "
-                  "here as in the bench.",
+        lines += [f"  {name:<17} {figures[name]:.6g}" for name in PARAMETERS]
+        lines += ["", f"The model bench's own draws (offset {figures['offset_mv']:.4g} mV, ratio error "
+                  f"{figures['ratio_error_pct']:.4g}%, divider error {figures['divider_error_pct']:.4g}%) calibrate to code "
+                  f"{figures['code']:.0f} here as in the bench.",
                   f"At that code the model's centre is {figures['model_centre_mhz']:.4f} MHz and the transistor filter's "
                   f"{figures['transistor_centre_mhz']:.4f} MHz ({figures['centre_agreement_pct']:.2f}% apart).", "",
                   "  code  centre_mhz  ripple_db"]
@@ -231,12 +301,14 @@ def plot(corners, results):
         edges = np.arange(np.floor(low * 10) / 10 - 0.05, high + 0.15, 0.1)
     for corner in done:
         result = results[corner]
-        left.plot(list(CODES), result["table"][:, 0], marker=".", label=corner)
+        line, = left.plot(list(CODES), result["table"][:, 0], marker=".", label=corner)
+        left.plot(model.QUOTED, [result["figures"][name] for name in QUOTES], linestyle="none", marker="x",
+                  markersize=8, color=line.get_color())
         right.hist(result["errors"], bins=edges, histtype="step", linewidth=1.5, label=corner)
     left.axhline(measure.CENTRE / 1e6, color="0.3", linestyle="--", linewidth=1)
     left.set_xlabel("code")
     left.set_ylabel("centre (MHz)")
-    left.set_title("model: centre against code")
+    left.set_title("model against code, transistors x")
     right.axvline(-LIMIT_PCT, color="0.3", linestyle=":", linewidth=1)
     right.axvline(LIMIT_PCT, color="0.3", linestyle=":", linewidth=1)
     right.set_xlabel("centre error after calibration (%)")
@@ -278,8 +350,11 @@ def main(corners):
         else:
             print(f"{corner}: failed: {failures[corner]} ({seconds:.0f} cpu s)", flush=True)
 
-    report(corners, results, failures)
     plot(corners, results)
+    try:
+        report(corners, results, failures)
+    except (SweepError, OSError, ValueError) as error:
+        sys.exit(f"error: {TEXT.relative_to(ROOT)} not written: {error}")
     print(f"wrote {TEXT.relative_to(ROOT)} and {PLOT.relative_to(ROOT)}")
     if failures:
         sys.exit(f"error: the sweep failed at {', '.join(failures)}; see {TEXT.relative_to(ROOT)}")
