@@ -13,7 +13,17 @@ ota integrator loops and distortion
 vsupply vdd 0 {vdd}
 vground vss 0 0
 vreference vcm 0 {vcm}
-ireference ibias 0 10u
+vbiassupply biassupply 0 {vdd}
+ireference 0 iref 10u
+
+* bias from the bias tree, as in the filter, on a supply of its own so that idd is the ota's alone
+* spare outputs loaded to stay in saturation
+xbias iref ibias ib2 ib3 ib4 ib5 ib6 vcmbias biassupply vss bias
+rspare2 ib2 biassupply 60k
+rspare3 ib3 biassupply 60k
+rspare4 ib4 biassupply 60k
+rspare5 ib5 biassupply 60k
+rspare6 ib6 biassupply 60k
 
 * ota with its common-mode loop broken at the sense gate
 xcore inp inn otap otan sensegate vcm ibias vdd vss ota_core

@@ -21,6 +21,8 @@ FIGURES = {
     "ota5_integrator": ["gbw_eff_mhz", "gbw_lag_mhz", "lead_mhz", "lag_over_lead", "dm_pm_deg", "cm_pm_deg", "hd3_dbc",
                         "swing_mv"],
     "ota5_startup": ["error_mv", "recovered"],
+    "bias_mirrors": ["error_pct", "drain_gap_mv", "iref_v", "ibias_v", "drain_v"],
+    "bias5_mirrors": ["error_pct", "drain_gap_mv", "iref_v", "ibias_v", "drain_v"],
     "capbank_codes": ["c_code0_pf", "c_code1_pf", "c_code13_pf", "c_code30_pf", "c_code31_pf", "c_code0_ratio",
                       "c_code31_ratio", "lsb_pct", "lsb_max_pct", "switch_loss_pct"],
     "replica_ramp": ["t_cross_code0_ns", "t_cross_code1_ns", "t_cross_code13_ns", "t_cross_code31_ns", "lsb_step_ns",

@@ -6,8 +6,16 @@
 vsupply vdd 0 {vdd}
 vground vss 0 0
 vreference vcm 0 {vcm}
-iopen biasopen 0 10u
-iplace biasplace 0 10u
+vbiassupply biassupply 0 {vdd}
+ireference 0 iref 10u
+
+* bias from the bias tree, as in the filter, on a supply of its own so that idd is the ota's alone
+* spare outputs loaded to stay in saturation
+xbias iref biasopen biasplace ib3 ib4 ib5 ib6 vcmbias biassupply vss bias
+rspare3 ib3 biassupply 60k
+rspare4 ib4 biassupply 60k
+rspare5 ib5 biassupply 60k
+rspare6 ib6 biassupply 60k
 
 * open loop: dc loop closed through the inductors
 xopen openp openn openoutp openoutn vcm biasopen vdd vss ota
