@@ -12,12 +12,11 @@ PACKAGES = build/python.stamp
 .PHONY: all rtl whole calibrated whole5 calibrated5 plots test unit signoff blocks compare crossed layout layout-plot model model-sweep phasor logic flow flow-plot clean
 
 all: $(PACKAGES)
-	@echo "make runs the whole circuit at $(CORNER) (about 7 CPU minutes on one core), then the calibrated response over"
-	@echo "its ten mismatch samples (about 10 CPU minutes on the cores there are), and draws doc/calibration.png and doc/passband.png"
 	@$(MAKE) --no-print-directory plots
 
 # python packages that the benches and plots import, installed once
 $(PACKAGES): requirements.txt
+	@echo "== packages: the python packages of requirements.txt (a minute the first time)"
 	@mkdir -p $(dir $@)
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	@touch $@
@@ -25,14 +24,19 @@ $(PACKAGES): requirements.txt
 rtl: $(VVP)
 
 $(VVP): rtl/cal_ctrl.sv rtl/cal_cosim.sv
+	@echo "== rtl: cal_ctrl for co-simulation into $@ (seconds)"
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s cal_cosim rtl/cal_ctrl.sv rtl/cal_cosim.sv
 
 # whole circuit and calibrated response at one corner, then their plots
 whole: $(VVP) $(PACKAGES) layout
+	@echo "== whole: the whole circuit at $(CORNER), supply ramp, reset, calibration and two tones (about 7 CPU minutes"
+	@echo "   on one core); run folder build/signoff/complexfilter.sim.whole"
 	signoff sim signoff/complexfilter.toml whole --corner $(CORNER)
 
 calibrated: $(VVP) $(PACKAGES) layout
+	@echo "== calibrated: calibration, then the ac response at $(CORNER) over ten mismatch samples (about 12 CPU minutes,"
+	@echo "   shared over the cores); run folder build/signoff/complexfilter.sim.calibrated"
 	signoff sim signoff/complexfilter.toml calibrated --corner $(CORNER)
 
 # the fifth-order version with its if gain stage, whole circuit and calibrated response at one corner
@@ -43,14 +47,18 @@ calibrated5: $(VVP) $(PACKAGES) layout
 	signoff sim signoff/complexfilter.toml calibrated5 --corner $(CORNER)
 
 plots: whole calibrated
+	@echo "== plots: doc/calibration.png from the whole run and doc/passband.png from sample 1 of the calibrated run (seconds)"
 	$(PYTHON) doc/plots.py $(CORNER)
 
 test: unit signoff
 
 unit: $(VVP) $(PACKAGES)
+	@echo "== unit: the measurement and bench tests (seconds)"
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 signoff: $(VVP) $(PACKAGES) layout
+	@echo "== signoff: every bench at every corner and sample, faults included (about 220 CPU minutes, 35 minutes on"
+	@echo "   8 cores); run folders build/signoff/complexfilter and build/signoff/stage2"
 	signoff run signoff/complexfilter.toml
 	signoff run signoff/stage2.toml
 
@@ -103,6 +111,7 @@ PCELL_TMP = mkdir -p build/layout && tmp=$$(mktemp -d -p build/layout) && trap '
 # the drawn stage2, build/layout/stage2.gds, and its picture in doc/
 layout:
 	@command -v $(KLAYOUT) >/dev/null || { echo "error: $(KLAYOUT) not found; make layout needs KLayout" >&2; exit 1; }
+	@echo "== layout: stage2 from the kit's pcells into build/layout/stage2.gds (under a CPU minute)"
 	rm -f build/layout/stage2.gds
 	$(PCELL_TMP) $(KLAYOUT) -b -r layout/stage2.py
 

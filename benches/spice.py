@@ -75,6 +75,8 @@ def run(name, body, minutes=10, netlist=None, header=None):
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=60 * minutes)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name}: ngspice ran past {minutes} minutes")
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on PATH; every bench needs ngspice 45 with XSPICE and d_cosim")
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     problems = [log[:match.end()].rsplit("\n", 1)[-1] + log[match.end():].split("\n", 1)[0] for match in ERROR.finditer(log)]

@@ -56,19 +56,26 @@ def calibration(corner):
     figure.savefig(ROOT / "doc" / "calibration.png", dpi=80)
 
 
-def passband(corner):
-    folder = newest(f"*/spec/calibrated/{corner}*/calibration.log").parent
-    code = int(measure_code(folder))
-    frequency, inphase, quadrature = measure.read_ac(folder / f"pos_{code}.txt")
-    _, negative_inphase, negative_quadrature = measure.read_ac(folder / f"neg_{code}.txt")
+def passband(corner, sample=1):
+    """the calibrated response of one named mismatch sample of the newest calibrated run, over its whole sweep"""
+    run = newest(f"*/spec/calibrated/{corner}_sample_{sample}/calibration.log").parent
+    code = int(measure_code(run))
+    frequency, inphase, quadrature = measure.read_ac(run / f"pos_{code}.txt")
+    _, negative_inphase, negative_quadrature = measure.read_ac(run / f"neg_{code}.txt")
+    try:
+        measure.check_grid(frequency)
+    except measure.MeasureError as error:
+        sys.exit(f"error: {run}: {error}")
     figure, axis = plt.subplots(figsize=(8, 4))
     axis.plot(frequency / 1e6, measure.db(measure.positive_part(inphase, quadrature)), label="H(+f)")
     axis.plot(frequency / 1e6, measure.db(measure.negative_part(negative_inphase, negative_quadrature)), label="H(-f), image")
     axis.axvspan(3.092, 5.092, color="0.92")
+    axis.set_xlim(frequency[0] / 1e6, frequency[-1] / 1e6)
     axis.set_ylim(-70, 5)
     axis.set_xlabel("|frequency| (MHz)")
     axis.set_ylabel("gain (dB)")
-    axis.set_title(f"calibrated filter at code {code}, stage2 extracted, {corner}")
+    axis.set_title(f"calibrated filter, {corner}, sample {sample}, code {code}, stage2 extracted\n"
+                   f"run {run.relative_to(ROOT)}", fontsize=9)
     axis.grid(True, color="0.85")
     axis.legend()
     figure.tight_layout()

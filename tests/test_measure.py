@@ -171,6 +171,23 @@ def test_chebyshev_band_edges():
     assert upper == pytest.approx(CENTRE + offset, abs=1e3)
 
 
+# passband gain at 4.092 mhz
+
+def test_gain_of_known_responses():
+    assert measured("chebyshev")["gain_db"] == pytest.approx(0.0, abs=1e-3)
+    assert measured("chebyshev_half")["gain_db"] == pytest.approx(20 * math.log10(0.5), abs=1e-3)
+    assert measured("pole_pair")["gain_db"] == pytest.approx(0.0, abs=1e-3)
+    assert measured("pole_pair_low")["gain_db"] == pytest.approx(butterworth_db(0.192e6 / WIDTH), abs=1e-3)
+
+
+def test_scaled_response_shows_only_in_gain():
+    good = measured("chebyshev")
+    tiny = measured("chebyshev_tiny")
+    assert tiny["gain_db"] == pytest.approx(-300.0, abs=1e-3)
+    for name in ("ripple_db", "centre_mhz", "image_rejection_db", "attenuation_db"):
+        assert tiny[name] == pytest.approx(good[name], abs=1e-3)
+
+
 @pytest.mark.parametrize("name", ["pole_pair", "chebyshev"])
 def test_swapped_sign_flips_image_rejection(name):
     straight = image_rejection(name)

@@ -193,6 +193,7 @@ def measure_ac(positive_path, negative_path):
     wanted = positive_part(inphase, quadrature)
     centre = centre_hz(frequency, wanted)
     return {
+        "gain_db": level_db(frequency, wanted, CENTRE),
         "ripple_db": ripple_db(frequency, wanted),
         "centre_mhz": centre / 1e6,
         "centre_error_pct": centre_error_pct(centre),

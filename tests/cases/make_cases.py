@@ -90,6 +90,8 @@ def main():
     write_ac("chebyshev_mirrored", shifted(chebyshev3, centre=-CENTRE), grid)
     write_ac("chebyshev_q_gain", shifted(chebyshev3), grid, gain_q=1.1)
     write_ac("chebyshev_i_gain", shifted(chebyshev3), grid, gain_i=1.1)
+    write_ac("chebyshev_half", shifted(chebyshev3), grid, gain_i=0.5, gain_q=0.5)
+    write_ac("chebyshev_tiny", shifted(chebyshev3), grid, gain_i=1e-15, gain_q=1e-15)
     write_ac("short_grid", shifted(butterworth2), decade_grid(2e6, 10e6, 200))
     write_ac("too_wide", shifted(butterworth2, width=6e6), grid)
 
