@@ -1,6 +1,7 @@
-"""the real-number model against the transistors at one corner: the ota, replica, strongarm and pairing benches
-give the model's parameters and the spreads that the seed draws from, the model calibrates and gives its centre,
-and the transistor filter's ac at the model's code gives the other"""
+"""the real-number model against the transistors at one corner: the ota and replica benches give the model's
+parameters, the model calibrates and gives its centre, and the transistor filter's ac at the model's code gives
+the other; for the model sweep the strongarm and pairing benches also give the spreads that each seed draws
+from"""
 import math
 import os
 import re
@@ -26,10 +27,10 @@ THRESHOLD = 12 / 19
 PERIOD = 1 / 16.368e6
 TRIAL_CYCLES = 16
 LATCHES = 10
-SPAN = 8e-3
+SPAN = 10e-3
 CYCLES = 40
 RESISTOR_COPIES = 40
-CAPACITOR_COPIES = 10
+CAPACITOR_COPIES = 20
 FACTORS = ["", "_gbw075", "_gbw135"]
 QUOTED = [0, 16, 31]
 
@@ -93,7 +94,7 @@ def strongarm(vdd, code):
             latches.append(f"xcode{n} vc{n} 0 cap_cmim w=4.595u l=4.595u m={4 * code}")
     nodes = " ".join(f"v(vc{n}) v(vth{n}) v(outp{n})" for n in range(LATCHES))
     body = "\n".join([(ROOT / "benches/model/strongarm.inc").read_text(), *latches, ".control", f"save {nodes}",
-                      f"tran 0.5n {2 * CYCLES * PERIOD + 30e-9:.4g} 0 5n", "set wr_singlescale",
+                      f"tran 0.5n {2 * CYCLES * PERIOD + 30e-9:.4g} 0 2n", "set wr_singlescale",
                       f"wrdata latches.txt {nodes}", ".endc"])
     spice.run("strongarm", body, header=mismatch_header())
     folder = spice.setting()[0]
@@ -161,7 +162,7 @@ def pairing(code):
     spreads = [resistance.std(ddof=1), capacitance.std(ddof=1), (divider / divider.mean()).std(ddof=1)]
     if not all(np.isfinite(spread) and spread > 0 for spread in spreads):
         raise spice.SimulationError("the copies of the pairing bench do not differ, so no mismatch was drawn")
-    return float(math.hypot(spreads[0], spreads[1])), float(spreads[2])
+    return float(math.hypot(spreads[0], spreads[1])), float(spreads[2]), float(spreads[0]), float(spreads[1])
 
 
 def draws(seed):
@@ -227,29 +228,35 @@ def transistor_centres(vdd, codes):
 
 
 def work():
+    """the nominal replica alone, or with --at sweep=1 also the spreads, one seed's draws from them and the
+    transistor filter at the QUOTED codes, which make model-sweep needs"""
     _, _, netlist, _, vdd = spice.setting()
     extracted.check(netlist.read_text())
+    sweep = bool(os.environ.get("SIGNOFF_SWEEP"))
 
     a0_db, gbw_eff_mhz = ota()
     rc_zero_ns, rc_step_ns = replica()
-    expected = expected_code(rc_zero_ns, rc_step_ns)
-    offset_mean, offset_sigma = strongarm(vdd, expected)
-    ratio_sigma, divider_sigma = pairing(expected)
-    offset_draw, ratio_draw, divider_draw = draws(int(os.environ.get("SIGNOFF_SEED") or 1))
-    offset = offset_mean + offset_draw * offset_sigma
-    ratio_error = ratio_draw * ratio_sigma
-    divider_error = divider_draw * divider_sigma
+    result = {"a0_db": a0_db, "gbw_eff_mhz": gbw_eff_mhz, "rc_zero_ns": rc_zero_ns, "rc_step_ns": rc_step_ns}
+    offset = ratio_error = divider_error = 0.0
+    if sweep:
+        expected = expected_code(rc_zero_ns, rc_step_ns)
+        offset_mean, offset_sigma = strongarm(vdd, expected)
+        ratio_sigma, divider_sigma, resistor_sigma, bank_sigma = pairing(expected)
+        offset_draw, ratio_draw, divider_draw = draws(int(os.environ.get("SIGNOFF_SEED") or 1))
+        offset = offset_mean + offset_draw * offset_sigma
+        ratio_error = ratio_draw * ratio_sigma
+        divider_error = divider_draw * divider_sigma
+        result |= {"expected_code": expected, "offset_mean_mv": offset_mean * 1e3, "offset_sigma_mv": offset_sigma * 1e3,
+                   "ratio_sigma_pct": ratio_sigma * 100, "resistor_sigma_pct": resistor_sigma * 100,
+                   "bank_sigma_pct": bank_sigma * 100, "divider_sigma_pct": divider_sigma * 100}
+    result |= {"offset_mv": offset * 1e3, "ratio_error_pct": ratio_error * 100, "divider_error_pct": divider_error * 100}
 
     code, cycles = simulate(vdd, a0_db, gbw_eff_mhz, rc_zero_ns, rc_step_ns, offset, ratio_error, divider_error)
     centres = model_centres()
-    quoted = QUOTED if os.environ.get("SIGNOFF_QUOTES") else []
+    quoted = QUOTED if sweep else []
     transistor = transistor_centres(vdd, sorted({code, *quoted}))
 
-    result = {"a0_db": a0_db, "gbw_eff_mhz": gbw_eff_mhz, "rc_zero_ns": rc_zero_ns, "rc_step_ns": rc_step_ns,
-              "expected_code": expected, "offset_mean_mv": offset_mean * 1e3, "offset_sigma_mv": offset_sigma * 1e3,
-              "ratio_sigma_pct": ratio_sigma * 100, "divider_sigma_pct": divider_sigma * 100, "offset_mv": offset * 1e3,
-              "ratio_error_pct": ratio_error * 100, "divider_error_pct": divider_error * 100, "code": code,
-              "done_cycles": cycles, "transistor_centre_mhz": transistor[code] / 1e6}
+    result |= {"code": code, "done_cycles": cycles, "transistor_centre_mhz": transistor[code] / 1e6}
     for quote in quoted:
         result[f"transistor_centre_code{quote}_mhz"] = transistor[quote] / 1e6
     for suffix, centre in zip(FACTORS, centres):

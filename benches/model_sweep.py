@@ -29,7 +29,7 @@ SEEDS = range(1, 1001)
 FEW_SEEDS = range(1, 11)
 LIMIT_PCT = 4.0
 PARAMETERS = ["a0_db", "gbw_eff_mhz", "rc_zero_ns", "rc_step_ns", "offset_mean_mv", "offset_sigma_mv", "ratio_sigma_pct",
-              "divider_sigma_pct"]
+              "resistor_sigma_pct", "bank_sigma_pct", "divider_sigma_pct"]
 QUOTES = [f"transistor_centre_code{code}_mhz" for code in model.QUOTED]
 FIGURES = PARAMETERS + ["offset_mv", "ratio_error_pct", "divider_error_pct", "code", "model_centre_mhz",
                         "transistor_centre_mhz", "centre_agreement_pct"] + QUOTES
@@ -63,12 +63,12 @@ def execute(command, folder, minutes):
 
 
 def bench(corner, folder):
-    """the model bench at the corner with the transistor filter quoted at QUOTED codes, through signoff: the
-    figures that its command printed, and its netlist"""
+    """the model bench at the corner in its sweep mode, through signoff: the figures that its command printed,
+    and its netlist"""
     status, output = execute(["signoff", "sim", str(CONFIG.relative_to(ROOT)), "model", "--corner", corner, "-j", "1",
-                              "--at", "quotes=1", "--out", str(folder.relative_to(ROOT))], ROOT, 30)
+                              "--at", "sweep=1", "--out", str(folder.relative_to(ROOT))], ROOT, 30)
     (BUILD / f"{corner}.log").write_text(output)
-    logs = sorted((folder / "spec" / "model").glob(f"{corner}_quotes*/command.log"))
+    logs = sorted((folder / "spec" / "model").glob(f"{corner}_sweep*/command.log"))
     if len(logs) != 1:
         raise SweepError(f"the model bench left {len(logs)} command logs at {corner}, not one: {output.strip()[-300:]}")
     log = logs[0]
@@ -198,8 +198,8 @@ def quotes(result):
     """transistor and model centres at the quoted codes, and the model's difference in percent"""
     rows = []
     for code, name in zip(model.QUOTED, QUOTES):
-        transistor, sweep = result["figures"][name], result["table"][code, 0]
-        rows.append((code, transistor, sweep, 100 * (sweep - transistor) / transistor))
+        transistor, modelled = result["figures"][name], result["table"][code, 0]
+        rows.append((code, transistor, modelled, 100 * (modelled - transistor) / transistor))
     return rows
 
 
@@ -210,7 +210,7 @@ def report(corners, results, failures):
              "filter's centres that each corner quotes from the model bench (stage2 extracted, the other cells",
              "schematic) and the sign-off record's calibrated spread quoted below. The model's parameters and the",
              "spreads that its seeds draw from come from the transistor OTA, replica, StrongARM and pairing benches at",
-             "each corner, which signoff sim signoff/complexfilter.toml model --corner CORNER --at quotes=1 runs.",
+             "each corner, which signoff sim signoff/complexfilter.toml model --corner CORNER --at sweep=1 runs.",
              "",
              "The centre and ripple at each code are those of tools/measure.py, taken from an impulse response of",
              "filter_model on the transistor benches' frequency grid. The calibration runs rtl/cal_ctrl.sv with",
@@ -240,8 +240,8 @@ def report(corners, results, failures):
               "corner      code  transistor_mhz  model_mhz  difference_pct"]
     for corner in corners:
         if corner in results:
-            lines += [f"{corner:<11} {code:>4}  {transistor:14.4f}  {sweep:9.4f}  {difference:14.2f}"
-                      for code, transistor, sweep, difference in quotes(results[corner])]
+            lines += [f"{corner:<11} {code:>4}  {transistor:14.4f}  {modelled:9.4f}  {difference:14.2f}"
+                      for code, transistor, modelled, difference in quotes(results[corner])]
 
     done = [corner for corner in corners if corner in results]
     record = transistor_record()
@@ -270,7 +270,7 @@ def report(corners, results, failures):
         result = results[corner]
         figures = result["figures"]
         lines += [f"Parameters from the transistor benches ({result['netlist']} netlist) at vdd {result['vdd']:g} V:", ""]
-        lines += [f"  {name:<17} {figures[name]:.6g}" for name in PARAMETERS]
+        lines += [f"  {name:<18} {figures[name]:.6g}" for name in PARAMETERS]
         lines += ["", f"The model bench's own draws (offset {figures['offset_mv']:.4g} mV, ratio error "
                   f"{figures['ratio_error_pct']:.4g}%, divider error {figures['divider_error_pct']:.4g}%) calibrate to code "
                   f"{figures['code']:.0f} here as in the bench.",

@@ -1,14 +1,15 @@
 * strongarm latches, each its own mismatch draw and its own copy of the replica's sources (added by
 * benches/model.py): vc held at the threshold behind r_rep and the replica's capacitance at the code, vth swept
 * slowly down and up through it by the threshold divider and its decoupling
-.param period=61.0948n edge=1n span=8m cycles=40
+.param period=61.0948n edge=1n span=10m cycles=40
 .param level={12/19*vdd}
 
 vsupply vdd 0 {vdd}
 
-* each decision is read 25 ns after its edge; gear stopped on a timestep too small at the clock edge at
-* slow_cold and fast_cold where trapezoidal integration runs through
-.options reltol=5e-4 method=trap
+* each decision is read 25 ns after its edge; behind the replica's sources trapezoidal integration stopped
+* on a timestep too small at one corner or another whatever the step ceiling, and gear at 5e-4 runs through
+* every corner within 0.15 mV of gear at 1e-4
+.options reltol=5e-4 method=gear
 
 * ramp from -span to +span and back, each way over the cycles, so that the decision's memory of the last one
 * cancels in the mean; both ends of the divider move with it, so vth moves behind the divider's own resistance
@@ -17,9 +18,10 @@ vlevel level 0 {level}
 eupper upper vdd ramp 0 -1
 elower lower 0 ramp 0 -1
 
-* clock rising mid-cycle, through 100 ohm
+* clock rising mid-cycle, through 100 ohm into the strobe line's wire load
 vclock clock 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})
 rclock clock strobe 100
+xwirestrobe strobe 0 cparasitic c=10f
 
 .subckt sources level upper lower vc vth vss
 
