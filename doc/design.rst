@@ -172,15 +172,82 @@ centre at 0.25 ns is within 0.02 % of that at 0.05 ns.
 
 The model bench (benches/model.py) takes every parameter from block simulations at the same corner:
 A0 from the OTA's open loop with the DC loop closed through inductors, GBW_eff from the unity crossing of
-the differential loop of the integrator on 2 pF with stage1's input networks, RC_0 and RC_step from the
-replica's ramps at codes 0 and 31, and the offset's mean and sigma from ten StrongARM latches, each its
-own mismatch draw, on a ramp up and down through the threshold. The model draws its offset from these
-with the run's seed, calibrates, and gives its centre from an impulse response on a grid of 50 kHz steps
-from 1.5 to 7.5 MHz, with the AC benches' centre definition. The transistor filter's AC at the same code, stage2
-extracted, gives the other centre. The model's centre lies 0.5 to 1.1 % above the transistors' at the
-four corners (model bench in the clean-clone CI run of commit 992abe4), because the extracted filter's
-time constants come out about 1 % longer than the design equations give. The model also gives its centre
-at 0.75 and 1.35 of GBW_eff, which moves it by -0.5 % and +0.4 % at typical.
+the differential loop of the integrator on 2 pF with stage1's input networks, and RC_0 and RC_step from the
+replica's ramps at codes 0 and 31. The model calibrates with the nominal replica, and its centre is read
+from an impulse response on the AC benches' own grid (145 points from 1.5 to 12.276 MHz) with the AC
+benches' centre definition, whose band-edge crossing refuses an interval wider than 1.5 grid steps. The
+transistor filter's AC at the same code, stage2 extracted, gives the other centre (4.114 MHz against the
+model's 4.148 MHz at typical, code 14, 0.83 % apart). The model also gives its centre at 0.75 and 1.35 of
+GBW_eff, which moves it by -0.5 % and +0.3 % at typical.
+
+``make model-sweep`` runs the same bench with ``--at sweep=1``, which adds the offset and pairing benches
+below and the transistor filter's AC at codes 0, 16 and 31. It then sweeps the model over every code and
+calibrates it for a thousand seeds (doc/results/model_sweep.txt, doc/model_sweep.png). Each seed draws three
+errors, each a Gaussian with the spread that those benches give at the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Error
+     - Enters the model as
+     - Measured by
+   * - comparator offset
+     - k vdd plus the offset against vc
+     - ten StrongARM latches, each its own mismatch draw and its own copy of the replica's sources
+   * - replica-to-filter ratio
+     - RC_0 and RC_step of the replica alone, scaled by (1 + error)
+     - the pairing bench, 40 copies of the resistors and 20 of the banks
+   * - threshold divider ratio
+     - k scaled by (1 + error), which the comparator sees as offset
+     - the pairing bench, 40 copies of the divider
+
+In the offset bench each latch's vc is held at k vdd behind R_rep's four segments, the replica's fixed
+parts and the code's units (at the code that the search finds without offset), and vth is moved by the
+divider's own 19 units, whose two ends follow a slow ramp, with its four decoupling capacitors. The latch
+is strobed every cycle while vc - vth rises from -10 to +10 mV and falls back over 40 cycles each way. The
+kickback of the strobes lifts vth by about 5 mV within a few cycles, and vc by about 7 mV over the first
+2 us, since only R_rep restores it. The offset is therefore read from vc - vth just before the first strobe
+that flips each way, not from the ramp, and is the mean of the two. A trial of the search strobes once after
+a discharge, so it sees none of this drift.
+
+The pairing bench takes every copy's mismatch from the kit's rppd, cmim and MOS mismatch models. The
+filter's RC is the mean of the three stages' cross paths on one leg (stage1 and stage3 as schematics, stage2's
+three drawn segments), which set the centre, each with its own integrator bank at the code. The replica's RC
+is R_rep's four segments with its four banks and fixed parts. The resistors and the banks are separate
+draws, so their spreads add as variances, and the banks, which cost most of the run, get fewer copies.
+
+.. list-table:: Spreads (one sigma) from ``make model-sweep``
+   :header-rows: 1
+
+   * - Error
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - comparator offset (mean, sigma)
+     - -0.23, 0.66 mV
+     - -0.02, 0.78 mV
+     - +0.12, 0.71 mV
+     - -1.05, 0.66 mV
+   * - replica-to-filter ratio (resistors, banks)
+     - 0.112 % (0.109, 0.026)
+     - 0.113 % (0.110, 0.026)
+     - 0.113 % (0.110, 0.029)
+     - 0.111 % (0.109, 0.017)
+   * - threshold divider ratio
+     - 0.031 %
+     - 0.031 %
+     - 0.031 %
+     - 0.031 %
+
+At codes 0, 16 and 31 the model lies 0.24 to 1.35 % above the transistors at every corner, 0.24 % at
+fast_cold code 0 (6.540 against 6.524 MHz), because the extracted filter's time constants come out about
+1 % longer than the design equations give. After calibration the model's centre error lies between -0.19 %
+(slow_hot) and +2.21 % (fast_cold) for every seed, on one code at the slow corners and two neighbouring
+codes at typical and fast_cold. The sign-off table gives the transistors 0.16 to 1.15 % over ten seeds
+at each corner (clean-clone run of 992abe4). The model's spread is its quantization plus its offset from
+the transistors, since the three random errors together move RC by about 0.2 % at one sigma, an eighth of
+an LSB.
 
 Logic and flow
 --------------
