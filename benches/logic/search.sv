@@ -6,6 +6,8 @@ module search_bench;
   localparam real PERIOD = 1.0e3 / 16.368;
   localparam real RATIO = 12.0 / 19.0;
   localparam real UNDECIDED = 1.0e-3;
+  // the model's 0.25 ns step moves the end of the ramp by up to 0.12 mV
+  localparam real STEP_ERROR = 0.15e-3;
   localparam int CHARGE_CYCLES = 16;
   localparam int DONE_CYCLES = 105;
   localparam int LIMIT_CYCLES = 160;
@@ -39,6 +41,10 @@ module search_bench;
   int     cases = 0;
   int     failures = 0;
   int     undecided_trials = 0;
+  int     straddled_cases = 0;
+  bit     in_reset = 1'b0;
+  bit     reset_code_wrong;
+  bit     reset_active;
 
   calibration_model calibration (
     .clk       (clk),
@@ -67,6 +73,15 @@ module search_bench;
       undecided_trials++;
   end
 
+  // outputs held through reset, from 1 ns after it is asserted until it is released
+  always @(in_reset or code or rep_en or rep_dis or rep_chg or strobe)
+    if (in_reset) begin
+      if (code !== 5'b10000)
+        reset_code_wrong = 1'b1;
+      if (rep_en !== 1'b0 || rep_dis !== 1'b0 || rep_chg !== 1'b0 || strobe !== 1'b0)
+        reset_active = 1'b1;
+    end
+
   function automatic real uniform(input real low, input real high);
     return low + (high - low) * ($unsigned($random(seed)) / 4294967296.0);
   endfunction
@@ -81,15 +96,21 @@ module search_bench;
     return (matched_rc(vdd, offset) - rc_zero) / rc_step;
   endfunction
 
-  // nearest code to the crossing, 0 or 31 beyond the ends of the bank; the search truncates and a
-  // coin toss moves it by a fraction of a step, so one step either side is allowed
-  function automatic int ideal_code(input real position);
+  // a bit is kept only where its trial ramp crosses early, so the search ends on the truncated crossing
+  function automatic int truncated(input real position);
     if (position <= 0.0)
       return 0;
     if (position >= 31.0)
       return 31;
-    return $rtoi($floor(position + 0.5));
+    return $rtoi($floor(position));
   endfunction
+
+  // codes the search may end on: the truncated crossing, and its neighbour where the comparator's
+  // coin-toss band and the model's step put the crossing on either side of a code
+  task automatic expected_codes(output int lowest, output int highest);
+    lowest = truncated((matched_rc(vdd, offset + UNDECIDED + STEP_ERROR) - rc_zero) / rc_step);
+    highest = truncated((matched_rc(vdd, offset - UNDECIDED - STEP_ERROR) - rc_zero) / rc_step);
+  endtask
 
   task automatic fail(input string what);
     failures++;
@@ -98,31 +119,34 @@ module search_bench;
   endtask
 
   // reset asserted at a random point of the cycle, released on a falling edge
-  task automatic reset_search(inout bit wrong);
+  task automatic reset_search();
     @(negedge clk);
     #(uniform(0.05, 0.95) * PERIOD) rst_n = 1'b0;
-    #1 if (code !== 5'b10000)
-      wrong = 1'b1;
-    repeat (RESET_CYCLES) begin
-      @(negedge clk);
-      if (code !== 5'b10000)
-        wrong = 1'b1;
-    end
+    #1 in_reset = 1'b1;
+    repeat (RESET_CYCLES) @(negedge clk);
+    in_reset = 1'b0;
     rst_n = 1'b1;
   endtask
 
   task automatic check_result(input int cycles);
     bit         replica_on = 1'b0;
     bit         moved = 1'b0;
-    int         ideal;
+    int         lowest;
+    int         highest;
     logic [4:0] held;
 
     if (cycles > DONE_CYCLES)
       fail($sformatf("done on cycle %0d", cycles));
 
-    ideal = ideal_code(crossing());
-    if ($isunknown(code) || code > ideal + 1 || code + 1 < ideal)
-      fail($sformatf("code %0d, ideal %0d", code, ideal));
+    expected_codes(lowest, highest);
+    if (lowest != highest)
+      straddled_cases++;
+    if ($isunknown(code) || code < lowest || code > highest) begin
+      if (lowest == highest)
+        fail($sformatf("code %0d, expected %0d", code, lowest));
+      else
+        fail($sformatf("code %0d, expected %0d or %0d", code, lowest, highest));
+    end
 
     held = code;
     for (int i = 0; i <= WATCH_CYCLES; i++) begin
@@ -140,17 +164,20 @@ module search_bench;
   endtask
 
   task automatic run_case(input int aborted_cycles);
-    bit wrong_reset = 1'b0;
     int cycles = 0;
 
     cases++;
-    reset_search(wrong_reset);
+    reset_code_wrong = 1'b0;
+    reset_active = 1'b0;
+    reset_search();
     if (aborted_cycles > 0) begin
       repeat (aborted_cycles) @(negedge clk);
-      reset_search(wrong_reset);
+      reset_search();
     end
-    if (wrong_reset)
+    if (reset_code_wrong)
       fail("code other than 10000 during reset");
+    if (reset_active)
+      fail("replica control or strobe high during reset");
 
     while (done !== 1'b1 && cycles < LIMIT_CYCLES) begin
       @(negedge clk);
@@ -197,6 +224,7 @@ module search_bench;
 
     $display("cases = %0d", cases);
     $display("undecided_trials = %0d", undecided_trials);
+    $display("straddled_cases = %0d", straddled_cases);
     $display("failures = %0d", failures);
     $finish;
   end
