@@ -11,7 +11,7 @@ import spice  # noqa: E402
 SOURCES = [spice.ROOT / "rtl" / "cal_ctrl.sv", spice.ROOT / "model" / "replica.sv",
            spice.ROOT / "model" / "calibration.sv"]
 BENCHES = {"search": ("search_bench", ["cases", "undecided_trials", "failures"]),
-           "reset": ("reset_bench", ["samples", "unknown_outputs"])}
+           "reset": ("reset_bench", ["samples", "unknown_outputs", "failures"])}
 SHOWN = 10
 
 
@@ -63,7 +63,7 @@ def work():
         raise spice.SimulationError("no trial ended inside the comparator's undecided band")
     if reset["samples"] == 0:
         raise spice.SimulationError("the reset test took no samples")
-    return {"failures": search["failures"], "unknown_outputs": reset["unknown_outputs"],
+    return {"failures": search["failures"] + reset["failures"], "unknown_outputs": reset["unknown_outputs"],
             "cases": search["cases"], "undecided_trials": search["undecided_trials"]}
 
 

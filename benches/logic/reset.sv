@@ -57,6 +57,9 @@ module reset_bench;
   logic [9:0] stopped_unknown = '0;
   bit         stopped_watch = 1'b0;
 
+  logic [3:0] running_active = '0;
+  logic [3:0] stopped_active = '0;
+
   int samples = 0;
 
   reset_pair running (
@@ -106,20 +109,40 @@ module reset_bench;
     #200 forever #(PERIOD / 2.0) stopped_clk = ~stopped_clk;
   end
 
+  // replica controls and strobe that are not low
+  function automatic logic [3:0] active_bits(input logic [9:0] value);
+    logic [3:0] bits;
+    for (int i = 0; i < 4; i++)
+      bits[i] = value[i] !== 1'b0;
+    return bits;
+  endfunction
+
   // every change, and a steady grid for outputs that never change
   always @(running_outputs)
-    if (running_watch)
+    if (running_watch) begin
       running_unknown |= unknown_bits(running_outputs);
+      if (!running_rst_n)
+        running_active |= active_bits(running_outputs);
+    end
 
   always @(stopped_outputs)
-    if (stopped_watch)
+    if (stopped_watch) begin
       stopped_unknown |= unknown_bits(stopped_outputs);
+      if (!stopped_rst_n)
+        stopped_active |= active_bits(stopped_outputs);
+    end
 
   always #(SAMPLE) begin
-    if (running_watch)
+    if (running_watch) begin
       running_unknown |= unknown_bits(running_outputs);
-    if (stopped_watch)
+      if (!running_rst_n)
+        running_active |= active_bits(running_outputs);
+    end
+    if (stopped_watch) begin
       stopped_unknown |= unknown_bits(stopped_outputs);
+      if (!stopped_rst_n)
+        stopped_active |= active_bits(stopped_outputs);
+    end
     if (running_watch && stopped_watch)
       samples++;
   end
@@ -132,8 +155,15 @@ module reset_bench;
       if (stopped_unknown[i])
         $display("unknown: %s with the clock stopped through reset", output_name(i));
     end
+    for (int i = 3; i >= 0; i--) begin
+      if (running_active[i])
+        $display("failure: %s not low during reset with the clock running", output_name(i));
+      if (stopped_active[i])
+        $display("failure: %s not low during reset with the clock stopped", output_name(i));
+    end
     $display("samples = %0d", samples);
     $display("unknown_outputs = %0d", $countones(running_unknown) + $countones(stopped_unknown));
+    $display("failures = %0d", $countones(running_active) + $countones(stopped_active));
     $finish;
   end
 
