@@ -9,7 +9,7 @@ VVP = build/rtl/cal_cosim.vvp
 KLAYOUT = klayout
 PACKAGES = build/python.stamp
 
-.PHONY: all rtl whole calibrated whole5 calibrated5 plots test unit signoff blocks compare crossed layout layout-plot model model-sweep phasor logic flow flow-plot clean
+.PHONY: all rtl whole calibrated whole5 calibrated5 plots test unit signoff blocks compare crossed layout layout-plot model model-sweep phasor logic logic-slips flow flow-plot clean
 
 all: $(PACKAGES)
 	@echo "make runs the whole circuit at $(CORNER) (about 7 CPU minutes on one core), then the calibrated response over"
@@ -87,6 +87,10 @@ phasor: $(PACKAGES)
 # the search bench and the reset test of cal_ctrl in icarus
 logic:
 	signoff sim signoff/complexfilter.toml logic
+
+# each slip of tests/faults/logic_*.patch on a copy of cal_ctrl under the logic bench, kept in doc/results/logic_slips.txt
+logic-slips:
+	$(PYTHON) benches/logic_slips.py
 
 # cal_ctrl through the stock openroad flow into build/flow, and its picture in doc/
 flow:
