@@ -99,8 +99,12 @@ Blocks
    * - strongarm
      - NMOS input pair of 32/2 um, latch pairs of 8 um2, NAND set-reset latch. No static current.
    * - bias
-     - NMOS diode on the 10 uA reference with six 1:1 mirrors, and the vcm divider at 0.29 vdd with
-       4 pF of decoupling.
+     - NMOS reference diode on the 10 uA reference and six 1:1 mirrors, each with an NMOS cascode, and the
+       vcm divider at 0.29 vdd with 4 pF of decoupling. A 23 kOhm rppd between the cascode gates and the
+       mirror gates holds the reference's drain and every mirror's drain near 0.25 to 0.32 V, so each
+       mirror copies the reference at its own drain voltage whatever the OTA's bias diode leaves on its
+       output (0.57 V at slow_cold to 0.92 V at fast_cold). Every output is within 0.8 % of iref at every
+       corner (``make blocks``, bias_mirrors, schematic). The iref pin sits at 0.57 to 0.70 V.
    * - calibrator
      - sg13g2_buf_4 on each code bit and sg13g2_buf_2 on each replica control, the replica and the
        comparator.
@@ -282,7 +286,7 @@ clean-clone CI run of commit 992abe4, worst at slow_cold, where the ratio is hig
    * - ifstage
      - The IF gain stage of both paths, two ota5 with their resistors, lead and feedback capacitors.
    * - bias5
-     - The bias tree with twelve 1:1 mirrors and the same vcm divider.
+     - The bias tree with twelve cascoded 1:1 mirrors, built as bias, and the same vcm divider.
    * - filter5, complexfilter5
      - The five stages and the IF stage with their wire loads, and the same calibrator.
 

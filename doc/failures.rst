@@ -513,3 +513,27 @@ Common-mode margin of ota5 taken at the wrong code
    third-order OTA. Both codes at every corner (doc/results/loops_codes.txt) showed ota5's common-mode loop
    worst at code 31, by up to 1.5 degrees (58.0 against 59.5 degrees at slow_cold), so loops5 runs both
    loops at code 31.
+
+Bias tree and block benches
+---------------------------
+
+OTAs 4 to 16 % above their design current
+   The six mirrors of the bias tree were plain 1:1 copies of the reference diode, with their drains on
+   the OTAs' bias diodes 0.13 to 0.54 V above the reference's drain, so each OTA ran at 10.4 to 11.6 uA
+   of ibias while the block benches and the model fed it an ideal 10 uA. Every mirror now has an NMOS
+   cascode whose gate sits 23 kOhm of rppd above the mirror gates, so the reference and every mirror
+   share one drain voltage. Each output is within 0.8 % of iref at every corner, and the whole
+   circuit's supply current at typical fell from 3.102 to 2.836 mA.
+
+Operating point of six loaded OTAs
+   The bias_mirrors bench first solved an operating point of the bias tree with six OTAs in resistive
+   feedback. It stopped at slow_hot with gmin stepping and at fast_cold (twelve ota5) with source
+   stepping too. The bench now ramps the supply and the reference from zero and reads the currents at
+   the end of a 4 us transient.
+
+Start-up stopped on the cascode gate line
+   With the cascoded mirrors the start-up bench stopped at slow_hot with a timestep too small on the
+   iref node, 1.08 us into the recovery, when the OTA outputs fell from vdd and their bias lines kicked
+   the shared cascode gate line through the cascodes' overlap capacitance. The gate line had only its
+   gates and the 23 kOhm to the mirror gates. A 1 pF cap_cmim on the line holds it, and the start-up
+   settles in 1.82 us there.
