@@ -10,7 +10,7 @@ import spice  # noqa: E402
 
 SOURCES = [spice.ROOT / "rtl" / "cal_ctrl.sv", spice.ROOT / "model" / "replica.sv",
            spice.ROOT / "model" / "calibration.sv"]
-BENCHES = {"search": ("search_bench", ["cases", "undecided_trials", "failures"]),
+BENCHES = {"search": ("search_bench", ["cases", "undecided_trials", "sequence_trials", "failures"]),
            "reset": ("reset_bench", ["samples", "unknown_outputs", "failures"])}
 SHOWN = 10
 
@@ -61,10 +61,13 @@ def work():
     # a bench whose threshold cases never toss, or whose sampler never ran, has checked nothing
     if search["undecided_trials"] == 0:
         raise spice.SimulationError("no trial ended inside the comparator's undecided band")
+    if search["sequence_trials"] == 0:
+        raise spice.SimulationError("the control sequence checker saw no trial")
     if reset["samples"] == 0:
         raise spice.SimulationError("the reset test took no samples")
     return {"failures": search["failures"] + reset["failures"], "unknown_outputs": reset["unknown_outputs"],
-            "cases": search["cases"], "undecided_trials": search["undecided_trials"]}
+            "cases": search["cases"], "undecided_trials": search["undecided_trials"],
+            "sequence_trials": search["sequence_trials"]}
 
 
 if __name__ == "__main__":

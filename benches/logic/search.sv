@@ -8,7 +8,11 @@ module search_bench;
   localparam real UNDECIDED = 1.0e-3;
   // the model's 0.25 ns step moves the end of the ramp by up to 0.12 mV
   localparam real STEP_ERROR = 0.15e-3;
+  localparam int SETTLE_CYCLES = 4;
+  localparam int DISCHARGE_CYCLES = 2;
   localparam int CHARGE_CYCLES = 16;
+  localparam int SAMPLE_CYCLES = 2;
+  localparam int TRIALS = 5;
   localparam int DONE_CYCLES = 105;
   localparam int LIMIT_CYCLES = 160;
   localparam int WATCH_CYCLES = 24;
@@ -46,6 +50,24 @@ module search_bench;
   bit     reset_code_wrong;
   bit     reset_active;
 
+  // control sequence, counted in rising edges from reset release
+  int         edges = 0;
+  int         trials;
+  int         sequence_trials = 0;
+  int         enable_edge;
+  int         discharge_edge;
+  int         charge_edge;
+  int         strobe_edge;
+  bit         discharging_begun;
+  bit         discharged;
+  bit         charged;
+  logic       last_en;
+  logic       last_dis;
+  logic       last_chg;
+  logic       last_strobe;
+  logic       last_done;
+  logic [4:0] last_code;
+
   calibration_model calibration (
     .clk       (clk),
     .rst_n     (rst_n),
@@ -82,6 +104,30 @@ module search_bench;
         reset_active = 1'b1;
     end
 
+  // outputs just before each edge; nonblocking updates in cal_ctrl have not landed yet
+  always @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      edges = 0;
+      trials = 0;
+      enable_edge = 0;
+      discharging_begun = 1'b0;
+      discharged = 1'b0;
+      charged = 1'b0;
+    end else begin
+      edges++;
+      last_en = rep_en;
+      last_dis = rep_dis;
+      last_chg = rep_chg;
+      last_strobe = strobe;
+      last_done = done;
+      last_code = code;
+    end
+
+  // outputs just after each edge, against those before it
+  always @(negedge clk)
+    if (rst_n === 1'b1 && edges > 0)
+      check_sequence();
+
   function automatic real uniform(input real low, input real high);
     return low + (high - low) * ($unsigned($random(seed)) / 4294967296.0);
   endfunction
@@ -116,6 +162,75 @@ module search_bench;
     failures++;
     $display("failure: case %0d, %s (vdd %.3f V, rc %.2f ns + %.3f ns a code, offset %.3f mV, crossing %.3f)",
              cases, what, vdd, rc_zero, rc_step, offset * 1.0e3, crossing());
+  endtask
+
+  task automatic check_sequence();
+    if (rep_en === 1'b1 && last_en !== 1'b1)
+      enable_edge = edges;
+    if (rep_en !== 1'b1 && last_en === 1'b1 && done !== 1'b1)
+      fail($sformatf("rep_en fell on edge %0d before done", edges));
+
+    if (rep_dis === 1'b1 && rep_chg === 1'b1 && !(last_dis === 1'b1 && last_chg === 1'b1))
+      fail($sformatf("rep_dis and rep_chg both high on edge %0d", edges));
+
+    // discharge
+    if (rep_dis === 1'b1 && last_dis !== 1'b1) begin
+      if (!discharging_begun && rep_en !== 1'b1)
+        fail($sformatf("first discharge on edge %0d with rep_en low", edges));
+      else if (!discharging_begun && edges - enable_edge < SETTLE_CYCLES)
+        fail($sformatf("first discharge on edge %0d, %0d cycles after rep_en rose, expected at least %0d",
+                       edges, edges - enable_edge, SETTLE_CYCLES));
+      discharging_begun = 1'b1;
+      discharge_edge = edges;
+    end
+    if (rep_dis !== 1'b1 && last_dis === 1'b1) begin
+      if (edges - discharge_edge < DISCHARGE_CYCLES)
+        fail($sformatf("trial %0d discharge on edges %0d to %0d, expected at least %0d cycles",
+                       trials + 1, discharge_edge, edges, DISCHARGE_CYCLES));
+      discharged = 1'b1;
+    end
+
+    // charge
+    if (rep_chg === 1'b1 && last_chg !== 1'b1) begin
+      if (!discharged)
+        fail($sformatf("trial %0d charge from edge %0d with no discharge before it", trials + 1, edges));
+      discharged = 1'b0;
+      charged = 1'b1;
+      charge_edge = edges;
+    end
+    if (rep_chg !== 1'b1 && last_chg === 1'b1) begin
+      if (edges - charge_edge != CHARGE_CYCLES)
+        fail($sformatf("trial %0d charge on edges %0d to %0d, expected %0d cycles",
+                       trials + 1, charge_edge, edges, CHARGE_CYCLES));
+      if (strobe !== 1'b1)
+        fail($sformatf("trial %0d charge ended on edge %0d with no strobe", trials + 1, edges));
+    end
+
+    // strobe on the last edge of the charge, sample two edges later
+    if (strobe === 1'b1 && last_strobe !== 1'b1) begin
+      trials++;
+      sequence_trials++;
+      if (!charged)
+        fail($sformatf("trial %0d strobe on edge %0d with no charge before it", trials, edges));
+      else if (edges - charge_edge != CHARGE_CYCLES)
+        fail($sformatf("trial %0d strobe on edge %0d, %0d edges into its charge, expected %0d",
+                       trials, edges, edges - charge_edge, CHARGE_CYCLES));
+      charged = 1'b0;
+      strobe_edge = edges;
+    end
+    if (code !== last_code && last_done !== 1'b1 && (trials == 0 || edges != strobe_edge + SAMPLE_CYCLES))
+      fail($sformatf("code moved on edge %0d, not %0d edges after a strobe", edges, SAMPLE_CYCLES));
+
+    // end of the search
+    if (done === 1'b1 && last_done !== 1'b1) begin
+      if (trials != TRIALS)
+        fail($sformatf("done on edge %0d after %0d trials, expected %0d", edges, trials, TRIALS));
+      else if (edges != strobe_edge + SAMPLE_CYCLES)
+        fail($sformatf("done on edge %0d, expected the sample of the last trial on edge %0d",
+                       edges, strobe_edge + SAMPLE_CYCLES));
+      if (rep_en !== 1'b0 || rep_dis !== 1'b0 || rep_chg !== 1'b0 || strobe !== 1'b0)
+        fail($sformatf("replica control or strobe still high as done rose on edge %0d", edges));
+    end
   endtask
 
   // reset asserted at a random point of the cycle, released on a falling edge
@@ -225,6 +340,7 @@ module search_bench;
     $display("cases = %0d", cases);
     $display("undecided_trials = %0d", undecided_trials);
     $display("straddled_cases = %0d", straddled_cases);
+    $display("sequence_trials = %0d", sequence_trials);
     $display("failures = %0d", failures);
     $finish;
   end
