@@ -11,18 +11,23 @@ ROOT = Path(__file__).resolve().parent.parent
 RECORD = ROOT / "doc" / "results" / "logic_slips.txt"
 SLIPS = ["logic_b0_kept_on_low", "logic_one_discharge_cycle", "logic_no_settle_cycles", "logic_rep_en_in_reset"]
 COPIED = ["rtl", "model", "benches/logic", "benches/logic.py", "benches/spice.py"]
-FIGURES = ["failures", "unknown_outputs", "cases", "undecided_trials"]
+FIGURES = ["failures", "unknown_outputs", "cases", "undecided_trials", "sequence_trials"]
 SHOWN = 3
 WIDTH = 110
 
-# why the model cannot see a slip, from the replica cell's own transient at slow_cold (schematic)
+# why the replica model alone cannot see a slip, from the replica cell's own transient at slow_cold (schematic)
 UNSEEN = {
-    "logic_one_discharge_cycle": "The discharge switch empties the ramp node with a 5.7 ns time constant at code 31, "
-                                 "so a single 61 ns cycle leaves about 10 uV, far inside the comparator's 1 mV "
-                                 "coin-toss band, and every trial decides as it would after two cycles.",
-    "logic_no_settle_cycles": "The first strobe still comes 18 cycles (1.1 us) after rep_en rises, about 25 time "
-                              "constants of the threshold divider (44 ns), so vth has settled before any trial "
-                              "is decided.",
+    "logic_one_discharge_cycle": "Through the replica model alone this slip puts no code outside the expected "
+                                 "ones. The discharge switch empties the ramp node with a 5.7 ns time constant at "
+                                 "code 31, so a single 61 ns cycle leaves 2e-5 of the previous ramp's end (under "
+                                 "30 uV even from 1.32 V), far inside the comparator's 1 mV coin-toss band. It is "
+                                 "left to the control sequence check, which expects a discharge of at least 2 "
+                                 "cycles.",
+    "logic_no_settle_cycles": "Through the replica model alone this slip puts no code outside the expected ones. "
+                              "The first strobe still comes 18 cycles (1.1 us) after rep_en rises, about 25 time "
+                              "constants of the threshold divider (44 ns), so vth has settled before any trial is "
+                              "decided. It is left to the control sequence check, which expects rep_en high for 4 "
+                              "cycles before the first discharge.",
 }
 
 
@@ -118,7 +123,8 @@ def main():
              "model/replica.sv) runs on that copy.",
              "",
              f"product: failures {product['failures']}, unknown outputs {product['unknown_outputs']}, "
-             f"cases {product['cases']}, undecided trials {product['undecided_trials']}",
+             f"cases {product['cases']}, undecided trials {product['undecided_trials']}, "
+             f"trials in the sequence check {product['sequence_trials']}",
              "",
              f"{'slip':<28}{'failures':>10}{'unknown outputs':>17}  verdict"]
     for name, _, figures, _ in results:
@@ -132,8 +138,8 @@ def main():
             lines += [f"  {line}" for line in shown]
         else:
             lines.append("  missed: the logic bench gives no failure and no unknown output with this slip in place.")
-            if name in UNSEEN:
-                lines += textwrap.wrap(UNSEEN[name], WIDTH, initial_indent="  ", subsequent_indent="  ")
+        if name in UNSEEN:
+            lines += textwrap.wrap(UNSEEN[name], WIDTH, initial_indent="  ", subsequent_indent="  ")
 
     RECORD.write_text("\n".join(lines) + "\n")
     print(f"written {RECORD.relative_to(ROOT)}")
