@@ -185,17 +185,94 @@ at 0.75 and 1.35 of GBW_eff, which moves it by -0.5 % and +0.4 % at typical.
 Logic and flow
 --------------
 
-The search bench (benches/logic/search.sv) runs cal_ctrl around replica_model through 458 cases from
-one seeded generator: crossings at and beyond both ends of the bank, 320 crossings spread over the bank
-with a random supply, slope and offset (every fourth one reset partway through a search), and 124 cases
-whose ramp ends within the comparator's undecided band of 0.5 mV, where its decision is a coin toss.
-The ideal code is the nearest to the crossing of the ramp equation with the offset included, clamped to
-0 and 31. A code more than one step from it, done after the 105th rising edge after release, rep_en,
-rep_dis or rep_chg high after done, a code that moves within 24 cycles after done, or a code other than
-10000 during reset counts as a failure. done rises on exactly the 105th edge. The reset test
+The search bench (benches/logic/search.sv) runs cal_ctrl inside calibration_model through 458 cases from
+one seeded generator: 14 crossings at and beyond both ends of the bank, 320 crossings spread over the bank
+with a random supply (1.08 to 1.32 V), slope and offset, every fourth of them reset once partway through a
+search, and 124 cases whose ramp ends within 0.5 mV of the threshold plus the offset. Within 1 mV of it
+the model's comparator decides by a seeded coin toss, as a latch near metastability does.
+
+replica_model follows the replica cell's own time constants. The ramp node is emptied through the
+discharge switch with a time constant of 5.7 ns (code 31). vth settles to k vdd with the 44 ns of the
+divider's Thevenin resistance on its decoupling while rep_en is high, and drifts towards vdd while it is
+low. Both come from the replica cell's transient at slow_cold (schematic). A discharge one cycle short,
+or the settle left out, therefore leaves a residue of at most tens of microvolts, far inside the
+coin-toss band, and no code shows it. The control sequence is checked on its own for that reason.
+
+The search truncates, so the bench expects the truncated crossing, the largest code whose ramp crosses
+k vdd plus the offset by the strobe, clamped to 0 and 31. The neighbouring code is accepted only where
+the coin-toss band and the model's 0.25 ns step (0.15 mV at the end of the ramp) put the crossing on
+either side of a code. This is the case in 217 of the 458 cases.
+
+The control sequence is counted in rising clock edges from reset release and read half a cycle after each
+edge. The counts are those of the calibration sequence, and cal_ctrl meets them exactly: rep_en rises on
+edge 1, the first discharge on edge 5, each strobe 20 edges after the previous one from edge 23, and done
+on edge 105.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - Expected
+   * - rep_en
+     - high for at least 4 cycles before the first discharge and until done rises
+   * - rep_dis
+     - high for at least 2 cycles in every trial, never together with rep_chg
+   * - rep_chg
+     - high for exactly 16 cycles, after a discharge
+   * - strobe
+     - rises on the edge that ends the charge, the 16th of it
+   * - code
+     - changes only on the sample, 2 edges after a strobe
+   * - done
+     - rises on the sample of the fifth trial, with rep_en, rep_dis, rep_chg and strobe low
+
+Each departure from the table counts as a failure of the search bench. So does a code outside the
+expected ones, done after the 105th edge or not within 160 cycles, rep_en, rep_dis or rep_chg high or a
+code that moves within 24 cycles after done, and, while reset is held, a code other than 10000 or any of
+rep_en, rep_dis, rep_chg and strobe high. Every failure prints one line naming the case and, for the
+sequence, the trial and edge (benches/logic.py shows the first 10). The reset test
 (benches/logic/reset.sv) starts two copies with every register unknown, asserts and releases reset with
 the clock running in one and stopped in the other, and counts every output bit that is ever unknown or
-floating afterwards.
+floating afterwards. It also counts as a failure rep_en, rep_dis, rep_chg or strobe not low while reset
+is held. benches/logic.py fails the run when no trial ended inside the coin-toss band, when the sequence
+check saw no trial or when the reset test took no sample.
+
+.. list-table:: Logic bench on the product (make logic, model)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - failures over 458 cases and the reset test
+     - 0
+   * - trials ending inside the coin-toss band
+     - 209
+   * - trials in the sequence check
+     - 2435
+   * - unknown outputs of the reset test
+     - 0
+
+make logic-slips (benches/logic_slips.py) applies each slip of cal_ctrl in tests/faults/logic_*.patch to
+a copy of the sources, runs the logic bench on that copy and writes doc/results/logic_slips.txt. A slip is
+caught when it gives a failure or an unknown output.
+
+.. list-table:: Slips of cal_ctrl under the logic bench (make logic-slips, model)
+   :header-rows: 1
+
+   * - Slip
+     - Failures
+     - Caught by
+   * - b0 kept on a low decision
+     - 180
+     - expected code
+   * - one discharge cycle
+     - 2506
+     - control sequence
+   * - no settle cycles
+     - 538
+     - control sequence
+   * - rep_en set in reset
+     - 460
+     - replica controls and strobe during reset, in both benches
 
 cal_ctrl goes through the stock OpenROAD flow for the ihp-sg13g2 platform (flow/run.sh) with
 CORNERS = slow fast, the SDC of flow/constraint.sdc (16.368 MHz, 5 % derate early and late, port delays
