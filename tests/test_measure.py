@@ -259,3 +259,51 @@ def test_rejection_counts_both_parts_in_either_order():
     assert measure.rejection_db(1.0, 0.0, 0.05) == pytest.approx(26.02, abs=0.01)
     assert measure.rejection_db(1.0, 0.03, 0.04) == pytest.approx(26.02, abs=0.01)
     assert measure.rejection_db(0.5, 0.03, 0.04) == pytest.approx(20.0, abs=0.01)
+
+
+# group delay
+
+def pure_delay(frequency, delay):
+    return np.exp(-2j * np.pi * frequency * delay)
+
+
+def test_group_delay_of_a_pure_delay():
+    frequency = np.linspace(3e6, 5.2e6, 45)
+    assert measure.group_delay(frequency, pure_delay(frequency, 250e-9)) == pytest.approx(250e-9, rel=1e-9)
+    assert measure.group_delay(frequency, pure_delay(frequency, -250e-9)) == pytest.approx(-250e-9, rel=1e-9)
+    result = measure.group_delay_figures(frequency, 0.5 * pure_delay(frequency, 250e-9))
+    assert result["group_delay_ns"] == pytest.approx(250, rel=1e-9)
+    assert result["group_delay_spread_ns"] == pytest.approx(0, abs=1e-6)
+
+
+def test_group_delay_of_a_first_order_pole():
+    corner = 2e6
+    frequency = np.linspace(3e6, 5.2e6, 221)
+    response = 1 / (1 + 1j * frequency / corner)
+    expected = 1 / (2 * np.pi * corner) / (1 + (frequency / corner) ** 2)
+    assert measure.group_delay(frequency, response) == pytest.approx(expected, rel=1e-3)
+    result = measure.group_delay_figures(frequency, response)
+    edges = [1 / (2 * np.pi * corner) / (1 + (f / corner) ** 2) * 1e9 for f in (3.092e6, 4.092e6, 5.092e6)]
+    assert result["group_delay_ns"] == pytest.approx(edges[1], rel=1e-3)
+    assert result["group_delay_spread_ns"] == pytest.approx(edges[0] - edges[2], rel=1e-3)
+
+
+@pytest.mark.parametrize("frequency, response", [
+    ([3e6, 4e6], [1, 1]),
+    ([3e6, 4e6, 5e6], [1, 1]),
+    ([3e6, 4e6, 5e6], [1, math.nan, 1]),
+    ([3e6, 5e6, 4e6], [1, 1, 1]),
+    ([-1e6, 4e6, 5e6], [1, 1, 1]),
+    ([3e6, 4e6, 5e6], [1, 0, 1]),
+    (np.linspace(3e6, 6e6, 4), pure_delay(np.linspace(3e6, 6e6, 4), 250e-9)),
+])
+def test_group_delay_refuses_bad_input(frequency, response):
+    with pytest.raises(measure.MeasureError):
+        measure.group_delay(np.array(frequency, dtype=float), np.array(response, dtype=complex))
+
+
+def test_group_delay_figures_need_the_band():
+    frequency = np.linspace(3.5e6, 5.2e6, 40)
+    with pytest.raises(measure.MeasureError):
+        measure.group_delay_figures(frequency, pure_delay(frequency, 250e-9))
+

@@ -248,6 +248,46 @@ def measure_thd(path):
     return {"thd_dbc": thd_dbc, "output_vpp_diff": vpp}
 
 
+# group delay
+
+# the largest phase step between grid points that still unwraps without doubt
+PHASE_STEP = math.pi / 4
+
+
+def group_delay(frequency, response):
+    """-d(phase)/d(omega) at every grid point, in s"""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != response.shape or len(frequency) < 3:
+        raise MeasureError("the group delay needs at least three frequencies, each with one response value")
+    if not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(response)):
+        raise MeasureError("the frequency grid or the response holds a value that is not finite")
+    if frequency[0] <= 0 or not np.all(np.diff(frequency) > 0):
+        raise MeasureError("the frequencies must be positive and rise strictly")
+    if np.any(response == 0):
+        raise MeasureError("the response is zero at a grid point, where it has no phase")
+    steps = np.angle(response[1:] / response[:-1])
+    if np.any(np.abs(steps) > PHASE_STEP):
+        worst = int(np.argmax(np.abs(steps)))
+        raise MeasureError(f"the phase moves {abs(steps[worst]):.3g} rad between {frequency[worst]:.6g} and "
+                           f"{frequency[worst + 1]:.6g} Hz, too far to unwrap")
+    phase = np.concatenate([[0.0], np.cumsum(steps)])
+    return -np.gradient(phase, 2 * np.pi * frequency, edge_order=2)
+
+
+def group_delay_figures(frequency, response):
+    """group delay at 4.092 MHz and its spread over 3.092 to 5.092 MHz, in ns"""
+    frequency = np.asarray(frequency, dtype=float)
+    delay = group_delay(frequency, response)
+    if frequency[0] > BAND[0] * (1 + SLACK) or frequency[-1] < BAND[1] * (1 - SLACK):
+        raise MeasureError(f"the frequency grid {frequency[0]:.6g} to {frequency[-1]:.6g} Hz does not cover "
+                           f"{BAND[0]:.6g} to {BAND[1]:.6g} Hz")
+    inside = (frequency > BAND[0]) & (frequency < BAND[1])
+    band = np.concatenate([delay[inside], np.interp(BAND, frequency, delay)])
+    return {"group_delay_ns": float(np.interp(CENTRE, frequency, delay)) * 1e9,
+            "group_delay_spread_ns": float(band.max() - band.min()) * 1e9}
+
+
 def main(arguments):
     if len(arguments) == 3 and arguments[0] == "ac":
         figures = measure_ac(arguments[1], arguments[2])
