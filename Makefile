@@ -9,7 +9,7 @@ VVP = build/rtl/cal_cosim.vvp
 KLAYOUT = klayout
 PACKAGES = build/python.stamp
 
-.PHONY: all rtl whole calibrated whole5 calibrated5 plots test unit signoff blocks compare crossed layout layout-plot model model-sweep phasor logic flow flow-plot clean
+.PHONY: all rtl whole calibrated whole5 calibrated5 plots test unit signoff blocks characterise compare crossed layout layout-plot model model-sweep phasor logic flow flow-plot clean
 
 all: $(PACKAGES)
 	@echo "make runs the whole circuit at $(CORNER) (about 7 CPU minutes on one core), then the calibrated response over"
@@ -57,6 +57,10 @@ signoff: $(VVP) $(PACKAGES) layout
 # block benches at every corner, results kept in doc/results
 blocks: $(VVP) $(PACKAGES) layout
 	$(PYTHON) benches/blocks/run.py $(CORNERS)
+
+# figures for the datasheet beyond the specification's rows, kept in doc/results/characterisation.txt
+characterise: $(VVP) $(PACKAGES) layout
+	$(PYTHON) benches/characterise.py
 
 # the filter with every path compensated, cross paths only and none, on the parameterised schematic
 COMPARE_CORNERS = typical slow_hot
