@@ -48,7 +48,8 @@ JOBS = [
         "capacitor, seen through the virtual ground in operation. Passband gain |H(+f)| at 4.092 MHz, group delay of "
         "H(+f) at 4.092 MHz and its spread (largest less smallest) over 3.092 to 5.092 MHz, from the ac phase on a "
         "50 kHz grid. Input capacitance of one StrongARM load at 4.092 MHz with its clock low (idle, as in the "
-        "ac benches) and high (deciding). Stage2 extracted."),
+        "ac benches) and high (deciding); the design assumes that load on each output leg with 40 fF of "
+        "estimated wiring on each integrator output. Stage2 extracted."),
     Job("input_range", CORNERS, ["code_found", "vcm_v", "cm_low_v", "cm_low_at_rail", "cm_low_gain_change_db",
                                  "cm_low_vg_v", "cm_high_v", "cm_high_at_rail", "cm_high_gain_change_db",
                                  "cm_high_vg_v", "vg_at_vcm_v"],
