@@ -57,8 +57,10 @@ JOBS = [
         "to each rail and 10 mV steps inside the first step that fails. A level holds while |H(+f)| at 4.092 MHz "
         "stays within 0.1 dB of its value at vcm, the output common mode within 50 mV of vcm, and each differential "
         "output within 50 mV of its value at vcm. cm_low_v and cm_high_v are the last levels that hold, at_rail = 1 "
-        "where the sweep reached the rail without a failure, and vg is stage1's I virtual ground there. Stage2 "
-        "extracted."),
+        "where the sweep reached the rail without a failure, and vg is stage1's I virtual ground there. The input "
+        "resistors carry about a quarter of the conductance at that virtual ground, so a 50 mV step moves the OTA's "
+        "inputs and the bank switches by about 12 mV, finer than the threshold and saturation margins that could "
+        "end the range. Stage2 extracted."),
     Job("outputs", ["typical"], ["code_found", "offset_i_mv", "offset_q_mv", "cm_i_mv", "cm_q_mv", "vcm_v"],
         "DC operating point at the code found, inputs at vcm through their sources, ten mismatch samples at "
         "typical: differential offset of the I and Q outputs, and each path's output common mode against vcm. "
@@ -157,7 +159,7 @@ def spread(runs, job):
     if len(good) < 2:
         return []
     lines = []
-    for name in job.figures:
+    for name in [name for name in job.figures if name.endswith("_mv")]:
         values = [run.values[name] for run in good]
         lines.append(f"{'':<12} {name:<20} worst |x| {max(map(abs, values)):.4g}  mean {statistics.mean(values):.4g}  "
                      f"sigma {statistics.stdev(values):.4g} over {len(values)} samples")

@@ -3,7 +3,9 @@ each rail, with the 1 kohm sources: at each level an operating point and the pas
 4.092 mhz. A level holds while the gain stays within 0.1 db of its value at vcm, the output common mode
 within 50 mv of vcm and each differential output within 50 mv of its value at vcm. Levels are 50 mv
 apart from vcm to the rails, then 10 mv apart inside the first step that fails on each side, and the
-range printed is the last level that holds, so it is known to 10 mv on the safe side"""
+range printed is the last level that holds, so it is known to 10 mv on the safe side. The input resistors
+carry about a quarter of the conductance at stage1's virtual grounds, so a 50 mv step moves the ota inputs
+and the bank switches by about 12 mv"""
 import itertools
 import math
 import sys
