@@ -1,12 +1,7 @@
 """stops a bench unless the drawn stage it simulates is the extraction: the extracted stage2 carries
 wiring capacitors (Cw...) that its schematic has not, and ngspice would take a schematic included
-after the netlist without a word
-
-usage as a deck's post: python3 benches/extracted.py (reads the run folder's netlist)"""
-import os
+after the netlist without a word"""
 import re
-import sys
-from pathlib import Path
 
 DRAWN = "stage2"
 
@@ -26,21 +21,3 @@ def check(text):
     if not wiring:
         raise NotExtracted(f"{DRAWN} in the netlist has no wiring capacitors, so it is the schematic, not the extraction")
     return sum(wiring) * 1e15
-
-
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    netlist = folder / "cells.spice"
-    try:
-        deck = next(folder.glob("*.sp")).read_text()
-        netlist_text = netlist.read_text() if netlist.exists() else ""
-        total = check(deck + "\n" + netlist_text)
-    except (StopIteration, OSError) as error:
-        sys.exit(f"error: the run folder {folder} holds no deck and netlist to check ({error})")
-    except NotExtracted as error:
-        sys.exit(f"error: {error}")
-    print(f"stage2_wiring_ff = {total:.6g}")
-
-
-if __name__ == "__main__":
-    main()

@@ -176,7 +176,7 @@ install the Python packages of requirements.txt before anything runs.
 | rtl/ | cal_ctrl.sv (the search) and cal_cosim.sv (its wrapper for d_cosim) |
 | model/ | the real-number model: filter.sv, replica.sv, calibration.sv (rtl/cal_ctrl.sv around the replica) and complexfilter.sv, which joins them; phasor.py, the phasor model of both ladders |
 | flow/ | the OpenROAD flow of cal_ctrl: config.mk, constraint.sdc, run.sh and its hooks |
-| benches/ | sign-off benches (calibrated, thd, whole, loops, noise, startup, stage, model in benches/model/, logic in benches/logic/; calibrated.py, thd.py and loops.py with --order 5, whole5.sp, noise5.sp and startup5.sp for the fifth-order version) and block benches in benches/blocks/ |
+| benches/ | sign-off benches (calibrated, thd, whole, loops, noise, startup, stage, model in benches/model/, logic in benches/logic/; calibrated.py, thd.py and loops.py with --order 5, whole5.sp and startup5.sp for the fifth-order version; noise.py with --order 5 as well) and block benches in benches/blocks/ |
 | tools/ | measurement code (measure.py) and the run-time table of a sign-off run |
 | tests/ | measurement and loop-margin tests, their cases, and planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits and the pending list |
