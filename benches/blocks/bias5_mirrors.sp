@@ -45,40 +45,29 @@ xload12 sense12 vcm vdd 0 loaded
 .options method=gear
 .control
 tran 10n 4u
-meas tran current1 find i(vm1) at=4u
-let ratio1 = current1 / 10u
-meas tran current2 find i(vm2) at=4u
-let ratio2 = current2 / 10u
-meas tran current3 find i(vm3) at=4u
-let ratio3 = current3 / 10u
-meas tran current4 find i(vm4) at=4u
-let ratio4 = current4 / 10u
-meas tran current5 find i(vm5) at=4u
-let ratio5 = current5 / 10u
-meas tran current6 find i(vm6) at=4u
-let ratio6 = current6 / 10u
-meas tran current7 find i(vm7) at=4u
-let ratio7 = current7 / 10u
-meas tran current8 find i(vm8) at=4u
-let ratio8 = current8 / 10u
-meas tran current9 find i(vm9) at=4u
-let ratio9 = current9 / 10u
-meas tran current10 find i(vm10) at=4u
-let ratio10 = current10 / 10u
-meas tran current11 find i(vm11) at=4u
-let ratio11 = current11 / 10u
-meas tran current12 find i(vm12) at=4u
-let ratio12 = current12 / 10u
+let last = length(time) - 1
+let ratio1 = i(vm1)[last] / 10u
+let ratio2 = i(vm2)[last] / 10u
+let ratio3 = i(vm3)[last] / 10u
+let ratio4 = i(vm4)[last] / 10u
+let ratio5 = i(vm5)[last] / 10u
+let ratio6 = i(vm6)[last] / 10u
+let ratio7 = i(vm7)[last] / 10u
+let ratio8 = i(vm8)[last] / 10u
+let ratio9 = i(vm9)[last] / 10u
+let ratio10 = i(vm10)[last] / 10u
+let ratio11 = i(vm11)[last] / 10u
+let ratio12 = i(vm12)[last] / 10u
 let high = max(max(max(max(max(max(max(max(max(max(max(ratio1, ratio2), ratio3), ratio4), ratio5), ratio6), ratio7), ratio8), ratio9), ratio10), ratio11), ratio12)
 let low = min(min(min(min(min(min(min(min(min(min(min(ratio1, ratio2), ratio3), ratio4), ratio5), ratio6), ratio7), ratio8), ratio9), ratio10), ratio11), ratio12)
 let error_pct = 100 * max(high - 1, 1 - low)
-meas tran drain1 find v(xbias.drain1) at=4u
-meas tran drainlast find v(xbias.drain12) at=4u
-meas tran drainref find v(xbias.cascoderef) at=4u
-meas tran iref_v find v(iref) at=4u
-meas tran ibias_v find v(ib1) at=4u
+let drain1 = v(xbias.drain1)[last]
+let drainlast = v(xbias.drain12)[last]
+let drainref = v(xbias.cascoderef)[last]
+let iref_v = v(iref)[last]
+let ibias_v = v(ib1)[last]
 let drain_gap_mv = 1e3 * max(abs(drain1 - drainref), abs(drainlast - drainref))
 let drain_v = drainref
-print ratio1 ratio2 ratio3 ratio4 ratio5 ratio6 ratio7 ratio8 ratio9 ratio10 ratio11 ratio12 error_pct drain_gap_mv iref_v ibias_v drain_v
+print error_pct drain_gap_mv iref_v ibias_v drain_v
 .endc
 .end
