@@ -147,6 +147,8 @@ stage as its parameterised schematic, nominal models, the code from the calibrat
 | `make model` | the real-number model against the transistors at one corner (`CORNER=`), with its parameters from the OTA, replica and StrongARM benches |
 | `make model-sweep` | the model's code sweep and calibration over a thousand seeds at every corner, into doc/results/model_sweep.txt and doc/model_sweep.png |
 | `make logic` | the search bench and the reset test of cal_ctrl in Icarus |
+| `make logic-slips` | four slips of cal_ctrl, each a patch on a copy, under the logic bench, into doc/results/logic_slips.txt |
+| `make characterise` | the datasheet's characterisation runs (noise density, input impedance, input common-mode range, group delay, output offset, the centre's drift at a held code, digital pin levels) into doc/results/characterisation.txt |
 | `make flow` | cal_ctrl through the stock OpenROAD flow on sg13g2_stdcell into build/flow, with its slacks at the slow and fast corners and its routing violations (`make flow-plot` redraws doc/cal_ctrl_routed.png) |
 
 `CORNER=slow_cold make` runs the whole circuit at another corner. Results of `make blocks`, `make compare`
@@ -176,7 +178,7 @@ install the Python packages of requirements.txt before anything runs.
 | rtl/ | cal_ctrl.sv (the search) and cal_cosim.sv (its wrapper for d_cosim) |
 | model/ | the real-number model: filter.sv, replica.sv, calibration.sv (rtl/cal_ctrl.sv around the replica) and complexfilter.sv, which joins them; phasor.py, the phasor model of both ladders |
 | flow/ | the OpenROAD flow of cal_ctrl: config.mk, constraint.sdc, run.sh and its hooks |
-| benches/ | sign-off benches (calibrated, thd, whole, loops, noise, startup, stage, model in benches/model/, logic in benches/logic/; calibrated.py, thd.py and loops.py with --order 5, whole5.sp and startup5.sp for the fifth-order version; noise.py with --order 5 as well) and block benches in benches/blocks/ |
+| benches/ | sign-off benches (calibrated, thd, whole, loops, noise, startup, stage, model in benches/model/, logic in benches/logic/; calibrated.py, thd.py, loops.py and noise.py with --order 5, whole5.sp and startup5.sp for the fifth-order version) and block benches in benches/blocks/ |
 | tools/ | measurement code (measure.py) and the run-time table of a sign-off run |
 | tests/ | measurement and loop-margin tests, their cases, and planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits and the pending list |
