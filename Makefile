@@ -9,7 +9,7 @@ VVP = build/rtl/cal_cosim.vvp
 KLAYOUT = klayout
 PACKAGES = build/python.stamp
 
-.PHONY: all rtl whole calibrated whole5 calibrated5 plots test unit signoff blocks compare crossed layout layout-plot model model-sweep phasor logic flow flow-plot clean
+.PHONY: all rtl whole calibrated whole5 calibrated5 plots test unit signoff blocks characterise compare crossed layout layout-plot model model-sweep phasor logic logic-slips flow flow-plot clean
 
 all: $(PACKAGES)
 	@$(MAKE) --no-print-directory plots
@@ -66,6 +66,10 @@ signoff: $(VVP) $(PACKAGES) layout
 blocks: $(VVP) $(PACKAGES) layout
 	$(PYTHON) benches/blocks/run.py $(CORNERS)
 
+# figures for the datasheet beyond the specification's rows, kept in doc/results/characterisation.txt
+characterise: $(VVP) $(PACKAGES) layout
+	$(PYTHON) benches/characterise.py
+
 # the filter with every path compensated, cross paths only and none, on the parameterised schematic
 COMPARE_CORNERS = typical slow_hot
 
@@ -95,6 +99,10 @@ phasor: $(PACKAGES)
 # the search bench and the reset test of cal_ctrl in icarus
 logic:
 	signoff sim signoff/complexfilter.toml logic
+
+# each slip of tests/faults/logic_*.patch on a copy of cal_ctrl under the logic bench, kept in doc/results/logic_slips.txt
+logic-slips:
+	$(PYTHON) benches/logic_slips.py
 
 # cal_ctrl through the stock openroad flow into build/flow, and its picture in doc/
 flow:
