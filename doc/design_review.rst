@@ -224,3 +224,93 @@ the run that shows it.
      - ``make`` installs requirements.txt first and says what it runs and for how long.
      - ``make`` in a clean clone
 
+
+Review of the third landing
+---------------------------
+
+The landed design of the third landing was read and run by reviewers who had no part in it, each on one
+part, beside a clean-clone CI run. No row failed. Findings 26 and 27 need the drawn stages and the
+fifth-order margins and stay open here, with the record that stands for them now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The logic bench accepted any code within one of the rounded crossing while the search truncates,
+       so a search that kept b0 on a low decision passed all 458 cases, as did one discharge cycle, no
+       settle cycles and rep_en high during reset.
+     - high
+     - The bench expects the truncated crossing and accepts its neighbour only where the comparator's
+       coin-toss band and the model's step straddle a code (217 of 458 cases). rep_en, rep_dis, rep_chg
+       and strobe must stay low through reset in the search bench and the reset test. A checker counts
+       the control sequence from reset release (settle, discharge, exactly 16 charge cycles, strobe,
+       sample, done). The replica model's discharge follows its switch's time constant (5.7 ns) and vth
+       the divider's (44 ns).
+     - ``make logic-slips`` (doc/results/logic_slips.txt): b0 kept on a low decision 180 failures, one
+       discharge cycle 2506, no settle cycles 538, rep_en high in reset 460; the b0 slip is a planted
+       fault of row logic_bench; row logic_bench, 0 failures on the product
+   * - 23
+     - The model bench's ac grid stopped at 7.5 MHz and the band-edge crossing interpolated across the
+       gap to 12.1 MHz, so the model sweep read 5.98 MHz at fast_cold code 0 where the transistors give
+       6.52 MHz.
+     - medium
+     - The model bench takes the transistor benches' grid (145 points from 1.5 to 12.276 MHz), and the
+       band-edge crossing refuses an interval wider than one and a half grid steps.
+     - tests/test_measure.py (a pole pair whose upper edge falls in a 5 to 12.1 MHz gap is refused);
+       ``make model-sweep`` (doc/results/model_sweep.txt): at codes 0, 16 and 31 the model lies 0.24 to
+       1.35 % above the transistors at every corner, 6.540 against 6.524 MHz at fast_cold code 0
+   * - 24
+     - The model's seeds drew the comparator offset alone, from latches between equal 1 kOhm sources, so
+       typical landed on code 14 in 989 of 1000 seeds while the transistors spread over ten.
+     - medium
+     - Each seed draws a comparator offset, a replica-to-filter ratio error and a divider ratio error.
+       The offset comes from ten latches, each behind its own copy of the replica's vc and vth sources,
+       and the two ratios from a pairing bench of R_rep, the filter's resistors, the divider and the
+       banks with the kit's mismatch. The spreads are 0.66 to 0.78 mV, 0.11 % and 0.03 % at one sigma.
+     - ``make model-sweep`` (doc/results/model_sweep.txt): over 1000 seeds a corner the model's centre after
+       calibration lies within -0.19 to +2.21 %, beside the transistors' 0.16 to 1.15 % over ten seeds
+   * - 25
+     - The bias mirrors' drains sat 0.13 to 0.54 V above the reference diode's, so each OTA ran at 10.4
+       to 11.6 uA of ibias, while the block benches and the model fed it an ideal 10 uA.
+     - medium
+     - Each mirror has an NMOS cascode whose gate sits 23 kOhm of rppd above the mirror gates, so the
+       reference and every mirror share one drain voltage (0.25 to 0.33 V); 1 pF holds the cascode gate
+       line. The OTA block benches and the model's OTA deck take their bias from the bias cell.
+     - ``make blocks`` (doc/results/blocks.txt, bias_mirrors and bias5_mirrors): every output within
+       0.21 to 0.78 % of iref at the four corners; every row of the CI run on the repaired bias
+   * - 26
+     - The drawn stage has no pin on its edge, 0.4 um Metal4 rails with one via per OTA (25 mV drop),
+       antenna ratios of 230 to 255 on b0 and b1, tail mirrors placed AB and I and Q bank columns with
+       unequal second moments.
+     - high for assembly
+     - Open. Repaired with the drawing of stage1 and stage3 from one stage script (ports on the edge,
+       5 um rails, the kit's antenna check in make layout, common-centroid tails).
+     - signoff/pending, rows stage1, stage3, calibrator, bias and macro
+   * - 27
+     - The fifth-order version's input-referred noise is high (ota5's loads behind the 12 dB taken after
+       the ladder), its ripple reaches 0.71 dB at slow_cold and its image rejection 56.9 dB.
+     - medium
+     - Open except for the noise figure, which the noise bench now prints at the code that calibration
+       finds, referred to the input at 4.092 MHz.
+     - ``make characterise`` (doc/results/characterisation.txt): 219 to 287 nV/rtHz referred to the
+       input, 1217 to 1629 uVrms at the output, schematic; stretch row ripple5_stretch
+   * - 28
+     - A newcomer's ``make`` ran nine minutes without output, doc/passband.png came from whichever seed
+       ended last on an old grid, a missing ngspice ended one bench in a traceback, a response scaled by
+       1e-15 was measured without complaint, and the datasheet lacked the input and output
+       characteristics.
+     - medium
+     - ``make`` prints each step with its expected time and run folder. doc/passband.png is drawn from
+       sample 1 over the whole sweep and names its corner, sample, code and run. spice.run stops on a
+       missing ngspice with one line. measure.py reports the gain at 4.092 MHz, and the rows
+       passband_gain and passband_gain5 hold it within 1 dB of the design's 0 and 12 dB. The datasheet
+       gives input impedance, input common-mode range, output load, gain, group delay, noise density,
+       output offset, pin levels, sequences and the centre's drift at a held code.
+     - tests/test_benches.py (missing ngspice), tests/test_measure.py (gain of known responses, a
+       response scaled by 1e-15); rows passband_gain and passband_gain5; ``make characterise``
