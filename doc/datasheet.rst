@@ -41,7 +41,8 @@ Pins
      - filtered I and Q, common mode 0.29 vdd
    * - iref
      - analog input
-     - 10 uA reference current driven into the pin and sunk by the bias tree's NMOS diode
+     - 10 uA reference current driven into the pin and sunk by the bias tree's cascoded NMOS diode; the
+       pin sits at 0.57 to 0.70 V
    * - clk
      - input
      - 16.368 MHz calibration clock
@@ -85,6 +86,111 @@ Operating conditions
      - 16.368 MHz; without a clock the code stays at 10000 and the filter works uncalibrated
    * - reference current
      - 10 uA, constant over the corners
+
+Analog interface
+----------------
+
+The figures come from ``make characterise`` (doc/results/characterisation.txt, run at commit 2fc1319),
+with stage2 extracted and the other cells as schematics, at the code that calibration finds at each
+corner, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Conditions
+   * - input impedance of each leg, 3.092 to 5.092 MHz
+     - 33.2 to 41.5 kOhm, phase -0.4 to -1.2 deg
+     - lowest at fast_cold; the four legs agree within 0.3 %
+   * - input common-mode range
+     - 0 V to vdd
+     - gain at 4.092 MHz within 0.09 dB of its value at vcm, every corner
+   * - output common mode
+     - 0.29 vdd, within 5.7 mV of vcm
+     - ten mismatch samples, typical
+   * - differential output offset
+     - 6.5 mV worst, sigma 2.8 mV
+     - ten mismatch samples, typical, inputs at vcm
+   * - output load assumed
+     - one StrongARM input per leg (9 fF with its clock low, 35 to 40 fF while deciding) and 40 fF of
+       wiring
+     -
+   * - passband gain at 4.092 MHz
+     - GAINVALUE
+     - GAINWHERE
+   * - group delay of H(+f) at 4.092 MHz
+     - 228 to 232 ns
+     - every corner
+   * - group delay variation, 3.092 to 5.092 MHz
+     - 62 to 80 ns
+     - largest at slow_hot
+   * - input-referred noise density at 4.092 MHz, estimate from .noise
+     - 93 to 122 nV/rtHz
+     - the 1 kOhm source legs included; largest at slow_hot
+   * - centre drift at a held code
+     - -191 ppm/K
+     - calibrated at typical, 27 C (code 14), then -20 C: +1.26 %, 27 C: +0.53 %, 85 C: -0.76 %
+   * - centre after a cold calibration run hot
+     - -2.49 %
+     - calibrated at slow_cold (code 4), then run at slow_hot with the code held
+
+The code is held from one reset to the next, so a receiver that warms by 100 K after calibrating loses
+about 2 % of the 4 % centre budget. A reset at the operating temperature recalibrates.
+
+Digital pins
+------------
+
+The digital pins are CMOS levels of the kit's standard cells on vdd. The figures come from a DC sweep of
+those cells at the four corners (``make characterise``, pins, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Cell
+     - Level
+   * - clk
+     - sg13g2_buf_2, the routed cal_ctrl's clock root
+     - switches at 0.54 to 0.67 V (0.50 to 0.51 vdd)
+   * - rst_n
+     - sg13g2_buf_1, the routed cal_ctrl's input buffer
+     - switches at 0.54 to 0.67 V
+   * - code[4:0]
+     - sg13g2_buf_4
+     - within 26 mV of the rails at 10 uA; within 10 % of vdd up to 0.16 to 0.42 mA sourced and 0.26 to
+       0.61 mA sunk, so a 10 pF load sees edges of at most 17 to 55 ns
+   * - done
+     - sg13g2_buf_1, the routed cal_ctrl's output buffer
+     - within 25 mV of the rails at 10 uA; within 10 % of vdd up to 40 to 104 uA sourced and 65 to 153 uA
+       sunk, so a 10 pF load sees edges of at most 69 to 218 ns
+
+Power-up and power-down
+-----------------------
+
+The whole-circuit bench follows this sequence at every corner (``signoff run``, whole).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time
+     - Condition
+   * - vdd rises from 0 with iref applied and rst_n low
+     - 0 to 1 us
+     - the OTAs and vcm settle within 3 us from any state (start-up row, STARTUPVALUE worst)
+   * - clk starts
+     - 1.5 us
+     - 16.368 MHz
+   * - rst_n released, synchronous to clk
+     - 2 us
+     - the code is 10000 until done, and the filter works uncalibrated
+   * - done rises, code held, replica off
+     - 6.41 us after release
+     - 105 clock cycles at every corner
+
+This revision has no power-down input. The IP draws its supply current while vdd is applied. Removing
+vdd loses the code, and the next power-up repeats the sequence above with a reset.
 
 Electrical characteristics
 --------------------------
@@ -329,10 +435,29 @@ bank's range of 0 to 31.
 Supply current
 --------------
 
-The IP draws 3.102 mA at 1.2 V, 27 C, typical, with the replica off, measured on the whole circuit in a
-quiet window after done. Six OTAs take 0.47 mA each (OTA open-loop bench, typical), and the bias tree and
-the vcm divider take the rest. The replica and the StrongARM draw no static current, and the logic's
-leakage is not simulated.
+The IP draws SUPPLYVALUE mA at 1.2 V, 27 C, typical, with the replica off, measured on the whole circuit
+in a quiet window after done. The reference current enters at the iref pin and is not part of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - mA
+     - Run
+   * - six OTAs, each with the 10 uA of its bias line
+     - 6 x 0.471
+     - ``make blocks``, ota_open fed from the bias tree
+   * - vcm divider
+     - 0.010
+     - 1.2 V across 120 kOhm of rppd
+   * - replica and StrongARM, off
+     - 0
+     -
+   * - logic, static
+     - not simulated
+     - d_cosim runs cal_ctrl in Icarus
+
+The bias tree copies iref to each OTA within 0.8 % at every corner (``make blocks``, bias_mirrors).
 
 Physical
 --------
@@ -387,7 +512,10 @@ with real variables, around the real cal_ctrl. It is stepped at 0.25 ns.
 It is compiled with ``iverilog -g2012 rtl/cal_ctrl.sv model/replica.sv model/calibration.sv
 model/filter.sv model/complexfilter.sv`` and the user's testbench. ``make model`` runs the model bench at one corner: it
 takes the parameters from the OTA, replica and StrongARM benches at that corner, calibrates the model,
-and compares its centre with the transistor filter's at the same code.
+and compares its centre with the transistor filter's at the same code. The figures below come from
+``make model-sweep`` (doc/results/model_sweep.txt), which runs the same bench with the offset and pairing
+benches added. Each seed draws a comparator offset, a replica-to-filter ratio error and a divider ratio
+error from the spreads of those benches.
 
 .. list-table::
    :header-rows: 1
@@ -398,50 +526,54 @@ and compares its centre with the transistor filter's at the same code.
      - RC at code 0 (ns)
      - RC a code (ns)
      - offset, mean and sigma (mV)
+     - ratio and divider sigma (%)
      - code
      - centre, model and transistors (MHz)
    * - typical
      - 52.6
-     - 168.3
+     - 169.1
      - 747.6
      - 15.61
-     - 0.63, 0.81
+     - -0.23, 0.66
+     - 0.112, 0.031
      - 14
-     - 4.147, 4.113
+     - 4.148, 4.114
    * - slow_cold
      - 52.8
-     - 188.1
+     - 188.4
      - 894.6
      - 18.75
-     - 0.48, 0.76
+     - -0.02, 0.78
+     - 0.113, 0.031
      - 4
      - 4.108, 4.066
    * - slow_hot
      - 50.2
-     - 136.7
+     - 137.2
      - 912.1
      - 19.09
-     - 0.63, 0.81
+     - 0.12, 0.71
+     - 0.113, 0.031
      - 3
      - 4.084, 4.066
    * - fast_cold
      - 54.4
-     - 202.5
+     - 203.7
      - 603.7
      - 12.56
-     - 0.65, 0.82
+     - -1.05, 0.66
+     - 0.111, 0.031
      - 29
-     - 4.182, 4.135
+     - 4.182, 4.136
 
-The model's centre lies 0.5 to 1.1 % above the transistors'. At 0.75 and 1.35 of GBW_eff it moves by
--0.5 and +0.4 % at typical.
+At codes 0, 16 and 31 the model's centre lies 0.24 to 1.35 % above the transistors' at every corner.
+At 0.75 and 1.35 of GBW_eff it moves by -0.5 and +0.4 % at typical.
 
-``make model-sweep`` sweeps the model over every code and calibrates it with a thousand comparator
-offsets drawn from each corner's mean and sigma (doc/results/model_sweep.txt). These figures come from
-the model, not from the transistors. The search lands on one code, or two neighbouring ones, at each
-corner, and the model's centre after calibration lies between -0.19 % (slow_hot) and +2.19 %
-(fast_cold) of 4.092 MHz for every seed. An offset sigma of 0.8 mV moves RC by about 0.2 %, so the
-code's quantization sets the spread, not the comparator.
+Over a thousand seeds a corner the search lands on one code, or two neighbouring ones, and the model's
+centre after calibration lies between -0.19 % (slow_hot) and +2.21 % (fast_cold) of 4.092 MHz for every
+seed. The transistors' ten seeds a corner gave 0.16 to 1.15 % in the sign-off run. An offset sigma of
+0.8 mV moves RC by about 0.2 % and the ratio errors by about 0.1 %, so the code's quantization sets the
+spread.
 
 .. figure:: model_sweep.png
 

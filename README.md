@@ -108,7 +108,7 @@ The model, logic and flow rows, from the same extracted run:
 | Hold slack of routed cal_ctrl | at least 0 ns | 0.117 ns, fast |
 | Routing violations of cal_ctrl | 0 | 0 |
 
-`make model-sweep` runs the model over every code and a thousand comparator offsets at each corner
+`make model-sweep` runs the model over every code and a thousand seeds at each corner, each drawing a comparator offset and the replica-to-filter and divider ratio errors
 (doc/results/model_sweep.txt and doc/model_sweep.png, figures of the model).
 
 The drawn stage's own configuration (`signoff run signoff/stage2.toml`, same CI run): DRC 0 errors, LVS
