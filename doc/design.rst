@@ -11,6 +11,13 @@ C_nom = 2 pF, which the bank gives at code 14. The unity-coefficient resistors a
 (integrators 1 and 3) and 70.2 kOhm (integrator 2). Integrator 1 takes the input through 39.9 kOhm,
 of which 1 kOhm is the source leg, so the passband gain is 0 dB.
 
+The odd-order ladder passes its design level at the centre of its band, and a gain error in its
+resistors moves the whole passband with it, so the level at 4.092 MHz may stray from 0 dB by as much as
+the ripple limit either way. The rows passband_gain and passband_gain5 hold it within 1 dB of 0 dB and of
+the fifth-order version's 12 dB, so a response that is right in shape but wrong in level fails. The
+noise benches calibrate first and run .noise at the code found, and refer the output density at
+4.092 MHz to the differential input through |H(+f)| at the same operating point.
+
 The shift to 4.092 MHz replaces s by s - j w_c in every integrator. Each I integrator takes +Q and each
 Q integrator takes -I through R_x = 1/(w_c C_nom) = 19.45 kOhm, which puts the passband at positive
 frequency (Q lagging I by 90 degrees). All signs are set by the choice of differential wires, so every
