@@ -6,7 +6,7 @@
 Xrlift iref mirrorgate vss rppd w=1u l=90u  $ about 23 kohm, 0.23 V keeps the drains near 0.25 V
 Xmcascoderef mirrorgate iref cascoderef vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 0.1 V vdsat, its gain holds the drains within a few mV
 Xmreference cascoderef mirrorgate vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ long channel for 1:1 mirror accuracy
-Xcgates iref vss cap_cmim w=25.82u l=25.82u  $ 1 pF, holds the cascode gate line against what the twelve bias lines kick into it
+Xcgates mirrorgate vss cap_cmim w=25.82u l=25.82u  $ 1 pF on the line that sets every current, against what the twelve bias lines kick into it
 
 * cascoded mirrors to the ota5 bias diodes, one each
 Xmmirror1 drain1 mirrorgate vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ matches the reference

@@ -111,7 +111,8 @@ Blocks
        mirror gates holds the reference's drain and every mirror's drain near 0.25 to 0.32 V, so each
        mirror copies the reference at its own drain voltage whatever the OTA's bias diode leaves on its
        output (0.57 V at slow_cold to 0.92 V at fast_cold). Every output is within 0.8 % of iref at every
-       corner (``make blocks``, bias_mirrors, schematic). The iref pin sits at 0.57 to 0.70 V.
+       corner (``make blocks``, bias_mirrors, schematic). The iref pin sits at 0.57 to 0.70 V. 1 pF of
+       cap_cmim on the mirror gate line holds it against what the bias lines kick into it.
    * - calibrator
      - sg13g2_buf_4 on each code bit and sg13g2_buf_2 on each replica control, the replica and the
        comparator.

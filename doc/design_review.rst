@@ -280,7 +280,7 @@ fifth-order margins and stay open here, with the record that stands for them now
        to 11.6 uA of ibias, while the block benches and the model fed it an ideal 10 uA.
      - medium
      - Each mirror has an NMOS cascode whose gate sits 23 kOhm of rppd above the mirror gates, so the
-       reference and every mirror share one drain voltage (0.25 to 0.33 V); 1 pF holds the cascode gate
+       reference and every mirror share one drain voltage (0.25 to 0.33 V); 1 pF holds the mirror gate
        line. The OTA block benches and the model's OTA deck take their bias from the bias cell.
      - ``make blocks`` (doc/results/blocks.txt, bias_mirrors and bias5_mirrors): every output within
        0.21 to 0.78 % of iref at the four corners; every row of the CI run on the repaired bias

@@ -534,6 +534,8 @@ Operating point of six loaded OTAs
 Start-up stopped on the cascode gate line
    With the cascoded mirrors the start-up bench stopped at slow_hot with a timestep too small on the
    iref node, 1.08 us into the recovery, when the OTA outputs fell from vdd and their bias lines kicked
-   the shared cascode gate line through the cascodes' overlap capacitance. The gate line had only its
-   gates and the 23 kOhm to the mirror gates. A 1 pF cap_cmim on the line holds it, and the start-up
-   settles in 1.82 us there.
+   the shared cascode gate line through the cascodes' overlap capacitance. A 1 pF cap_cmim on that line
+   let the start-up through, but the whole-circuit bench at typical then stopped the same way at 0.90 us,
+   during the supply ramp, as the first OTA outputs swung. The bias nodes themselves sat still in both
+   runs. The 1 pF went to the mirror gate line instead, which sets every OTA current and is the line
+   whose noise and kicks matter, and both runs go through.
