@@ -21,7 +21,7 @@ CONFIG = ROOT / "signoff/complexfilter.toml"
 BUILD = ROOT / "build/model-sweep"
 TEXT = ROOT / "doc/results/model_sweep.txt"
 SIGNOFF_RECORD = ROOT / "doc/results/signoff.md"
-CENTRE_ROW = "Centre frequency error after calibration, comparator offset included"
+SEED_TABLE = "Calibrated response by seed: Third-order filter, stage2 extracted"
 PLOT = ROOT / "doc/model_sweep.png"
 TESTBENCH = "benches/model/sweep.sv"
 CODES = range(32)
@@ -181,17 +181,21 @@ def summary(errors):
 
 
 def transistor_record():
-    """the sign-off record's centre_error row: its words, least and greatest over every corner and seed, where the
-    worst fell, and the commit of that run"""
+    """the sign-off record's calibrated centre errors of the third-order filter, seed by seed: the commit of that
+    run and, for each corner, the errors of its seeds"""
     text = SIGNOFF_RECORD.read_text()
     run = re.search(r"clean clone of commit (\w+)", text)
-    row = next((line for line in text.split("\n") if line.startswith(f"| {CENTRE_ROW} |")), None)
-    if not run or not row:
-        raise SweepError(f"{SIGNOFF_RECORD.relative_to(ROOT)} names no commit or has no row '{CENTRE_ROW}'")
-    cells = [cell.strip() for cell in row.strip("|").split("|")]
-    if len(cells) != 8:
-        raise SweepError(f"the row '{CENTRE_ROW}' of {SIGNOFF_RECORD.relative_to(ROOT)} has {len(cells)} columns, not 8")
-    return {"commit": run[1], "where": cells[4], "least": float(cells[5]), "greatest": float(cells[6])}
+    part = text.split(f"## {SEED_TABLE}", 1)
+    if not run or len(part) != 2:
+        raise SweepError(f"{SIGNOFF_RECORD.relative_to(ROOT)} names no commit or has no table '{SEED_TABLE}'")
+    errors = {}
+    for line in part[1].split("\n## ", 1)[0].split("\n"):
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) == 7 and re.fullmatch(r"\d+", cells[1]):
+            errors.setdefault(cells[0], []).append(float(cells[3]))
+    if not errors:
+        raise SweepError(f"the table '{SEED_TABLE}' of {SIGNOFF_RECORD.relative_to(ROOT)} holds no seed")
+    return {"commit": run[1], "errors": errors}
 
 
 def quotes(result):
@@ -246,21 +250,19 @@ def report(corners, results, failures):
     done = [corner for corner in corners if corner in results]
     record = transistor_record()
     lines += ["", "Calibrated spread", "",
-              f"The transistors' centre_error_pct in the sign-off record (clean-clone run of {record['commit']}, ten",
-              "seeds at each of the four corners) runs from "
-              f"{record['least']:.3f} to {record['greatest']:.3f}%, worst at {record['where']}; the record keeps",
-              "no figure for each seed. The model's absolute error after calibration over the same ten seed numbers",
-              "and over every seed, at each corner:", "",
-              f"corner      seeds {FEW_SEEDS[0]}-{FEW_SEEDS[-1]} least  greatest  all seeds least  greatest"]
+              "The transistors' absolute centre error after calibration in the sign-off record (clean-clone run of",
+              f"{record['commit']}, third-order filter, stage2 extracted) beside the model's, over the same seed numbers and",
+              "over every seed, at each corner. A transistor seed and a model seed of the same number draw different",
+              "mismatch, so only the spreads compare.", "",
+              "corner      transistors least  greatest  model 1-10 least  greatest  model all least  greatest"]
     for corner in done:
         errors = np.abs(results[corner]["errors"])
         few = errors[[SEEDS.index(seed) for seed in FEW_SEEDS]]
-        lines.append(f"{corner:<11} {few.min():17.3f}  {few.max():8.3f}  {errors.min():15.3f}  {errors.max():8.3f}")
-    if done:
-        few = np.concatenate([np.abs(results[corner]["errors"])[[SEEDS.index(seed) for seed in FEW_SEEDS]] for corner in done])
-        lines.append(f"{'every':<11} {few.min():17.3f}  {few.max():8.3f}  "
-                     f"{min(np.abs(results[corner]['errors']).min() for corner in done):15.3f}  "
-                     f"{max(np.abs(results[corner]['errors']).max() for corner in done):8.3f}")
+        measured = record["errors"].get(corner)
+        if not measured:
+            raise SweepError(f"the sign-off record has no calibrated seed at {corner}")
+        lines.append(f"{corner:<11} {min(measured):17.3f}  {max(measured):8.3f}  {few.min():17.3f}  {few.max():8.3f}  "
+                     f"{errors.min():15.3f}  {errors.max():8.3f}")
 
     for corner in corners:
         lines += ["", f"Corner {corner}", ""]

@@ -117,8 +117,8 @@ corner, unless a row names another run.
        wiring
      -
    * - passband gain at 4.092 MHz
-     - GAINVALUE
-     - GAINWHERE
+     - -0.10 to -0.34 dB (own row passband_gain, -1 to +1 dB)
+     - every corner and seed, CI run of commit 55e8771
    * - group delay of H(+f) at 4.092 MHz
      - 228 to 232 ns
      - every corner
@@ -178,7 +178,7 @@ The whole-circuit bench follows this sequence at every corner (``signoff run``, 
      - Condition
    * - vdd rises from 0 with iref applied and rst_n low
      - 0 to 1 us
-     - the OTAs and vcm settle within 3 us from any state (start-up row, STARTUPVALUE worst)
+     - the OTAs and vcm settle within 3 us from any state (start-up row, 1.89 us worst, at slow_cold)
    * - clk starts
      - 1.5 us
      - 16.368 MHz
@@ -197,7 +197,7 @@ Electrical characteristics
 
 Every row holds at the four corners, with ten mismatch seeds for the calibrated response and four for
 THD. Figures marked extracted come from ``signoff run signoff/complexfilter.toml`` in the clean-clone CI
-run of commit 992abe4, with stage2's extraction (capacitance only) in every filter row and the other cells as
+run of commit 55e8771, with stage2's extraction (capacitance only) in every filter row and the other cells as
 schematics with estimated wire loads. Worst is the value nearest the limit over corners and seeds.
 
 .. list-table::
@@ -210,37 +210,42 @@ schematics with estimated wire loads. Worst is the value nearest the limit over 
      - Source
    * - passband ripple, 3.092 to 5.092 MHz, after calibration
      - at most 1.0 dB (0.5 stretch)
-     - 0.379 dB
-     - slow_cold, seed 7
+     - 0.409 dB
+     - slow_hot, seed 2
      - extracted
    * - centre frequency error after calibration, comparator offset included
      - at most 4 %
-     - 1.15 %
-     - typical, seed 2
+     - 1.18 %
+     - typical, seed 8
      - extracted
    * - centre frequency error before calibration (code 10000)
      - reported
-     - 2.5 to 20.8 %
+     - 2.6 to 20.8 %
      - over the corners
      - extracted
    * - image rejection at -4.092 MHz
      - at least 30 dB (40 stretch)
-     - 46.71 dB
-     - slow_cold, seed 6
+     - 46.83 dB
+     - slow_cold, seed 3
      - extracted
    * - attenuation at 12.276 MHz below the centre
      - at least 35 dB
-     - 46.98 dB
-     - fast_cold, seed 10
+     - 47.09 dB
+     - fast_cold, seed 7
      - extracted
    * - THD, 4.092 MHz tone at 600 mV differential peak-to-peak
      - at most -40 dBc
-     - -78.8 dBc
-     - slow_hot, seed 2
+     - -77.8 dBc
+     - slow_hot, seed 3
+     - extracted
+   * - passband gain at 4.092 MHz, design 0 dB
+     - -1 to +1 dB (own row)
+     - -0.34 dB (-0.34 to -0.10 dB)
+     - slow_cold, seed 9
      - extracted
    * - whole circuit: image rejection of its own tones after its own calibration
      - at least 30 dB
-     - 46.85 dB (47.12 dB at typical)
+     - 46.88 dB (47.21 dB at typical)
      - slow_cold
      - extracted
    * - calibration done after reset release
@@ -250,27 +255,32 @@ schematics with estimated wire loads. Worst is the value nearest the limit over 
      - extracted
    * - supply current, 1.2 V, 27 C, typical, replica off
      - at most 3.6 mA
-     - 3.102 mA
+     - 2.836 mA
      - typical
      - extracted
    * - differential loop phase margin, worst of six OTAs, codes 0 and 31
      - at least 55 deg
-     - 67.0 deg
+     - 65.8 deg
      - fast_cold
      - extracted
    * - common-mode loop phase margin, worst of six OTAs
      - at least 55 deg
-     - 64.1 deg
+     - 62.9 deg
      - fast_cold
      - extracted
    * - start-up from every output and virtual ground at vdd, within 50 mV of vcm
      - at most 3 us
-     - 1.88 us
+     - 1.89 us
      - slow_cold
      - extracted
-   * - output noise over the band, an estimate from .noise
+   * - output noise over the band at the code found, an estimate from .noise
      - reported
-     - 132 to 181 uVrms
+     - 127 to 166 uVrms
+     - over the corners
+     - extracted
+   * - input-referred noise density at 4.092 MHz, an estimate from .noise
+     - reported
+     - 93 to 122 nV/rtHz
      - over the corners
      - extracted
    * - drawn stage2: worst loop phase margin of its OTAs on its extraction
@@ -291,7 +301,7 @@ schematics with estimated wire loads. Worst is the value nearest the limit over 
    * - failures of the logic bench around the model
      - 0
      - 0
-     - 458 cases
+     - 458 cases, 2435 trials of the control sequence
      - RTL
    * - outputs unknown after reset
      - 0
@@ -321,7 +331,7 @@ complexfilter5 (cells/complexfilter5.spice) has the pins and the operating condi
 filter. Each path is a fifth-order 0.25 dB Chebyshev-I ladder with the same 1.3 MHz ripple corner, shifted
 to 4.092 MHz, followed by an IF gain stage, so the outputs carry 12 dB of passband gain. Ten integrators on
 the same bank share the calibrated code. Its twelve OTAs are ota5 (0.25 mA each). The figures below come
-from the same CI run of commit 992abe4, on the version's schematic with estimated wire loads, with four
+from the same CI run of commit 55e8771, on the version's schematic with estimated wire loads, with four
 mismatch seeds for the calibrated response and two for THD.
 
 .. list-table::
@@ -334,37 +344,42 @@ mismatch seeds for the calibrated response and two for THD.
      - Source
    * - passband ripple, 3.092 to 5.092 MHz, after calibration
      - at most 1.0 dB (0.5 stretch)
-     - 0.714 dB (0.27 to 0.33 dB at typical and fast_cold)
-     - slow_cold, seed 3
+     - 0.647 dB (0.41 to 0.44 dB at typical)
+     - slow_cold, seed 4
      - schematic
    * - centre frequency error after calibration, comparator offset included
      - at most 4 %
-     - 1.33 %
+     - 1.44 %
      - typical, seed 2
      - schematic
    * - centre frequency error before calibration (code 10000)
      - reported
-     - 2.8 to 20.6 %
+     - 2.9 to 20.6 %
      - over the corners
      - schematic
    * - image rejection at -4.092 MHz
      - at least 30 dB (40 stretch)
-     - 56.89 dB
+     - 52.58 dB
      - slow_hot, seed 3
      - schematic
    * - attenuation at 12.276 MHz below the centre
      - at least 35 dB
-     - 89.92 dB
+     - 90.06 dB
      - fast_cold, seed 3
      - schematic
    * - THD, 4.092 MHz tone at 600 mV differential peak-to-peak at the IF stage's output
      - at most -40 dBc
-     - -61.8 dBc
-     - slow_hot, seed 1
+     - -61.7 dBc
+     - fast_cold, seed 1
+     - schematic
+   * - passband gain at 4.092 MHz, design 12 dB
+     - 11 to 13 dB (own row)
+     - 11.45 dB (11.45 to 12.13 dB)
+     - slow_cold, seed 4
      - schematic
    * - whole circuit: image rejection of its own tones after its own calibration
      - at least 30 dB
-     - 54.15 dB (55.73 dB at typical)
+     - 53.75 dB (55.49 dB at typical)
      - slow_hot
      - schematic
    * - calibration done after reset release
@@ -374,18 +389,18 @@ mismatch seeds for the calibrated response and two for THD.
      - schematic
    * - supply current, 1.2 V, 27 C, typical, replica off
      - at most 3.6 mA
-     - 3.373 mA
+     - 3.082 mA
      - typical
      - schematic
    * - differential loop phase margin, worst of twelve OTAs, IF stage included
      - at least 55 deg
-     - 65.5 deg
+     - 64.7 deg
      - fast_cold
      - schematic
    * - common-mode loop phase margin, worst of twelve OTAs
      - at least 55 deg
-     - 58.0 deg
-     - slow_cold
+     - 58.1 deg
+     - fast_cold
      - schematic
    * - start-up from every output and virtual ground at vdd, within 50 mV of vcm
      - at most 3 us
@@ -394,18 +409,24 @@ mismatch seeds for the calibrated response and two for THD.
      - schematic
    * - output noise over the band at the IF stage's output, an estimate from .noise
      - reported
-     - 1264 to 1691 uVrms
+     - 1217 to 1629 uVrms
+     - over the corners
+     - schematic
+   * - input-referred noise density at 4.092 MHz, an estimate from .noise
+     - reported
+     - 219 to 287 nV/rtHz
      - over the corners
      - schematic
 
-The supply current is that of twelve ota5, the bias tree with its twelve mirrors and the vcm divider.
+The supply current is that of twelve ota5, each with the 10 uA of its bias line (0.256 mA in ``make blocks``,
+ota5_open fed from the bias tree), and the vcm divider.
 The search finds the same codes as in the third-order filter (3 at slow_hot, 4 at slow_cold, 14 or 15 at
 typical, 29 or 30 at fast_cold).
 
 .. figure:: passband_orders.png
 
    The calibrated response and the image response of both versions at typical, first mismatch seed (CI
-   run of commit 992abe4; third order with stage2 extracted, fifth order on its schematic).
+   run of commit 55e8771; third order with stage2 extracted, fifth order on its schematic).
 
 Calibration
 -----------
@@ -428,14 +449,14 @@ cycles, then tries each bit from b4 down.
 A trial charges the replica for exactly 16 cycles and strobes the StrongARM on the 16th edge. A high
 decision means the ramp crossed the threshold early, so the bit is kept. done rises on the 105th rising
 edge after release, with rep_en low and the code held. The code's step is 1.3 % (fast_cold) to 1.9 %
-(slow_hot) of the centre frequency. Over the ten seeds of the CI run of commit 992abe4 the search
+(slow_hot) of the centre frequency. Over the ten seeds of the CI run of commit 55e8771 the search
 finds code 4 at slow_cold, 3 at slow_hot, 14 or 15 at typical and 29 or 30 at fast_cold, inside the
 bank's range of 0 to 31.
 
 Supply current
 --------------
 
-The IP draws SUPPLYVALUE mA at 1.2 V, 27 C, typical, with the replica off, measured on the whole circuit
+The IP draws 2.836 mA at 1.2 V, 27 C, typical, with the replica off, measured on the whole circuit
 in a quiet window after done. The reference current enters at the iref pin and is not part of it.
 
 .. list-table::
@@ -586,7 +607,7 @@ Plots
 .. figure:: passband_corners.png
 
    The calibrated response at the code found, every corner and seed, stage2 extracted (clean-clone CI run of
-   commit 992abe4).
+   commit 55e8771).
 
 .. figure:: calibration.png
 

@@ -38,57 +38,64 @@ cap_cmim of the lead capacitors over the corners, and is simulated on its schema
 
 ## Results
 
-Two runs give the figures, each at the four corners of the locked limits (typical: tt, 1.2 V, 27 C;
-slow_cold: ss, 1.08 V, -20 C; slow_hot: ss, 1.08 V, 85 C; fast_cold: ff, 1.32 V, -20 C) with ten
-mismatch seeds for the calibrated response and four for THD:
+The figures come from `signoff run signoff/complexfilter.toml` in .ci/run's clean-clone run of commit
+55e8771, at the four corners of the locked limits (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V,
+-20 C; slow_hot: ss, 1.08 V, 85 C; fast_cold: ff, 1.32 V, -20 C) with ten mismatch seeds for the
+calibrated response and four for THD. stage2 is drawn and its extraction (capacitance only) is in every
+row of the third-order filter. The other cells are schematics with estimated wire loads, and every OTA
+takes its bias from the cascoded mirrors of the bias tree. The run ended SIGNOFF PASS on both
+configurations. doc/results/signoff.md is its table, with the calibrated figures of every seed, and
+doc/results/runtimes.txt its run time (82.5 CPU minutes, 12.4 minutes on 8 cores).
 
-- extracted: `signoff run signoff/complexfilter.toml` in .ci/run's clean-clone run of commit 992abe4, with
-  stage2 drawn and its extraction (capacitance only) in every row of the third-order filter, and the other
-  cells on their schematics with estimated wire loads. It ended SIGNOFF PASS. doc/results/signoff.md is its
-  table and doc/results/runtimes.txt its run time (213 CPU minutes, 32 minutes on 8 cores).
-- schematic: the reference run of doc/results/schematic.md, the same filter with stage2 as its
-  parameterised schematic with estimated wire loads.
+The worst value over corners and seeds is given, with where it falls.
 
-The worst value over corners and seeds is given, with where it falls. Lost is how much nearer the limit
-the extracted figure lies (negative: further from it).
+| Row | Limit | Extracted stage2 |
+|---|---|---|
+| Passband ripple, 3.092 to 5.092 MHz, after calibration | at most 1.0 dB (stretch 0.5) | 0.409 dB, slow_hot seed 2 |
+| Centre frequency error after calibration | at most 4 % | 1.18 %, typical seed 8 |
+| Centre frequency error before calibration (code 10000) | reported | 2.6 to 20.8 % |
+| Image rejection at -4.092 MHz | at least 30 dB (stretch 40) | 46.83 dB, slow_cold seed 3 |
+| Attenuation at 12.276 MHz below the centre | at least 35 dB | 47.09 dB, fast_cold seed 7 |
+| THD, 4.092 MHz at 600 mV differential peak-to-peak | at most -40 dBc | -77.8 dBc, slow_hot seed 3 |
+| Passband gain at 4.092 MHz, design 0 dB | -1 to +1 dB (own row) | -0.34 dB, slow_cold seed 9 (-0.34 to -0.10 dB) |
+| Whole circuit at typical, image rejection of its own tones | at least 30 dB | 47.21 dB |
+| Whole circuit at every corner | at least 30 dB | 46.88 dB, slow_cold |
+| Calibration time after reset release | at most 10 us | 6.41 us |
+| Supply current, 1.2 V, 27 C, typical, replica off | at most 3.6 mA | 2.836 mA |
+| Differential loop phase margin, worst of six OTAs | at least 55 deg | 65.8 deg, fast_cold |
+| Common-mode loop phase margin, worst of six OTAs | at least 55 deg | 62.9 deg, fast_cold |
+| Start-up from every output at vdd, settled within 50 mV | at most 3 us (own row) | 1.89 us, slow_cold |
+| Output noise over the band, estimate from .noise at the code found | reported | 127 to 166 uVrms |
+| Input-referred noise density at 4.092 MHz, estimate from .noise | reported | 93 to 122 nV/rtHz |
 
-| Row | Limit | Schematic | Extracted stage2 | Lost |
-|---|---|---|---|---|
-| Passband ripple, 3.092 to 5.092 MHz, after calibration | at most 1.0 dB (stretch 0.5) | 0.371 dB, slow_hot seed 5 | 0.379 dB, slow_cold seed 7 | 0.008 dB |
-| Centre frequency error after calibration | at most 4 % | 1.89 %, typical seed 8 | 1.15 %, typical seed 2 | -0.74 % |
-| Centre frequency error before calibration (code 10000) | reported | 3.1 to 21.0 % | 2.5 to 20.8 % | |
-| Image rejection at -4.092 MHz | at least 30 dB (stretch 40) | 46.81 dB, fast_cold seed 6 | 46.71 dB, slow_cold seed 6 | 0.10 dB |
-| Attenuation at 12.276 MHz below the centre | at least 35 dB | 47.18 dB, fast_cold seed 1 | 46.98 dB, fast_cold seed 10 | 0.20 dB |
-| THD, 4.092 MHz at 600 mV differential peak-to-peak | at most -40 dBc | -79.3 dBc, slow_hot seed 4 | -78.8 dBc, slow_hot seed 2 | 0.5 dB |
-| Whole circuit at typical, image rejection of its own tones | at least 30 dB | 47.20 dB | 47.12 dB | 0.08 dB |
-| Whole circuit at every corner | at least 30 dB | 46.97 dB, slow_cold | 46.85 dB, slow_cold | 0.12 dB |
-| Calibration time after reset release | at most 10 us | 6.41 us | 6.41 us | 0 |
-| Supply current, 1.2 V, 27 C, typical, replica off | at most 3.6 mA | 3.102 mA | 3.102 mA | 0 |
-| Differential loop phase margin, worst of six OTAs | at least 55 deg | 72.3 deg, fast_cold | 67.0 deg, fast_cold | 5.3 deg |
-| Common-mode loop phase margin, worst of six OTAs | at least 55 deg | 64.5 deg, fast_cold | 64.1 deg, fast_cold | 0.4 deg |
-| Start-up from every output at vdd, settled within 50 mV | at most 3 us (own row) | 1.84 us, slow_cold | 1.88 us, slow_cold | 0.04 us |
-| Output noise over the band, estimate from .noise | reported | 131 to 177 uVrms | 132 to 181 uVrms | |
+The supply current fell from 3.102 mA (clean-clone run of 992abe4) when the bias mirrors were cascoded,
+since each OTA had run 4 to 16 % above its design current. doc/results/schematic.md keeps a reference
+run with stage2 as its parameterised schematic, made at commit e09e91a before that repair, beside which
+the extraction cost at most 5.3 degrees of differential margin, 0.5 dB of THD and 0.2 dB of
+attenuation.
 
-The fifth-order version with its IF gain stage, from the same run, on its schematic with estimated wire loads
-(four mismatch seeds for the calibrated response and two for THD, where the locked rows take them). Its
-outputs are the IF stage's, with 12 dB of passband gain.
+The fifth-order version with its IF gain stage, from the same run, on its schematic with estimated wire
+loads (four mismatch seeds for the calibrated response and two for THD, where the locked rows take
+them). Its outputs are the IF stage's, with 12 dB of passband gain.
 
 | Row | Limit | Schematic |
 |---|---|---|
-| Passband ripple, 3.092 to 5.092 MHz, after calibration | at most 1.0 dB (stretch 0.5) | 0.714 dB, slow_cold seed 3 (0.27 dB at typical); the stretch is missed at slow_cold and slow_hot |
-| Centre frequency error after calibration | at most 4 % | 1.33 %, typical seed 2 |
-| Centre frequency error before calibration (code 10000) | reported | 2.8 to 20.6 % |
-| Image rejection at -4.092 MHz | at least 30 dB (stretch 40) | 56.89 dB, slow_hot seed 3 |
-| Attenuation at 12.276 MHz below the centre | at least 35 dB | 89.92 dB, fast_cold seed 3 |
-| THD, 4.092 MHz at 600 mV differential peak-to-peak at the IF stage's output | at most -40 dBc | -61.8 dBc, slow_hot seed 1 |
-| Whole circuit at typical, image rejection of its own tones | at least 30 dB | 55.73 dB |
-| Whole circuit at every corner | at least 30 dB | 54.15 dB, slow_hot |
+| Passband ripple, 3.092 to 5.092 MHz, after calibration | at most 1.0 dB (stretch 0.5) | 0.647 dB, slow_cold seed 4; the stretch is missed at slow_cold and slow_hot |
+| Centre frequency error after calibration | at most 4 % | 1.44 %, typical seed 2 |
+| Centre frequency error before calibration (code 10000) | reported | 2.9 to 20.6 % |
+| Image rejection at -4.092 MHz | at least 30 dB (stretch 40) | 52.58 dB, slow_hot seed 3 |
+| Attenuation at 12.276 MHz below the centre | at least 35 dB | 90.06 dB, fast_cold seed 3 |
+| THD, 4.092 MHz at 600 mV differential peak-to-peak at the IF stage's output | at most -40 dBc | -61.7 dBc, fast_cold seed 1 |
+| Passband gain at 4.092 MHz, design 12 dB | 11 to 13 dB (own row) | 11.45 dB, slow_cold seed 4 (11.45 to 12.13 dB) |
+| Whole circuit at typical, image rejection of its own tones | at least 30 dB | 55.49 dB |
+| Whole circuit at every corner | at least 30 dB | 53.75 dB, slow_hot |
 | Calibration time after reset release | at most 10 us | 6.41 us |
-| Supply current, 1.2 V, 27 C, typical, replica off | at most 3.6 mA | 3.373 mA |
-| Differential loop phase margin, worst of twelve OTAs (IF stage included) | at least 55 deg | 65.5 deg, fast_cold |
-| Common-mode loop phase margin, worst of twelve OTAs | at least 55 deg | 58.0 deg, slow_cold |
+| Supply current, 1.2 V, 27 C, typical, replica off | at most 3.6 mA | 3.082 mA |
+| Differential loop phase margin, worst of twelve OTAs (IF stage included) | at least 55 deg | 64.7 deg, fast_cold |
+| Common-mode loop phase margin, worst of twelve OTAs | at least 55 deg | 58.1 deg, fast_cold |
 | Start-up from every output at vdd, settled within 50 mV | at most 3 us (own row) | 1.45 us, slow_cold |
-| Output noise over the band at the IF stage's output, estimate from .noise | reported | 1264 to 1691 uVrms |
+| Output noise over the band at the IF stage's output, estimate from .noise | reported | 1217 to 1629 uVrms |
+| Input-referred noise density at 4.092 MHz, estimate from .noise | reported | 219 to 287 nV/rtHz |
 
 ![passbands and image responses of both versions](doc/passband_orders.png)
 
@@ -97,12 +104,12 @@ gives the fifth-order ladder 0.34 dB at its design point and 1.0 dB with the OTA
 the value its lead capacitors are sized for. ota5 keeps that ratio within 0.947 to 1.113 over the corners
 (`make blocks`), for which the model gives 0.35 to 0.65 dB.
 
-The model, logic and flow rows, from the same extracted run:
+The model, logic and flow rows, from the same run:
 
 | Row | Limit | Figure |
 |---|---|---|
 | Model's centre against the transistors' at the same corner and code | at most 2 % | 1.11 %, fast_cold (0.46 to 1.11 %, model above the transistors) |
-| Failures of the logic bench around the model | 0 | 0 of 458 cases |
+| Failures of the logic bench around the model | 0 | 0 of 458 cases, with the control sequence checked over 2435 trials |
 | cal_ctrl outputs unknown after reset, clock running and stopped | 0 | 0 |
 | Setup slack of routed cal_ctrl, slow and fast corners, 5 % derate | at least 0 ns | 29.96 ns, slow |
 | Hold slack of routed cal_ctrl | at least 0 ns | 0.117 ns, fast |
@@ -186,8 +193,11 @@ install the Python packages of requirements.txt before anything runs.
 
 ## Open items
 
-signoff/pending, which CI prints, is empty: every row of the specification is built and met, and `signoff run
-signoff/complexfilter.toml` and `signoff run signoff/stage2.toml` both end with SIGNOFF PASS. Stretch rows
-gate nothing and are printed as they fall: the fifth-order version misses the 0.5 dB ripple stretch at
-slow_cold and slow_hot (0.54 to 0.71 dB). The fifth-order version is not drawn, so its figures are schematic
-ones.
+Every row of the specification is built and met, and `signoff run signoff/complexfilter.toml` and
+`signoff run signoff/stage2.toml` both end with SIGNOFF PASS. signoff/pending, which CI prints, holds the
+five configurations of the hard macro whose locked limits are copied but not built yet: stage1, stage3,
+the calibrator, the bias tree and the macro. Stretch rows gate nothing and are printed as they fall: the
+fifth-order version misses the 0.5 dB ripple stretch at slow_cold and slow_hot (0.58 to 0.65 dB). The
+fifth-order version is not drawn, so its figures are schematic ones. The drawn stage2 still has its ports
+as labels inside the cell, narrow rails and antenna ratios of 230 to 255 on b0 and b1 against the kit's
+200, which the drawing of stage1 and stage3 repairs (doc/design_review.rst, finding 26).
