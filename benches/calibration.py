@@ -4,6 +4,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import circuit  # noqa: E402
+import extracted  # noqa: E402
 import spice  # noqa: E402
 
 VVP = spice.ROOT / "build" / "rtl" / "cal_cosim.vvp"
@@ -56,3 +58,14 @@ def calibrate(vdd, banks=12):
     if any(min(bit, vdd - bit) > 0.1 * vdd for bit in bits):
         raise spice.SimulationError(f"a code line sits between the rails: {bits}")
     return sum(level << index for index, level in enumerate(levels)), done
+
+
+def start(netlist, vdd):
+    """the filter version that the command line names, the drawn stage's wiring where it holds one (the bench
+    stops unless that is the extraction), and the code that calibration finds"""
+    version = circuit.version()
+    figures = {}
+    if version.drawn:
+        figures["stage2_wiring_ff"] = extracted.check(Path(netlist).read_text())
+    code, _ = calibrate(vdd, version.banks)
+    return version, figures, code

@@ -104,6 +104,9 @@ let outcm = (v(outip) + v(outin) + v(outqp) + v(outqn))/4
 let vcmref = v(xdut.vcm)
 print outcm vcmref"""
 
+# the same prints after an analysis that solves its own operating point
+OPERATING_POINT_PRINTS = OPERATING_POINT.split("\n")[1:]
+
 
 def check_operating_points(log, count, limit=0.15):
     """the outputs must sit near vcm in each of count operating points; a latched filter has them near a rail"""

@@ -9,7 +9,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import calibration  # noqa: E402
 import circuit  # noqa: E402
-import extracted  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
@@ -45,11 +44,7 @@ def centre_at(folder, header, vdd, code, top, label, temperature):
 
 def work():
     folder, header, netlist, _, vdd = spice.setting()
-    version = circuit.version()
-    figures = {}
-    if version.drawn:
-        figures["stage2_wiring_ff"] = extracted.check(netlist.read_text())
-    code, _ = calibration.calibrate(vdd, version.banks)
+    version, figures, code = calibration.start(netlist, vdd)
     for label, temperature in TEMPERATURES.items():
         centre = centre_at(folder, header, vdd, code, version.top, label, temperature)
         figures[f"centre_{label}_mhz"] = centre / 1e6

@@ -15,7 +15,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import calibration  # noqa: E402
 import circuit  # noqa: E402
-import extracted  # noqa: E402
 import spice  # noqa: E402
 
 COARSE = 0.05
@@ -72,11 +71,7 @@ def edge(points, centre):
 
 def work():
     _, _, netlist, _, vdd = spice.setting()
-    version = circuit.version()
-    figures = {}
-    if version.drawn:
-        figures["stage2_wiring_ff"] = extracted.check(netlist.read_text())
-    code, _ = calibration.calibrate(vdd, version.banks)
+    version, figures, code = calibration.start(netlist, vdd)
     vcm = 0.29 * vdd
     nodesets = circuit.seeded("range", circuit.testbench(vdd, code, top=version.top))
 

@@ -13,7 +13,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import calibration  # noqa: E402
 import circuit  # noqa: E402
-import extracted  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
@@ -66,17 +65,13 @@ def read_spectrum(path):
 
 def work():
     folder, _, netlist, _, vdd = spice.setting()
-    version = circuit.version()
-    figures = {}
-    if version.drawn:
-        figures["stage2_wiring_ff"] = extracted.check(netlist.read_text())
     ratio = rppd_noise_ratio()
     if not 0.9 < ratio < 1.1:
         raise spice.SimulationError(f"one rppd resistor makes {ratio:.3g} of its thermal noise")
-    code, _ = calibration.calibrate(vdd, version.banks)
+    version, figures, code = calibration.start(netlist, vdd)
 
     # one operating point for the noise and for the gain that refers it to the input
-    control = [line for line in circuit.OPERATING_POINT.split("\n") if line != "op"]
+    control = list(circuit.OPERATING_POINT_PRINTS)
     control += [
         "noise v(outip,outin) vip dec 100 3.092meg 5.092meg",
         "setplot noise1",

@@ -7,19 +7,14 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import calibration  # noqa: E402
 import circuit  # noqa: E402
-import extracted  # noqa: E402
 import spice  # noqa: E402
 
 
 def work():
     _, _, netlist, _, vdd = spice.setting()
-    version = circuit.version()
-    figures = {}
-    if version.drawn:
-        figures["stage2_wiring_ff"] = extracted.check(netlist.read_text())
-    code, _ = calibration.calibrate(vdd, version.banks)
+    version, figures, code = calibration.start(netlist, vdd)
 
-    control = [line for line in circuit.OPERATING_POINT.split("\n") if line != "op"]
+    control = list(circuit.OPERATING_POINT_PRINTS)
     control += [
         "let offset_i_mv = (v(outip) - v(outin))*1e3",
         "let offset_q_mv = (v(outqp) - v(outqn))*1e3",

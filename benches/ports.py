@@ -12,7 +12,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import calibration  # noqa: E402
 import circuit  # noqa: E402
-import extracted  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
@@ -60,14 +59,10 @@ print deciding_ff
 
 def work():
     folder, _, netlist, _, vdd = spice.setting()
-    version = circuit.version()
-    figures = {}
-    if version.drawn:
-        figures["stage2_wiring_ff"] = extracted.check(netlist.read_text())
-    code, _ = calibration.calibrate(vdd, version.banks)
+    version, figures, code = calibration.start(netlist, vdd)
 
     pins = " ".join(f"v(in{leg}) v(s{leg})" for leg in circuit.LEGS)
-    control = [line for line in circuit.OPERATING_POINT.split("\n") if line != "op"]
+    control = list(circuit.OPERATING_POINT_PRINTS)
     control += [
         f"save v(outip) v(outin) v(outqp) v(outqn) {pins}",
         circuit.set_drive(1),

@@ -23,7 +23,7 @@ def work():
         extracted.check(netlist.read_text())
     code, _ = calibration.calibrate(vdd, version.banks)
     # the gain at 4.092 mhz from the seed's own operating point
-    control = [line for line in circuit.OPERATING_POINT.split("\n") if line != "op"]
+    control = list(circuit.OPERATING_POINT_PRINTS)
     control += ["ac lin 1 4.092meg 4.092meg", "let gain = mag(v(outip,outin))", "print gain"]
     seeds, log = circuit.seeded("gain", circuit.testbench(vdd, code, top=version.top), then=control)
     problem = circuit.check_operating_points(log, 1)

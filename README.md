@@ -123,8 +123,8 @@ match, worst loop phase margin of its two OTAs at codes 0 and 31 on the extracti
 fast_cold (at least 55), 1.0518e5 um2, SIGNOFF PASS. At the four crossed corners of the
 specification's ranges (`make crossed`, doc/results/crossed.txt: nominal models, one run each, stage2
 extracted in the calibrated and start-up benches) every row that was run is met; the ripple at fast
-transistors, 1.08 V, 85 C and bcs passives reads 0.60 dB, outside the 0.5 dB stretch only. The OTA's
-open-loop gain budget of 55 dB is missed at every crossing (44.9 to 54.3 dB) and at the locked corners
+transistors, 1.08 V, 85 C and bcs passives reads 0.69 dB, outside the 0.5 dB stretch only. The OTA's
+open-loop gain budget of 55 dB is missed at every crossing (44.8 to 54.3 dB) and at the locked corners
 (50.2 to 54.4 dB) without a row failing (doc/design.rst).
 
 ![stage2 layout](doc/stage2_layout.png)
@@ -134,8 +134,8 @@ stage as its parameterised schematic, nominal models, the code from the calibrat
 
 | Corner | Every path | Cross paths only | None |
 |---|---|---|---|
-| typical, ripple | 0.26 dB | 0.82 dB | 2.20 dB |
-| slow_hot, ripple | 0.34 dB | 1.16 dB | 3.11 dB |
+| typical, ripple | 0.27 dB | 0.90 dB | 2.33 dB |
+| slow_hot, ripple | 0.39 dB | 1.22 dB | 3.21 dB |
 
 ![passband with and without compensation](doc/compensation.png)
 
