@@ -90,7 +90,7 @@ Operating conditions
 Analog interface
 ----------------
 
-The figures come from ``make characterise`` (doc/results/characterisation.txt, run at commit 2fc1319),
+The figures come from ``make characterise`` (doc/results/characterisation.txt, run at commit 2bbfa80),
 with stage2 extracted and the other cells as schematics, at the code that calibration finds at each
 corner, unless a row names another run.
 
