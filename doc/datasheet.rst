@@ -592,7 +592,7 @@ At 0.75 and 1.35 of GBW_eff it moves by -0.5 and +0.4 % at typical.
 
 Over a thousand seeds a corner the search lands on one code, or two neighbouring ones, and the model's
 centre after calibration lies between -0.19 % (slow_hot) and +2.21 % (fast_cold) of 4.092 MHz for every
-seed. The transistors' ten seeds a corner gave 0.16 to 1.15 % in the sign-off run. An offset sigma of
+seed. The transistors' ten seeds a corner gave 0.27 to 1.18 % in the sign-off run of 55e8771. An offset sigma of
 0.8 mV moves RC by about 0.2 % and the ratio errors by about 0.1 %, so the code's quantization sets the
 spread.
 

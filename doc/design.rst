@@ -258,7 +258,9 @@ fast_cold code 0 (6.540 against 6.524 MHz), because the extracted filter's time 
 (slow_hot) and +2.21 % (fast_cold) for every seed, on one code at the slow corners and two neighbouring
 codes at typical and fast_cold. The sign-off table gives the transistors 0.34 to 1.18 % at typical, 0.68 to
 0.81 % at slow_cold, 0.69 to 0.83 % at slow_hot and 0.27 to 1.03 % at fast_cold over ten seeds each
-(clean-clone run of 55e8771), and doc/results/model_sweep.txt sets the model's spread beside them. The model's spread is its quantization plus its offset from
+(clean-clone run of 55e8771), and doc/results/model_sweep.txt sets the model's spread beside them. The
+model draws no mismatch inside the filter, so at the slow corners, where every seed lands on one code, its
+spread is zero while the transistors' seeds spread over 0.13 %. The model's spread is its quantization plus its offset from
 the transistors, since the three random errors together move RC by about 0.2 % at one sigma, an eighth of
 an LSB.
 

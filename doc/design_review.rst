@@ -274,7 +274,7 @@ fifth-order margins and stay open here, with the record that stands for them now
        and the two ratios from a pairing bench of R_rep, the filter's resistors, the divider and the
        banks with the kit's mismatch. The spreads are 0.66 to 0.78 mV, 0.11 % and 0.03 % at one sigma.
      - ``make model-sweep`` (doc/results/model_sweep.txt): over 1000 seeds a corner the model's centre after
-       calibration lies within -0.19 to +2.21 %, beside the transistors' 0.16 to 1.15 % over ten seeds
+       calibration lies within -0.19 to +2.21 %, beside the transistors' 0.27 to 1.18 % over ten seeds
    * - 25
      - The bias mirrors' drains sat 0.13 to 0.54 V above the reference diode's, so each OTA ran at 10.4
        to 11.6 uA of ibias, while the block benches and the model fed it an ideal 10 uA.
