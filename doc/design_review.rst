@@ -291,7 +291,7 @@ fifth-order margins and stay open here, with the record that stands for them now
      - high for assembly
      - Open. Repaired with the drawing of stage1 and stage3 from one stage script (ports on the edge,
        5 um rails, the kit's antenna check in make layout, common-centroid tails).
-     - signoff/pending, rows stage1, stage3, calibrator, bias and macro
+     - signoff/pending, rows stage2-edge, stage1, stage3, calibrator, bias and macro
    * - 27
      - The fifth-order version's input-referred noise is high (ota5's loads behind the 12 dB taken after
        the ladder), its ripple reaches 0.71 dB at slow_cold and its image rejection 56.9 dB.

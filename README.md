@@ -195,9 +195,10 @@ install the Python packages of requirements.txt before anything runs.
 
 Every row of the specification is built and met, and `signoff run signoff/complexfilter.toml` and
 `signoff run signoff/stage2.toml` both end with SIGNOFF PASS. signoff/pending, which CI prints, holds the
-five configurations of the hard macro whose locked limits are copied but not built yet: stage1, stage3,
-the calibrator, the bias tree and the macro. Stretch rows gate nothing and are printed as they fall: the
+five configurations of the hard macro whose locked limits are copied but not built yet (stage1, stage3,
+the calibrator, the bias tree and the macro), and the drawn stage2's missing pin shapes, narrow rails and
+antenna violations. Stretch rows gate nothing and are printed as they fall: the
 fifth-order version misses the 0.5 dB ripple stretch at slow_cold and slow_hot (0.58 to 0.65 dB). The
 fifth-order version is not drawn, so its figures are schematic ones. The drawn stage2 still has its ports
 as labels inside the cell, narrow rails and antenna ratios of 230 to 255 on b0 and b1 against the kit's
-200, which the drawing of stage1 and stage3 repairs (doc/design_review.rst, finding 26).
+200 (doc/design_review.rst, finding 26).
