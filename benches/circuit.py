@@ -85,9 +85,13 @@ def seeded(name, body, netlist=None, then=()):
     """nodesets at one operating point of the same circuit, so that every later operating point of a
     deck converges in a few newton iterations instead of hundreds of source steps; each later point is
     still solved in full and checked against vcm. The control lines THEN run on in the same deck after
-    the operating point, and with them the log is returned as well"""
-    control = [".control", "op", "print all", "echo end of nodes", *then, ".endc"]
+    the operating point, which is then checked against vcm too, and with them the log is returned as well"""
+    prints = OPERATING_POINT.split("\n")[1:] if then else []
+    control = [".control", "op", "print all", "echo end of nodes", *prints, *then, ".endc"]
     log = spice.run(f"{name}_seed", "\n".join([body, FAST_OPERATING_POINT, *control]), netlist=netlist)
+    problem = check_operating_points(log, 1) if then else None
+    if problem:
+        raise spice.SimulationError(f"{name}: {problem}")
     nodes_part = log.split("end of nodes")[0]
     values = re.findall(r"(?m)^([a-z][\w.]*) = (\S+)$", nodes_part)
     # the kit models' own internal nodes (the numbered node inside cap_cmim, the thermal node dt) follow their
@@ -103,9 +107,6 @@ OPERATING_POINT = """op
 let outcm = (v(outip) + v(outin) + v(outqp) + v(outqn))/4
 let vcmref = v(xdut.vcm)
 print outcm vcmref"""
-
-# the same prints after an analysis that solves its own operating point
-OPERATING_POINT_PRINTS = OPERATING_POINT.split("\n")[1:]
 
 
 def check_operating_points(log, count, limit=0.15):

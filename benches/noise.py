@@ -71,8 +71,7 @@ def work():
     version, figures, code = calibration.start(netlist, vdd)
 
     # one operating point for the noise and for the gain that refers it to the input
-    control = list(circuit.OPERATING_POINT_PRINTS)
-    control += [
+    control = [
         "noise v(outip,outin) vip dec 100 3.092meg 5.092meg",
         "setplot noise1",
         "set wr_singlescale",
@@ -89,9 +88,6 @@ def work():
     _, log = circuit.seeded("noise", body, then=control)
     if "Using SPARSE" not in log or "Using KLU" in log:
         raise spice.SimulationError("noise: ngspice did not use the sparse solver throughout")
-    problem = circuit.check_operating_points(log, 1)
-    if problem:
-        raise spice.SimulationError(problem)
     output_noise, gain = spice.require(spice.values(log), "output_noise_uvrms", "gain")
     if not 0.5 < gain / version.gain < 2:
         raise spice.SimulationError(f"the gain at 4.092 MHz is {gain:.3g}, so the operating point is off")

@@ -14,8 +14,7 @@ def work():
     _, _, netlist, _, vdd = spice.setting()
     version, figures, code = calibration.start(netlist, vdd)
 
-    control = list(circuit.OPERATING_POINT_PRINTS)
-    control += [
+    control = [
         "let offset_i_mv = (v(outip) - v(outin))*1e3",
         "let offset_q_mv = (v(outqp) - v(outqn))*1e3",
         "let cm_i_mv = ((v(outip) + v(outin))/2 - v(xdut.vcm))*1e3",
@@ -24,9 +23,6 @@ def work():
         "print offset_i_mv offset_q_mv cm_i_mv cm_q_mv vcm_v",
     ]
     _, log = circuit.seeded("outputs", circuit.testbench(vdd, code, top=version.top), then=control)
-    problem = circuit.check_operating_points(log, 1)
-    if problem:
-        raise spice.SimulationError(problem)
     names = ["offset_i_mv", "offset_q_mv", "cm_i_mv", "cm_q_mv", "vcm_v"]
     figures |= dict(zip(names, spice.require(spice.values(log), *names)))
     figures["code_found"] = code

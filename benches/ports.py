@@ -62,8 +62,7 @@ def work():
     version, figures, code = calibration.start(netlist, vdd)
 
     pins = " ".join(f"v(in{leg}) v(s{leg})" for leg in circuit.LEGS)
-    control = list(circuit.OPERATING_POINT_PRINTS)
-    control += [
+    control = [
         f"save v(outip) v(outin) v(outqp) v(outqn) {pins}",
         circuit.set_drive(1),
         SWEEP,
@@ -72,9 +71,6 @@ def work():
         f"wrdata legs.txt {pins}",
     ]
     _, log = circuit.seeded("ports", circuit.testbench(vdd, code, top=version.top), then=control)
-    problem = circuit.check_operating_points(log, 1)
-    if problem:
-        raise spice.SimulationError(problem)
 
     try:
         frequency, inphase, quadrature = measure.read_ac(folder / "outputs.txt")

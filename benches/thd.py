@@ -23,12 +23,8 @@ def work():
         extracted.check(netlist.read_text())
     code, _ = calibration.calibrate(vdd, version.banks)
     # the gain at 4.092 mhz from the seed's own operating point
-    control = list(circuit.OPERATING_POINT_PRINTS)
-    control += ["ac lin 1 4.092meg 4.092meg", "let gain = mag(v(outip,outin))", "print gain"]
+    control = ["ac lin 1 4.092meg 4.092meg", "let gain = mag(v(outip,outin))", "print gain"]
     seeds, log = circuit.seeded("gain", circuit.testbench(vdd, code, top=version.top), then=control)
-    problem = circuit.check_operating_points(log, 1)
-    if problem:
-        raise spice.SimulationError(problem)
     gain, = spice.require(spice.values(log), "gain")
     if not 0.5 < gain / version.gain < 2:
         raise spice.SimulationError(f"the gain at 4.092 MHz is {gain:.3g}, so the operating point is off")
