@@ -118,7 +118,7 @@ corner, unless a row names another run.
      -
    * - passband gain at 4.092 MHz
      - -0.10 to -0.34 dB (own row passband_gain, -1 to +1 dB)
-     - every corner and seed, CI run of commit fa65bcb
+     - every corner and seed, CI run of commit 24070dd
    * - group delay of H(+f) at 4.092 MHz
      - 228 to 232 ns
      - every corner
@@ -197,7 +197,7 @@ Electrical characteristics
 
 Every row holds at the four corners, with ten mismatch seeds for the calibrated response and four for
 THD. Figures marked extracted come from ``signoff run signoff/complexfilter.toml`` in the clean-clone CI
-run of commit fa65bcb, with stage2's extraction (capacitance only) in every filter row and the other cells as
+run of commit 24070dd, with stage2's extraction (capacitance only) in every filter row and the other cells as
 schematics with estimated wire loads. Worst is the value nearest the limit over corners and seeds.
 
 .. list-table::
@@ -331,7 +331,7 @@ complexfilter5 (cells/complexfilter5.spice) has the pins and the operating condi
 filter. Each path is a fifth-order 0.25 dB Chebyshev-I ladder with the same 1.3 MHz ripple corner, shifted
 to 4.092 MHz, followed by an IF gain stage, so the outputs carry 12 dB of passband gain. Ten integrators on
 the same bank share the calibrated code. Its twelve OTAs are ota5 (0.25 mA each). The figures below come
-from the same CI run of commit fa65bcb, on the version's schematic with estimated wire loads, with four
+from the same CI run of commit 24070dd, on the version's schematic with estimated wire loads, with four
 mismatch seeds for the calibrated response and two for THD.
 
 .. list-table::
@@ -426,7 +426,7 @@ typical, 29 or 30 at fast_cold).
 .. figure:: passband_orders.png
 
    The calibrated response and the image response of both versions at typical, first mismatch seed (CI
-   run of commit fa65bcb; third order with stage2 extracted, fifth order on its schematic).
+   run of commit 24070dd; third order with stage2 extracted, fifth order on its schematic).
 
 Calibration
 -----------
@@ -449,7 +449,7 @@ cycles, then tries each bit from b4 down.
 A trial charges the replica for exactly 16 cycles and strobes the StrongARM on the 16th edge. A high
 decision means the ramp crossed the threshold early, so the bit is kept. done rises on the 105th rising
 edge after release, with rep_en low and the code held. The code's step is 1.3 % (fast_cold) to 1.9 %
-(slow_hot) of the centre frequency. Over the ten seeds of the CI run of commit fa65bcb the search
+(slow_hot) of the centre frequency. Over the ten seeds of the CI run of commit 24070dd the search
 finds code 4 at slow_cold, 3 at slow_hot, 14 or 15 at typical and 29 or 30 at fast_cold, inside the
 bank's range of 0 to 31.
 
@@ -592,7 +592,7 @@ At 0.75 and 1.35 of GBW_eff it moves by -0.5 and +0.4 % at typical.
 
 Over a thousand seeds a corner the search lands on one code, or two neighbouring ones, and the model's
 centre after calibration lies between -0.19 % (slow_hot) and +2.21 % (fast_cold) of 4.092 MHz for every
-seed. The transistors' ten seeds a corner gave 0.27 to 1.18 % in the sign-off run of fa65bcb. An offset sigma of
+seed. The transistors' ten seeds a corner gave 0.27 to 1.18 % in the sign-off run of 24070dd. An offset sigma of
 0.8 mV moves RC by about 0.2 % and the ratio errors by about 0.1 %, so the code's quantization sets the
 spread.
 
@@ -607,7 +607,7 @@ Plots
 .. figure:: passband_corners.png
 
    The calibrated response at the code found, every corner and seed, stage2 extracted (clean-clone CI run of
-   commit fa65bcb).
+   commit 24070dd).
 
 .. figure:: calibration.png
 

@@ -258,7 +258,7 @@ fast_cold code 0 (6.540 against 6.524 MHz), because the extracted filter's time 
 (slow_hot) and +2.21 % (fast_cold) for every seed, on one code at the slow corners and two neighbouring
 codes at typical and fast_cold. The sign-off table gives the transistors 0.34 to 1.18 % at typical, 0.68 to
 0.81 % at slow_cold, 0.69 to 0.83 % at slow_hot and 0.27 to 1.03 % at fast_cold over ten seeds each
-(clean-clone run of fa65bcb), and doc/results/model_sweep.txt sets the model's spread beside them. The
+(clean-clone run of 24070dd), and doc/results/model_sweep.txt sets the model's spread beside them. The
 model draws no mismatch inside the filter, so at the slow corners, where every seed lands on one code, its
 spread is zero while the transistors' seeds spread over 0.13 %. The model's spread is its quantization plus its offset from
 the transistors, since the three random errors together move RC by about 0.2 % at one sigma, an eighth of
@@ -425,7 +425,7 @@ The phasor model of model/phasor.py (``make phasor``, doc/results/phasor.txt) so
 single-pole OTA at a given ratio of its gain-bandwidth to the one the leads are sized for. It gives the
 fifth-order ladder 0.34 dB at the design point, 1.0 dB at 0.8 and 1.05 dB at 1.28 of it, and 0.35 to
 0.65 dB at ota5's ratios of the four corners. The filter measured 0.41 to 0.65 dB on its schematic in the
-clean-clone CI run of commit fa65bcb, worst at slow_cold, where the ratio is highest (0.27 to 0.71 dB
+clean-clone CI run of commit 24070dd, worst at slow_cold, where the ratio is highest (0.27 to 0.71 dB
 before the bias mirrors were cascoded, in the run of 992abe4).
 
 .. list-table:: Blocks of the fifth-order version
@@ -447,7 +447,7 @@ before the bias mirrors were cascoded, in the run of 992abe4).
      - The five stages and the IF stage with their wire loads, and the same calibrator.
 
 The fifth-order version is simulated on its schematic with estimated wire loads. Only stage2 of the
-third-order filter is drawn, so no fifth-order figure is an extracted one. In the CI run of commit fa65bcb it
+third-order filter is drawn, so no fifth-order figure is an extracted one. In the CI run of commit 24070dd it
 draws 3.082 mA at typical, its worst differential loop margin is 64.7 degrees (fast_cold) and its worst
 common-mode margin 58.1 degrees (fast_cold), against 60 planned at typical and 55 at every corner, and it
 starts from every output at vdd within 1.45 us. Its image rejection reads 52.6 dB (slow_hot, seed 3), where

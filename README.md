@@ -39,13 +39,13 @@ cap_cmim of the lead capacitors over the corners, and is simulated on its schema
 ## Results
 
 The figures come from `signoff run signoff/complexfilter.toml` in .ci/run's clean-clone run of commit
-fa65bcb, at the four corners of the locked limits (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V,
+24070dd, at the four corners of the locked limits (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V,
 -20 C; slow_hot: ss, 1.08 V, 85 C; fast_cold: ff, 1.32 V, -20 C) with ten mismatch seeds for the
 calibrated response and four for THD. stage2 is drawn and its extraction (capacitance only) is in every
 row of the third-order filter. The other cells are schematics with estimated wire loads, and every OTA
 takes its bias from the cascoded mirrors of the bias tree. The run ended SIGNOFF PASS on both
 configurations. doc/results/signoff.md is its table, with the calibrated figures of every seed, and
-doc/results/runtimes.txt its run time (81.4 CPU minutes, 12.0 minutes on 8 cores).
+doc/results/runtimes.txt its run time (80.2 CPU minutes, 11.7 minutes on 8 cores).
 
 The worst value over corners and seeds is given, with where it falls.
 

@@ -1,6 +1,6 @@
 # Sign-off table
 
-Written by tools/signoff_record.py from `signoff run` in a clean clone of commit fa65bcb. .ci/run ran it with an empty HOME, and it ended SIGNOFF PASS on both configurations. Stage2 is drawn (layout/stage2.py) and every row of the third-order filter simulates its extraction (capacitance only); ota, capbank, capfixed, strongarm, slicer, bias and the levels above them are schematics with estimated wire loads, so signoff labels those rows "met on the schematic". The rows of the fifth-order version simulate its schematic only. The model row compares the real-number model with the third-order transistor filter, stage2 extracted; the logic rows are Icarus simulations of rtl/cal_ctrl.sv and the flow rows come from the routed cal_ctrl, all three with no transistor corner. The four planted faults of the filter's configuration (Miller nulling resistor shorted, stage3's cross-coupling resistors sized for the band edge, the search keeping bit b1 or bit b0 on a low decision) each failed their row, and the Q-bank fault of the stage's configuration failed lvs. Every OTA takes its bias from the cascoded mirrors of the bias tree. The run of 55e8771, before the benches that calibrate first were given one shared start, gave the same table to the last digit.
+Written by tools/signoff_record.py from `signoff run` in a clean clone of commit 24070dd. .ci/run ran it with an empty HOME, and it ended SIGNOFF PASS on both configurations. Stage2 is drawn (layout/stage2.py) and every row of the third-order filter simulates its extraction (capacitance only); ota, capbank, capfixed, strongarm, slicer, bias and the levels above them are schematics with estimated wire loads, so signoff labels those rows "met on the schematic". The rows of the fifth-order version simulate its schematic only. The model row compares the real-number model with the third-order transistor filter, stage2 extracted; the logic rows are Icarus simulations of rtl/cal_ctrl.sv and the flow rows come from the routed cal_ctrl, all three with no transistor corner. The four planted faults of the filter's configuration (Miller nulling resistor shorted, stage3's cross-coupling resistors sized for the band edge, the search keeping bit b1 or bit b0 on a low decision) each failed their row, and the Q-bank fault of the stage's configuration failed lvs. Every OTA takes its bias from the cascoded mirrors of the bias tree. The runs of 55e8771 and fa65bcb, before the benches that calibrate first were given one shared start and one operating-point check, gave the same table to the last digit.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
