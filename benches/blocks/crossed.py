@@ -10,7 +10,8 @@ import run  # noqa: E402
 CONFIG = "benches/blocks/crossed.toml"
 
 # longest first, so that three workers finish together
-BENCHES = ["calibrated_search", "startup", "strongarm_offset", "replica_ramp", "ota_integrator", "ota_open", "capbank_codes"]
+BENCHES = ["calibrated_search", "startup", "strongarm_offset", "replica_ramp", "ota5_integrator", "ota_integrator",
+           "ota5_open", "ota_open", "capbank_codes"]
 
 # the figure, its bounds and where they come from; None is an open side
 BUDGETS = [
@@ -21,6 +22,10 @@ BUDGETS = [
     ("ota_integrator", "dm_pm_deg", 55, None, "OTA budget, DM phase margin in place"),
     ("ota_integrator", "cm_pm_deg", 55, None, "OTA budget, CM phase margin in place"),
     ("ota_integrator", "hd3_dbc", None, -50, "OTA budget, HD3 at 200 mV per output"),
+    ("ota5_open", "a0_db", 55, None, "ota5 budget, A0"),
+    ("ota5_integrator", "dm_pm_deg", 55, None, "ota5 budget, DM phase margin in place"),
+    ("ota5_integrator", "cm_pm_deg", 55, None, "ota5 budget, CM phase margin in place"),
+    ("ota5_integrator", "lag_over_lead", None, None, "ota5 gain-bandwidth over the leads' corner, recorded"),
     ("capbank_codes", "lsb_max_pct", None, 2.1, "bank budget, LSB at most 2.1% of C"),
     ("capbank_codes", "switch_loss_pct", None, 1.0, "bank budget, switch loss at 5.4 MHz"),
     ("replica_ramp", "code_found", 1, 30, "code found inside the bank's ends"),
