@@ -1,7 +1,7 @@
 """dm and cm loop gain of each of the six otas in place, the dm loop at code 31 and the cm loop at
 code 0, where each is worst at every corner (doc/results/loops_codes.txt); with --order 5 of the twelve
-ota5s of the fifth-order version and its if gain stage, both loops at code 31, and with --both-codes each
-mode at codes 0 and 31"""
+ota5s of the fifth-order version and its if gain stage, the dm loop at code 31 and the cm loop at codes 0
+and 31, and with --both-codes each mode at codes 0 and 31"""
 import re
 import sys
 from pathlib import Path
@@ -15,9 +15,10 @@ import spice  # noqa: E402
 SCHEMATIC = ["xdut.xs1.xint_i.xota", "xdut.xs1.xint_q.xota", "xdut.xs3.xint_i.xota", "xdut.xs3.xint_q.xota"]
 FIFTH = [f"xdut.xs{stage}.xint_{path}.xota" for stage in range(1, 6) for path in "iq"] + ["xdut.xif.xota_i", "xdut.xif.xota_q"]
 DRAWN = {"xota_i": (("outip", "outin"), "ibi"), "xota_q": (("outqp", "outqn"), "ibq")}
-MODES = {"dm": (180, 31), "cm": (0, 0)}
-# ota5's common-mode loop is worst at code 31 as well (doc/results/loops_codes.txt)
-MODES5 = {"dm": (180, 31), "cm": (0, 31)}
+MODES = {"dm": (180, (31,)), "cm": (0, (0,))}
+# ota5's common-mode loop is worst at code 31 at three corners and at code 0 at slow_hot, by a few tenths
+# of a degree either way (doc/results/loops_codes.txt)
+MODES5 = {"dm": (180, (31,)), "cm": (0, (0, 31))}
 SWEEP = "ac dec 10 100k 3g"
 # the twelve ota5 loops cross unity between 10 and 170 mhz at every corner with a loop gain of at least 7 at
 # 2 mhz, and every ac sweep of the larger circuit costs twice as much, so they take a shorter, coarser sweep
@@ -59,8 +60,8 @@ def work():
     probe_netlist = folder / "cells_probed.spice"
     probe_netlist.write_text(text)
     chosen = MODES if version.drawn else MODES5
-    modes = {(mode, code): phase for mode, (phase, worst) in chosen.items()
-             for code in ((0, 31) if "--both-codes" in sys.argv[1:] else (worst,))}
+    modes = {(mode, code): phase for mode, (phase, codes) in chosen.items()
+             for code in ((0, 31) if "--both-codes" in sys.argv[1:] else codes)}
     runs = [(mode, phase, code, circuit.set_code(code, vdd)) for (mode, code), phase in modes.items()]
     bench = circuit.testbench(vdd, 0, ac=0, top=version.top)
     seeds = circuit.seeded("loops", bench, netlist=probe_netlist)

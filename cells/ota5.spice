@@ -22,10 +22,10 @@ Xrdegen sourcep sourcen vss rppd w=1u l=23.08u  $ 6 kohm, 3 kohm a side against 
 * first stage loads
 Xmloadp foldp cmfb vss vss sg13_lv_nmos w=36u l=0.75u ng=9 as=7.44p ad=7.44p ps=43.72u pd=43.72u  $ nine units, 33.75 uA, l=0.75 keeps the cmfb pole above the cm crossing
 Xmloadn foldn cmfb vss vss sg13_lv_nmos w=36u l=0.75u ng=9 as=7.44p ad=7.44p ps=43.72u pd=43.72u  $ nine units, 33.75 uA, l=0.75 keeps the cmfb pole above the cm crossing
-Xmcascp xp cascode foldp vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ 20/1 for gain within the 0.2 V left below the driver gate
-Xmcascn xn cascode foldn vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ 20/1 for gain within the 0.2 V left below the driver gate
+Xmcascp xp cascode foldp vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ 20/1 for gain within what the load leaves below the driver gate, 0.17 V at fast and hot
+Xmcascn xn cascode foldn vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ 20/1 for gain within what the load leaves below the driver gate, 0.17 V at fast and hot
 Xmcasbias cascode ibias vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  $ two units, 5 uA for the cascode gate
-Xmcasdiode cascode cascode vss vss sg13_lv_nmos w=1.2u l=4u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ 1.2/4 splits the headroom under the driver gate between load and cascode
+Xmcasdiode cascode cascode vss vss sg13_lv_nmos w=1.5u l=3u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ 1.5/3 holds the load drains at their saturation voltage at every corner, the cascodes take the rest
 
 * second stage
 Xmdrivep outp xp vss vss sg13_lv_nmos w=15u l=0.3u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u  $ 15/0.3, 1.2 mS at 80 uA, gate near 0.4 V for the cascodes

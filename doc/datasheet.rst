@@ -347,6 +347,11 @@ mismatch seeds for the calibrated response and two for THD.
      - 0.647 dB (0.41 to 0.44 dB at typical)
      - slow_cold, seed 4
      - schematic
+   * - passband ripple at fast transistors with bcs passives, 1.08 V and 85 C (own row)
+     - at most 1.0 dB
+     - 1.215 dB, fails
+     - seed 3
+     - schematic
    * - centre frequency error after calibration, comparator offset included
      - at most 4 %
      - 1.44 %
@@ -417,6 +422,11 @@ mismatch seeds for the calibrated response and two for THD.
      - 219 to 287 nV/rtHz
      - over the corners
      - schematic
+
+The passband ripple fails at fast transistors and 85 C. With bcs passives at 1.08 V and 85 C it reads 1.15
+to 1.21 dB over four seeds, above the 1.0 dB limit, because ota5's gain-bandwidth falls by about 16 % from
+-20 to 85 C while the corner frequency of the lead capacitors moves by 2 %, and the passband tilts up
+towards 5.092 MHz. At the four corners of the table the ripple holds.
 
 The supply current is that of twelve ota5, each with the 10 uA of its bias line (0.256 mA in ``make blocks``,
 ota5_open fed from the bias tree), and the vcm divider.

@@ -414,17 +414,31 @@ Twelve OTAs in 3.6 mA leave 0.28 mA each, so the fifth-order version has an OTA 
 so it needs no bias line), 6 kOhm of rppd between the split tails against about 2.6 kOhm of 1/gm a side,
 175 fF of Miller capacitance with 6.9 kOhm of nulling resistance, 80 uA in each second-stage branch and
 common-mode pairs scaled down (200 kOhm fast error resistor, 2 x 100 kOhm sense with 150 fF leads).
-Its in-place gain-bandwidth, taken from the integrator's phase lag at 4.092 MHz with the lead capacitors
-off, is 115.5 MHz at typical and runs from 89 MHz (slow_hot) to 148 MHz (fast_cold). The lead capacitors
-are cap_cmim on rppd and move with the same corners (94 to 143 MHz), so the ratio that sets the ripple, the
-OTA's gain-bandwidth over the leads' own corner frequency, stays within 0.947 (slow_hot) and 1.113
-(slow_cold). The degenerated pair makes the OTA follow 1/(R C) of the kit's rppd and cap_cmim, which is
-what lets the lead capacitors track it.
+The driver's gate, the first-stage output, sits at only 0.32 V at fast transistors and 85 C, and the NMOS
+load and its cascode share it. A 1.5/3 diode at 5 uA sets the cascode gate so that each load's drain sits
+within 5 mV of its saturation voltage at every corner, and the cascode keeps the rest (0.17 V there).
+
+Two properties of ota5 set the fifth-order ripple. The first is the ratio of its in-place gain-bandwidth
+to the leads' own corner frequency. The gain-bandwidth, taken from the integrator's phase lag at
+4.092 MHz with the lead capacitors off, is 116.9 MHz at typical and runs from 89.9 MHz (slow_hot) to
+151.0 MHz (fast_cold). The lead capacitors are cap_cmim on rppd and move with the same corners (94 to
+143 MHz), so the ratio stays within 0.954 (slow_hot) and 1.120 (slow_cold). The degenerated pair makes
+the OTA follow 1/(R C) of the kit's rppd and cap_cmim, which is what lets the lead capacitors track it.
+The second is the open-loop gain A0. Its finite value adds a phase lead of about G_sum/(w C A0) to every
+integrator, which falls as 1/f and which no lead capacitor cancels, so the ratio alone is no guide where
+A0 drops. ota5's A0 is 50.5 dB (slow_hot) to 56.1 dB (fast_cold), 54.0 dB at typical, and 49.3 dB at fast
+transistors with bcs passives, 1.08 V and 85 C.
+
+That crossing is where the fifth-order version misses its ripple limit. Its own row,
+ripple5_fast_hot_low, runs the calibrated response there. The gain-bandwidth falls by about 16 % from
+-20 to 85 C, through the input pair's transconductance behind the degeneration and the second stage's
+gain into the 12 kOhm load, while the leads' corner moves by 2 %. At bcs passives and 85 C the ratio is
+0.91 (``make crossed``), and the ladder tilts up towards 5.092 MHz.
 
 The phasor model of model/phasor.py (``make phasor``, doc/results/phasor.txt) solves both ladders with a
 single-pole OTA at a given ratio of its gain-bandwidth to the one the leads are sized for. It gives the
-fifth-order ladder 0.34 dB at the design point, 1.0 dB at 0.8 and 1.05 dB at 1.28 of it, and 0.35 to
-0.65 dB at ota5's ratios of the four corners. The filter measured 0.41 to 0.65 dB on its schematic in the
+fifth-order ladder 0.34 dB at the design point, 1.0 dB at 0.8 and 1.05 dB at 1.28 of it, and 0.37 to
+0.67 dB at ota5's ratios of the four corners, with a fixed A0 of 52 dB. The filter measured 0.41 to 0.65 dB on its schematic in the
 clean-clone CI run of commit 24070dd, worst at slow_cold, where the ratio is highest (0.27 to 0.71 dB
 before the bias mirrors were cascoded, in the run of 992abe4).
 
@@ -434,7 +448,7 @@ before the bias mirrors were cascoded, in the run of 992abe4).
    * - Block
      - Design
    * - ota5
-     - The scaled OTA above, 0.25 mA at typical, A0 50.8 to 57.3 dB.
+     - The scaled OTA above, 0.25 mA at typical, A0 50.5 to 56.1 dB.
    * - stage5first, stage5middle, stage5last
      - Two integrators each (integrator5: ota5 and two bank halves on each side), with every input resistor
        R' and its lead capacitor (leadr5). stage5middle is used three times with its resistors as
@@ -476,7 +490,8 @@ rows hold with these figures, but the margins they leave are smaller than planne
        NMOS has little output resistance at the 0.2 to 0.35 V drain voltages of both stages
    * - ota5 open-loop gain A0
      - at least 55 dB
-     - 50.8 dB (slow_hot) to 57.3 dB (fast_cold), 54.9 dB at typical (``make blocks``)
+     - 50.5 dB (slow_hot) to 56.1 dB (fast_cold), 54.0 dB at typical (``make blocks``), and 49.3 dB at
+       the crossing of fast transistors, 1.08 V and 85 C, where the NMOS load and cascode share 0.32 V
    * - GBW_eff spread over the corners
      - 0.8 to 1.35 of typical
      - 0.81 (slow_hot) to 1.20 (fast_cold) in the integrator bench (137 to 202 MHz against 168 MHz at

@@ -314,3 +314,9 @@ fifth-order margins and stay open here, with the record that stands for them now
        output offset, pin levels, sequences and the centre's drift at a held code.
      - tests/test_benches.py (missing ngspice), tests/test_measure.py (gain of known responses, a
        response scaled by 1e-15); rows passband_gain and passband_gain5; ``make characterise``
+   * - 29
+     - Fifth-order ripple 1.57 to 1.64 dB at fast transistors, bcs passives, 1.08 V, 85 C: ota5's
+       cascodes left saturation (A0 42.3 dB).
+     - medium
+     - 1.5/3 cascode diode: A0 49.3 dB, ripple 1.15 to 1.21 dB. Open.
+     - row ripple5_fast_hot_low

@@ -511,8 +511,43 @@ Start-up that rang for 3.7 us at slow_hot
 Common-mode margin of ota5 taken at the wrong code
    The fifth-order loops bench first ran the common-mode loop at code 0, where it is worst for the
    third-order OTA. Both codes at every corner (doc/results/loops_codes.txt) showed ota5's common-mode loop
-   worst at code 31, by up to 1.5 degrees (58.0 against 59.5 degrees at slow_cold), so loops5 runs both
-   loops at code 31.
+   worst at code 31, by up to 1.5 degrees (58.0 against 59.5 degrees at slow_cold), so loops5 ran both
+   loops at code 31. With the 1.5/3 cascode diode the common-mode loop at slow_hot is worst at code 0, by
+   0.3 degrees, so loops5 now runs the common-mode loop at both codes.
+
+Ripple of 1.57 to 1.64 dB at fast transistors and 85 C
+   At fast transistors with bcs passives, 1.08 V and 85 C the second-stage driver's gate, which is the
+   first-stage output, sits at 0.318 V. The 1.2/4 cascode diode held the loads' drains at 0.212 V, 64 mV
+   above their saturation voltage, and left the NMOS cascodes 0.105 V against the 0.175 V they need, so
+   ota5's open-loop gain fell to 42.3 dB (``make crossed``). Each integrator then carried a phase lead
+   falling as 1/f (+0.70 degrees at 3.092 MHz, -0.29 at 5.092 MHz in the integrator bench), and the ladder
+   tilted the passband up by 1.57 to 1.64 dB over the four seeds of row ripple5_fast_hot_low. The tilt
+   also put the passband maximum on the upper edge's peak, and the centre read 5 to 11 % high. Five
+   changes were tried, each with two seeds of calibrated5 at the four corners and at the crossing, and
+   loops5 at the four corners:
+
+   * cascodes 60/1 with a 3.5/4 diode: 51.2 dB and 1.25 to 1.28 dB at the crossing, but the cascodes'
+     drain capacitance on the first-stage output cut the gain-bandwidth by 4 to 6 %, and the ripple at
+     slow_hot rose from 0.61 to 0.64 dB to 0.74 to 0.77 dB. Left out.
+   * the same with 158 fF of Miller capacitance: 0.96 to 0.98 dB at the crossing, but 0.84 to 0.88 dB at
+     slow_cold and a common-mode margin of 52.0 degrees at fast_cold, below the 55 of its row. Left out.
+   * cascodes 40/1 with a 2.75/4 diode: 1.19 to 1.22 dB at the crossing and 0.68 to 0.71 dB at slow_hot.
+     Left out.
+   * a 1.8/4 diode alone: 1.16 to 1.19 dB at the crossing, the corners unchanged.
+   * a 1.5/3 diode alone, which is kept: it holds the loads' drains within 5 mV of their saturation
+     voltage at every corner and gives the cascodes the rest, 0.167 V at the crossing. The gain there is
+     49.3 dB, and 50.5 to 56.1 dB at the four corners (50.8 to 57.3 before). The crossing reads 1.15 to
+     1.21 dB over the four seeds of the row, and with two seeds the corners' ripple stays within 0.01 dB
+     of where it was. The common-mode margin at fast_cold fell by 1.8 degrees, to 56.4.
+
+   With the gain back, the integrator's phase error at the crossing runs from +0.17 degrees at 3.092 MHz
+   to -0.42 at 5.092 MHz, a lag that the lead capacitors leave. ota5's gain-bandwidth falls by about
+   16 % from -20 to 85 C, through the input pair's transconductance behind the degeneration and the second
+   stage's gain into the 12 kOhm load, while the leads' rppd and cap_cmim corner moves by 2 %. At bcs
+   passives and 85 C the ratio of the two is 0.91 (0.95 to 1.12 at the four corners), where it read 1.09
+   before only because the low gain's phase lead offset the lag at 4.092 MHz. A bias that tracks the
+   resistors over temperature would narrow that spread, and ota5 takes a fixed current from the bias
+   tree. The row stays in signoff/pending with its figure.
 
 Bias tree and block benches
 ---------------------------

@@ -99,10 +99,15 @@ them). Its outputs are the IF stage's, with 12 dB of passband gain.
 
 ![passbands and image responses of both versions](doc/passband_orders.png)
 
+Two properties of ota5 set the fifth-order ripple: its gain-bandwidth over the corner frequency of the lead
+capacitors, and its open-loop gain, whose phase lead falls as 1/f and is cancelled by no lead capacitor.
 The phasor model of both ladders (`make phasor`, doc/results/phasor.txt, a model, not a circuit simulation)
 gives the fifth-order ladder 0.34 dB at its design point and 1.0 dB with the OTA's gain-bandwidth at 0.8 of
-the value its lead capacitors are sized for. ota5 keeps that ratio within 0.947 to 1.113 over the corners
-(`make blocks`), for which the model gives 0.35 to 0.65 dB.
+the value its lead capacitors are sized for. ota5 keeps that ratio within 0.954 to 1.120 and its open-loop
+gain within 50.5 to 56.1 dB over the corners (`make blocks`), for which the model gives 0.37 to 0.67 dB at
+a fixed 52 dB. At fast transistors with bcs passives, 1.08 V and 85 C the ratio falls to 0.91 and the gain
+to 49.3 dB (`make crossed`), and the fifth-order ripple there is 1.15 to 1.21 dB over the four seeds,
+against the 1.0 dB limit (row ripple5_fast_hot_low, in signoff/pending; doc/failures.rst).
 
 The model, logic and flow rows, from the same run:
 
@@ -125,7 +130,8 @@ specification's ranges (`make crossed`, doc/results/crossed.txt: nominal models,
 extracted in the calibrated and start-up benches) every row that was run is met; the ripple at fast
 transistors, 1.08 V, 85 C and bcs passives reads 0.69 dB, outside the 0.5 dB stretch only. The OTA's
 open-loop gain budget of 55 dB is missed at every crossing (44.8 to 54.3 dB) and at the locked corners
-(50.2 to 54.4 dB) without a row failing (doc/design.rst).
+(50.2 to 54.4 dB) without a row failing, and ota5's at three crossings (49.3 to 54.6 dB) and three corners
+(50.5 to 54.0 dB) (doc/design.rst).
 
 ![stage2 layout](doc/stage2_layout.png)
 
@@ -193,12 +199,14 @@ install the Python packages of requirements.txt before anything runs.
 
 ## Open items
 
-Every row of the specification is built and met, and `signoff run signoff/complexfilter.toml` and
-`signoff run signoff/stage2.toml` both end with SIGNOFF PASS. signoff/pending, which CI prints, holds the
-five configurations of the hard macro whose locked limits are copied but not built yet (stage1, stage3,
-the calibrator, the bias tree and the macro), and the drawn stage2's missing pin shapes, narrow rails and
-antenna violations. Stretch rows gate nothing and are printed as they fall: the
-fifth-order version misses the 0.5 dB ripple stretch at slow_cold and slow_hot (0.58 to 0.65 dB). The
-fifth-order version is not drawn, so its figures are schematic ones. The drawn stage2 still has its ports
-as labels inside the cell, narrow rails and antenna ratios of 230 to 255 on b0 and b1 against the kit's
-200 (doc/design_review.rst, finding 26).
+Every row of the specification is built and met at the locked corners. One row of the project's own is
+not: ripple5_fast_hot_low, the fifth-order ripple at fast transistors with bcs passives, 1.08 V and 85 C,
+reads 1.15 to 1.21 dB against 1.0 dB. It stands in signoff/pending with that figure, so
+`signoff run signoff/complexfilter.toml` ends with SIGNOFF OPEN, and `signoff run signoff/stage2.toml`
+with SIGNOFF PASS. signoff/pending, which CI prints, also holds the five configurations of the hard macro
+whose locked limits are copied but not built yet (stage1, stage3, the calibrator, the bias tree and the
+macro), and the drawn stage2's missing pin shapes, narrow rails and antenna violations. Stretch rows gate
+nothing and are printed as they fall: the fifth-order version misses the 0.5 dB ripple stretch at
+slow_cold and slow_hot (0.58 to 0.65 dB). The fifth-order version is not drawn, so its figures are
+schematic ones. The drawn stage2 still has its ports as labels inside the cell, narrow rails and antenna
+ratios of 230 to 255 on b0 and b1 against the kit's 200 (doc/design_review.rst, finding 26).
