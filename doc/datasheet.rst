@@ -105,7 +105,7 @@ corner, unless a row names another run.
      - lowest at fast_cold; the four legs agree within 0.3 %
    * - input common-mode range
      - 0 V to vdd
-     - gain at 4.092 MHz within 0.09 dB of its value at vcm, every corner
+     - gain at 4.092 MHz within 0.09 dB of its value at vcm, every corner, without mismatch
    * - output common mode
      - 0.29 vdd, within 5.7 mV of vcm
      - ten mismatch samples, typical
