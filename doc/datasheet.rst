@@ -331,7 +331,7 @@ complexfilter5 (cells/complexfilter5.spice) has the pins and the operating condi
 filter. Each path is a fifth-order 0.25 dB Chebyshev-I ladder with the same 1.3 MHz ripple corner, shifted
 to 4.092 MHz, followed by an IF gain stage, so the outputs carry 12 dB of passband gain. Ten integrators on
 the same bank share the calibrated code. Its twelve OTAs are ota5 (0.25 mA each). The figures below come
-from the same CI run of commit 24070dd, on the version's schematic with estimated wire loads, with four
+from the CI run of commit fe77076, on the version's schematic with estimated wire loads, with four
 mismatch seeds for the calibrated response and two for THD.
 
 .. list-table::
@@ -344,7 +344,7 @@ mismatch seeds for the calibrated response and two for THD.
      - Source
    * - passband ripple, 3.092 to 5.092 MHz, after calibration
      - at most 1.0 dB (0.5 stretch)
-     - 0.647 dB (0.41 to 0.44 dB at typical)
+     - 0.645 dB (0.41 to 0.46 dB at typical)
      - slow_cold, seed 4
      - schematic
    * - passband ripple at fast transistors with bcs passives, 1.08 V and 85 C (own row)
@@ -354,7 +354,7 @@ mismatch seeds for the calibrated response and two for THD.
      - schematic
    * - centre frequency error after calibration, comparator offset included
      - at most 4 %
-     - 1.44 %
+     - 1.46 %
      - typical, seed 2
      - schematic
    * - centre frequency error before calibration (code 10000)
@@ -364,7 +364,7 @@ mismatch seeds for the calibrated response and two for THD.
      - schematic
    * - image rejection at -4.092 MHz
      - at least 30 dB (40 stretch)
-     - 52.58 dB
+     - 52.70 dB
      - slow_hot, seed 3
      - schematic
    * - attenuation at 12.276 MHz below the centre
@@ -374,17 +374,17 @@ mismatch seeds for the calibrated response and two for THD.
      - schematic
    * - THD, 4.092 MHz tone at 600 mV differential peak-to-peak at the IF stage's output
      - at most -40 dBc
-     - -61.7 dBc
-     - fast_cold, seed 1
+     - -61.8 dBc
+     - slow_hot, seed 2
      - schematic
    * - passband gain at 4.092 MHz, design 12 dB
      - 11 to 13 dB (own row)
-     - 11.45 dB (11.45 to 12.13 dB)
+     - 11.42 dB (11.42 to 12.10 dB)
      - slow_cold, seed 4
      - schematic
    * - whole circuit: image rejection of its own tones after its own calibration
      - at least 30 dB
-     - 53.75 dB (55.49 dB at typical)
+     - 53.80 dB (55.53 dB at typical)
      - slow_hot
      - schematic
    * - calibration done after reset release
@@ -399,12 +399,12 @@ mismatch seeds for the calibrated response and two for THD.
      - schematic
    * - differential loop phase margin, worst of twelve OTAs, IF stage included
      - at least 55 deg
-     - 64.7 deg
+     - 64.8 deg
      - fast_cold
      - schematic
    * - common-mode loop phase margin, worst of twelve OTAs
      - at least 55 deg
-     - 58.1 deg
+     - 56.4 deg
      - fast_cold
      - schematic
    * - start-up from every output and virtual ground at vdd, within 50 mV of vcm
@@ -414,12 +414,12 @@ mismatch seeds for the calibrated response and two for THD.
      - schematic
    * - output noise over the band at the IF stage's output, an estimate from .noise
      - reported
-     - 1217 to 1629 uVrms
+     - 1209 to 1619 uVrms
      - over the corners
      - schematic
    * - input-referred noise density at 4.092 MHz, an estimate from .noise
      - reported
-     - 219 to 287 nV/rtHz
+     - 219 to 286 nV/rtHz
      - over the corners
      - schematic
 
@@ -436,7 +436,7 @@ typical, 29 or 30 at fast_cold).
 .. figure:: passband_orders.png
 
    The calibrated response and the image response of both versions at typical, first mismatch seed (CI
-   run of commit 24070dd; third order with stage2 extracted, fifth order on its schematic).
+   run of commit fe77076; third order with stage2 extracted, fifth order on its schematic).
 
 Calibration
 -----------

@@ -39,13 +39,15 @@ cap_cmim of the lead capacitors over the corners, and is simulated on its schema
 ## Results
 
 The figures come from `signoff run signoff/complexfilter.toml` in .ci/run's clean-clone run of commit
-24070dd, at the four corners of the locked limits (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V,
+fe77076, at the four corners of the locked limits (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V,
 -20 C; slow_hot: ss, 1.08 V, 85 C; fast_cold: ff, 1.32 V, -20 C) with ten mismatch seeds for the
 calibrated response and four for THD. stage2 is drawn and its extraction (capacitance only) is in every
 row of the third-order filter. The other cells are schematics with estimated wire loads, and every OTA
-takes its bias from the cascoded mirrors of the bias tree. The run ended SIGNOFF PASS on both
-configurations. doc/results/signoff.md is its table, with the calibrated figures of every seed, and
-doc/results/runtimes.txt its run time (80.2 CPU minutes, 11.7 minutes on 8 cores).
+takes its bias from the cascoded mirrors of the bias tree. The run ended SIGNOFF OPEN on the filter's
+configuration, whose one failing row, the fifth-order ripple at fast transistors and 85 C, stands in
+signoff/pending (Open items), and SIGNOFF PASS on the stage's. doc/results/signoff.md is its table, with
+the calibrated figures of every seed, and doc/results/runtimes.txt its run time (198.8 CPU minutes, 27.6
+minutes on 8 cores).
 
 The worst value over corners and seeds is given, with where it falls.
 
@@ -80,22 +82,23 @@ them). Its outputs are the IF stage's, with 12 dB of passband gain.
 
 | Row | Limit | Schematic |
 |---|---|---|
-| Passband ripple, 3.092 to 5.092 MHz, after calibration | at most 1.0 dB (stretch 0.5) | 0.647 dB, slow_cold seed 4; the stretch is missed at slow_cold and slow_hot |
-| Centre frequency error after calibration | at most 4 % | 1.44 %, typical seed 2 |
+| Passband ripple, 3.092 to 5.092 MHz, after calibration | at most 1.0 dB (stretch 0.5) | 0.645 dB, slow_cold seed 4; the stretch is missed at slow_cold and slow_hot |
+| Passband ripple at fast transistors, bcs passives, 1.08 V, 85 C (own row) | at most 1.0 dB | 1.215 dB, seed 3: fails, in signoff/pending |
+| Centre frequency error after calibration | at most 4 % | 1.46 %, typical seed 2 |
 | Centre frequency error before calibration (code 10000) | reported | 2.9 to 20.6 % |
-| Image rejection at -4.092 MHz | at least 30 dB (stretch 40) | 52.58 dB, slow_hot seed 3 |
+| Image rejection at -4.092 MHz | at least 30 dB (stretch 40) | 52.70 dB, slow_hot seed 3 |
 | Attenuation at 12.276 MHz below the centre | at least 35 dB | 90.06 dB, fast_cold seed 3 |
-| THD, 4.092 MHz at 600 mV differential peak-to-peak at the IF stage's output | at most -40 dBc | -61.7 dBc, fast_cold seed 1 |
-| Passband gain at 4.092 MHz, design 12 dB | 11 to 13 dB (own row) | 11.45 dB, slow_cold seed 4 (11.45 to 12.13 dB) |
-| Whole circuit at typical, image rejection of its own tones | at least 30 dB | 55.49 dB |
-| Whole circuit at every corner | at least 30 dB | 53.75 dB, slow_hot |
+| THD, 4.092 MHz at 600 mV differential peak-to-peak at the IF stage's output | at most -40 dBc | -61.8 dBc, slow_hot seed 2 |
+| Passband gain at 4.092 MHz, design 12 dB | 11 to 13 dB (own row) | 11.42 dB, slow_cold seed 4 (11.42 to 12.10 dB) |
+| Whole circuit at typical, image rejection of its own tones | at least 30 dB | 55.53 dB |
+| Whole circuit at every corner | at least 30 dB | 53.80 dB, slow_hot |
 | Calibration time after reset release | at most 10 us | 6.41 us |
 | Supply current, 1.2 V, 27 C, typical, replica off | at most 3.6 mA | 3.082 mA |
-| Differential loop phase margin, worst of twelve OTAs (IF stage included) | at least 55 deg | 64.7 deg, fast_cold |
-| Common-mode loop phase margin, worst of twelve OTAs | at least 55 deg | 58.1 deg, fast_cold |
+| Differential loop phase margin, worst of twelve OTAs (IF stage included) | at least 55 deg | 64.8 deg, fast_cold |
+| Common-mode loop phase margin, worst of twelve OTAs | at least 55 deg | 56.4 deg, fast_cold |
 | Start-up from every output at vdd, settled within 50 mV | at most 3 us (own row) | 1.45 us, slow_cold |
-| Output noise over the band at the IF stage's output, estimate from .noise | reported | 1217 to 1629 uVrms |
-| Input-referred noise density at 4.092 MHz, estimate from .noise | reported | 219 to 287 nV/rtHz |
+| Output noise over the band at the IF stage's output, estimate from .noise | reported | 1209 to 1619 uVrms |
+| Input-referred noise density at 4.092 MHz, estimate from .noise | reported | 219 to 286 nV/rtHz |
 
 ![passbands and image responses of both versions](doc/passband_orders.png)
 
@@ -207,6 +210,6 @@ with SIGNOFF PASS. signoff/pending, which CI prints, also holds the five configu
 whose locked limits are copied but not built yet (stage1, stage3, the calibrator, the bias tree and the
 macro), and the drawn stage2's missing pin shapes, narrow rails and antenna violations. Stretch rows gate
 nothing and are printed as they fall: the fifth-order version misses the 0.5 dB ripple stretch at
-slow_cold and slow_hot (0.58 to 0.65 dB). The fifth-order version is not drawn, so its figures are
+slow_cold and slow_hot (0.58 to 0.64 dB). The fifth-order version is not drawn, so its figures are
 schematic ones. The drawn stage2 still has its ports as labels inside the cell, narrow rails and antenna
 ratios of 230 to 255 on b0 and b1 against the kit's 200 (doc/design_review.rst, finding 26).

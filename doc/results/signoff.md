@@ -1,6 +1,6 @@
 # Sign-off table
 
-Written by tools/signoff_record.py from `signoff run` in a clean clone of commit 24070dd. .ci/run ran it with an empty HOME, and it ended SIGNOFF PASS on both configurations. Stage2 is drawn (layout/stage2.py) and every row of the third-order filter simulates its extraction (capacitance only); ota, capbank, capfixed, strongarm, slicer, bias and the levels above them are schematics with estimated wire loads, so signoff labels those rows "met on the schematic". The rows of the fifth-order version simulate its schematic only. The model row compares the real-number model with the third-order transistor filter, stage2 extracted; the logic rows are Icarus simulations of rtl/cal_ctrl.sv and the flow rows come from the routed cal_ctrl, all three with no transistor corner. The four planted faults of the filter's configuration (Miller nulling resistor shorted, stage3's cross-coupling resistors sized for the band edge, the search keeping bit b1 or bit b0 on a low decision) each failed their row, and the Q-bank fault of the stage's configuration failed lvs. Every OTA takes its bias from the cascoded mirrors of the bias tree. The runs of 55e8771 and fa65bcb, before the benches that calibrate first were given one shared start and one operating-point check, gave the same table to the last digit.
+Written by tools/signoff_record.py from `signoff run` in a clean clone of commit fe77076. .ci/run ran it with an empty HOME. It ended SIGNOFF OPEN on the filter's configuration, whose one failing row, ripple5_fast_hot_low (the fifth-order ripple at fast transistors with bcs passives, 1.08 V and 85 C), stands in signoff/pending, and SIGNOFF PASS on the stage's. Stage2 is drawn (layout/stage2.py) and every row of the third-order filter simulates its extraction (capacitance only); ota, capbank, capfixed, strongarm, slicer, bias and the levels above them are schematics with estimated wire loads, so signoff labels those rows "met on the schematic". The rows of the fifth-order version simulate its schematic only, with ota5's 1.5/3 cascode diode. The model row compares the real-number model with the third-order transistor filter, stage2 extracted; the logic rows are Icarus simulations of rtl/cal_ctrl.sv and the flow rows come from the routed cal_ctrl, all three with no transistor corner. The four planted faults of the filter's configuration (Miller nulling resistor shorted, stage3's cross-coupling resistors sized for the band edge, the search keeping bit b1 or bit b0 on a low decision) each failed their row, and the Q-bank fault of the stage's configuration failed lvs. Every OTA takes its bias from the cascoded mirrors of the bias tree.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -25,25 +25,26 @@ Written by tools/signoff_record.py from `signoff run` in a clean clone of commit
 | Worst setup slack of the routed logic at the slow and fast corners, 5% derate | at least 0 | 29.958 | ns | typical | 29.958 | 29.958 | met |
 | Worst hold slack of the routed logic at the slow and fast corners, 5% derate | at least 0 | 0.1168 | ns | typical | 0.1168 | 0.1168 | met |
 | Routing violations of the logic after the stock flow | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Fifth-order version: passband ripple over 3.092 to 5.092 MHz after calibration | at most 1 | 0.64733 | dB | slow_cold sample 4 | 0.41179 | 0.64733 | met on the schematic |
-| Fifth-order version: passband ripple, stretch | at most 0.5 | 0.64733 | dB | slow_cold sample 4 | 0.41179 | 0.64733 | missed on the schematic (stretch) |
-| Fifth-order version: centre frequency error after calibration, comparator offset included | at most 4 | 1.4351 | % | typical sample 2 | 0.048513 | 1.4351 | met on the schematic |
-| Fifth-order version: centre frequency error before calibration, at the reset code 10000, reported | no limit | 2.9434 | % | typical sample 1 | 2.8691 | 20.585 | measured on the schematic (stretch) |
-| Fifth-order version: image rejection at -4.092 MHz | at least 30 | 52.577 | dB | slow_hot sample 3 | 52.577 | 69.915 | met on the schematic |
-| Fifth-order version: image rejection, stretch | at least 40 | 52.577 | dB | slow_hot sample 3 | 52.577 | 69.915 | met on the schematic (stretch) |
-| Fifth-order version: attenuation at 12.276 MHz below the centre | at least 35 | 90.063 | dB | fast_cold sample 3 | 90.063 | 91.982 | met on the schematic |
-| Fifth-order version: THD of a 4.092 MHz tone at 600 mV differential peak-to-peak at the IF gain stage's output | at most -40 | -61.706 | dBc | fast_cold sample 1 | -66.802 | -61.706 | met on the schematic |
-| Fifth-order version, whole circuit at typical: after its own calibration, a quadrature tone at +4.092 MHz passes and its image at -4.092 MHz is rejected | at least 30 | 55.488 | dB | typical | 55.488 | 55.488 | met on the schematic |
-| Fifth-order version, whole circuit at every corner: calibration, then image rejection of a quadrature tone | at least 30 | 53.745 | dB | slow_hot | 53.745 | 56.807 | met on the schematic |
+| Fifth-order version: passband ripple over 3.092 to 5.092 MHz after calibration | at most 1 | 0.64465 | dB | slow_cold sample 4 | 0.41364 | 0.64465 | met on the schematic |
+| Fifth-order version: passband ripple, stretch | at most 0.5 | 0.64465 | dB | slow_cold sample 4 | 0.41364 | 0.64465 | missed on the schematic (stretch) |
+| Fifth-order version: centre frequency error after calibration, comparator offset included | at most 4 | 1.4592 | % | typical sample 2 | 0.025619 | 1.4592 | met on the schematic |
+| Fifth-order version: centre frequency error before calibration, at the reset code 10000, reported | no limit | 2.9644 | % | typical sample 1 | 2.892 | 20.595 | measured on the schematic (stretch) |
+| Fifth-order version: image rejection at -4.092 MHz | at least 30 | 52.701 | dB | slow_hot sample 3 | 52.701 | 70.202 | met on the schematic |
+| Fifth-order version: image rejection, stretch | at least 40 | 52.701 | dB | slow_hot sample 3 | 52.701 | 70.202 | met on the schematic (stretch) |
+| Fifth-order version: attenuation at 12.276 MHz below the centre | at least 35 | 90.062 | dB | fast_cold sample 3 | 90.062 | 91.987 | met on the schematic |
+| Fifth-order version: THD of a 4.092 MHz tone at 600 mV differential peak-to-peak at the IF gain stage's output | at most -40 | -61.798 | dBc | slow_hot sample 2 | -66.94 | -61.798 | met on the schematic |
+| Fifth-order version, whole circuit at typical: after its own calibration, a quadrature tone at +4.092 MHz passes and its image at -4.092 MHz is rejected | at least 30 | 55.53 | dB | typical | 55.53 | 55.53 | met on the schematic |
+| Fifth-order version, whole circuit at every corner: calibration, then image rejection of a quadrature tone | at least 30 | 53.803 | dB | slow_hot | 53.803 | 56.727 | met on the schematic |
 | Fifth-order version: calibration done after reset release, 16.368 MHz clock, whole circuit | at most 10 | 6.4067 | us | typical | 6.4067 | 6.4067 | met on the schematic |
-| Fifth-order version with its IF gain stage: supply current at 1.2 V, 27 C, typical, replica off | at most 3.6 | 3.0821 | mA | typical | 3.0821 | 3.0821 | met on the schematic |
-| Fifth-order version: differential loop phase margin, worst of every OTA, the IF gain stage's included | at least 55 | 64.678 | deg | fast_cold | 64.678 | 73.997 | met on the schematic |
-| Fifth-order version: common-mode feedback loop phase margin, worst of every OTA, the IF gain stage's included | at least 55 | 58.146 | deg | fast_cold | 58.146 | 61.869 | met on the schematic |
-| Fifth-order version: integrated output noise over 3.092 to 5.092 MHz at the IF gain stage's output, an estimate from .noise, reported | no limit | 1393.1 | uVrms | typical | 1216.8 | 1628.6 | measured on the schematic (stretch) |
+| Fifth-order version with its IF gain stage: supply current at 1.2 V, 27 C, typical, replica off | at most 3.6 | 3.0824 | mA | typical | 3.0824 | 3.0824 | met on the schematic |
+| Fifth-order version: differential loop phase margin, worst of every OTA, the IF gain stage's included | at least 55 | 64.815 | deg | fast_cold | 64.815 | 74.276 | met on the schematic |
+| Fifth-order version: common-mode feedback loop phase margin, worst of every OTA, the IF gain stage's included | at least 55 | 56.388 | deg | fast_cold | 56.388 | 60.635 | met on the schematic |
+| Fifth-order version: integrated output noise over 3.092 to 5.092 MHz at the IF gain stage's output, an estimate from .noise, reported | no limit | 1384.1 | uVrms | typical | 1209.3 | 1619.1 | measured on the schematic (stretch) |
 | Passband gain at 4.092 MHz after calibration, differential output over the differential source voltage behind 1 kOhm per leg; design 0 dB | at least -1, at most 1 | -0.33936 | dB | slow_cold sample 9 | -0.33936 | -0.098351 | met on the schematic |
-| Fifth-order version: passband gain at 4.092 MHz after calibration at the IF stage's output; design 12 dB | at least 11, at most 13 | 11.448 | dB | slow_cold sample 4 | 11.448 | 12.126 | met on the schematic |
+| Fifth-order version: passband gain at 4.092 MHz after calibration at the IF stage's output; design 12 dB | at least 11, at most 13 | 11.422 | dB | slow_cold sample 4 | 11.422 | 12.104 | met on the schematic |
+| Fifth-order version: passband ripple over 3.092 to 5.092 MHz after calibration, fast transistors and bcs passives at 1.08 V and 85 C | at most 1 | 1.2149 | dB | fast_cold temp=85 vdd=1.08 sample 3 | 1.1458 | 1.2149 | missed on the schematic |
 | Every OTA output within 50 mV of vcm after starting with all outputs and virtual grounds at vdd | at most 3 | 1.8915 | us | slow_cold | 0.80319 | 1.8915 | met on the schematic |
-| Fifth-order version: every OTA output within 50 mV of vcm after starting with all outputs and virtual grounds at vdd | at most 3 | 1.4469 | us | slow_cold | 1.1143 | 1.4469 | met on the schematic |
+| Fifth-order version: every OTA output within 50 mV of vcm after starting with all outputs and virtual grounds at vdd | at most 3 | 1.4529 | us | slow_cold | 1.113 | 1.4529 | met on the schematic |
 
 ## Drawn stage
 
@@ -106,19 +107,23 @@ Each run of the calibrated5 bench, from its command.log.
 
 | Corner | Sample | Code found | Centre error (%) | Ripple (dB) | Image rejection (dB) | Gain (dB) |
 |---|---|---|---|---|---|---|
-| typical | 1 | 14 | 0.0485 | 0.4516 | 54.02 | 11.954 |
-| typical | 2 | 15 | 1.4351 | 0.4147 | 68.79 | 11.986 |
-| typical | 3 | 14 | 0.1258 | 0.4446 | 52.87 | 11.951 |
-| typical | 4 | 14 | 0.0873 | 0.4375 | 68.75 | 11.939 |
-| slow_cold | 1 | 4 | 1.3478 | 0.6327 | 53.93 | 11.469 |
-| slow_cold | 2 | 4 | 1.3349 | 0.5818 | 68.06 | 11.522 |
-| slow_cold | 3 | 4 | 1.2691 | 0.6347 | 52.76 | 11.464 |
-| slow_cold | 4 | 4 | 1.3158 | 0.6473 | 68.51 | 11.448 |
-| slow_hot | 1 | 3 | 1.2758 | 0.6094 | 54.00 | 12.075 |
-| slow_hot | 2 | 3 | 1.2568 | 0.6357 | 68.62 | 12.126 |
-| slow_hot | 3 | 3 | 1.1997 | 0.6116 | 52.58 | 12.074 |
-| slow_hot | 4 | 3 | 1.2429 | 0.6091 | 69.91 | 12.056 |
-| fast_cold | 1 | 29 | 0.7602 | 0.4380 | 54.00 | 11.920 |
-| fast_cold | 2 | 30 | 0.4417 | 0.4118 | 69.54 | 11.970 |
-| fast_cold | 3 | 29 | 0.8519 | 0.4284 | 52.76 | 11.917 |
-| fast_cold | 4 | 29 | 0.8041 | 0.4198 | 68.35 | 11.909 |
+| typical | 1 | 14 | 0.0256 | 0.4575 | 54.00 | 11.924 |
+| typical | 2 | 15 | 1.4592 | 0.4136 | 68.66 | 11.954 |
+| typical | 3 | 14 | 0.1005 | 0.4518 | 52.95 | 11.920 |
+| typical | 4 | 14 | 0.0629 | 0.4444 | 68.92 | 11.909 |
+| slow_cold | 1 | 4 | 1.3667 | 0.6302 | 53.91 | 11.444 |
+| slow_cold | 2 | 4 | 1.3565 | 0.5783 | 67.96 | 11.494 |
+| slow_cold | 3 | 4 | 1.2901 | 0.6317 | 52.83 | 11.437 |
+| slow_cold | 4 | 4 | 1.3361 | 0.6446 | 68.66 | 11.422 |
+| slow_hot | 1 | 3 | 1.2910 | 0.6062 | 53.99 | 12.054 |
+| slow_hot | 2 | 3 | 1.2742 | 0.6338 | 68.51 | 12.104 |
+| slow_hot | 3 | 3 | 1.2163 | 0.6100 | 52.70 | 12.053 |
+| slow_hot | 4 | 3 | 1.2596 | 0.6070 | 70.20 | 12.036 |
+| fast_cold | 1 | 29 | 0.7382 | 0.4454 | 53.98 | 11.892 |
+| fast_cold | 2 | 30 | 0.4657 | 0.4196 | 69.39 | 11.939 |
+| fast_cold | 3 | 29 | 0.8262 | 0.4372 | 52.85 | 11.887 |
+| fast_cold | 4 | 29 | 0.7787 | 0.4287 | 68.52 | 11.880 |
+| fast_cold_temp_85_vdd_1.08 | 1 | 28 | 0.4690 | 1.1458 | 53.84 | 12.363 |
+| fast_cold_temp_85_vdd_1.08 | 2 | 28 | 0.5538 | 1.1689 | 70.00 | 12.413 |
+| fast_cold_temp_85_vdd_1.08 | 3 | 27 | 1.8764 | 1.2149 | 52.52 | 12.362 |
+| fast_cold_temp_85_vdd_1.08 | 4 | 27 | 1.8522 | 1.2128 | 70.08 | 12.352 |
