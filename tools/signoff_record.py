@@ -9,9 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["typical", "slow_cold", "slow_hot", "fast_cold"]
 SEED_FIGURES = ["code_found", "centre_error_pct", "ripple_db", "image_rejection_db", "gain_db"]
-# row ripple5_fast_hot_low holds fast_cold at 1.08 V and 85 C, and its run folders carry those values in their names
-BENCHES = {"calibrated": ("Third-order filter, stage2 extracted", CORNERS),
-           "calibrated5": ("Fifth-order version, schematic", CORNERS + ["fast_cold_temp_85_vdd_1.08"])}
+BENCHES = {"calibrated": "Third-order filter, stage2 extracted", "calibrated5": "Fifth-order version, schematic"}
 
 
 class RecordError(RuntimeError):
@@ -26,9 +24,12 @@ def figures(log):
     return [float(found[name]) for name in SEED_FIGURES]
 
 
-def seeds(out, bench, corners):
+def seeds(out, bench):
+    """every corner must have runs; a row held at other values (at = ...) adds folders named after the
+    corner and those values, listed after the corners"""
+    found = {path.name.rsplit("_sample_", 1)[0] for path in (out / "complexfilter" / "spec" / bench).glob("*_sample_*")}
     rows = []
-    for corner in corners:
+    for corner in CORNERS + sorted(found - set(CORNERS)):
         folders = sorted((out / "complexfilter" / "spec" / bench).glob(f"{corner}_sample_*"),
                          key=lambda path: int(path.name.rsplit("_", 1)[1]))
         if not folders:
@@ -56,12 +57,12 @@ def main(arguments):
     lines += table(out / "complexfilter" / "spec" / "table.md")
     lines += ["", "## Drawn stage", "", "`signoff run signoff/stage2.toml` in the same run.", ""]
     lines += table(out / "stage2" / "spec" / "table.md")
-    for bench, (title, corners) in BENCHES.items():
+    for bench, title in BENCHES.items():
         lines += ["", f"## Calibrated response by seed: {title}", "",
                   f"Each run of the {bench} bench, from its command.log.", "",
                   "| Corner | Sample | Code found | Centre error (%) | Ripple (dB) | Image rejection (dB) | Gain (dB) |",
                   "|---|---|---|---|---|---|---|"]
-        lines += seeds(out, bench, corners)
+        lines += seeds(out, bench)
     (ROOT / "doc" / "results" / "signoff.md").write_text("\n".join(lines) + "\n")
 
 
