@@ -16,8 +16,8 @@ SCHEMATIC = ["xdut.xs1.xint_i.xota", "xdut.xs1.xint_q.xota", "xdut.xs3.xint_i.xo
 FIFTH = [f"xdut.xs{stage}.xint_{path}.xota" for stage in range(1, 6) for path in "iq"] + ["xdut.xif.xota_i", "xdut.xif.xota_q"]
 DRAWN = {"xota_i": (("outip", "outin"), "ibi"), "xota_q": (("outqp", "outqn"), "ibq")}
 MODES = {"dm": (180, (31,)), "cm": (0, (0,))}
-# ota5's common-mode loop is worst at code 31 at three corners and at code 0 at slow_hot, by a few tenths
-# of a degree either way (doc/results/loops_codes.txt)
+# ota5's common-mode loop is worst at code 31 at typical, slow_cold and slow_hot and at code 0 at fast_cold
+# and at 85 C (doc/results/loops_codes.txt)
 MODES5 = {"dm": (180, (31,)), "cm": (0, (0, 31))}
 SWEEP = "ac dec 10 100k 3g"
 # the twelve ota5 loops cross unity between 10 and 170 mhz at every corner with a loop gain of at least 7 at

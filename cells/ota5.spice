@@ -42,9 +42,9 @@ Xccompn zeron outn cap_cmim w=10.75u l=10.75u  $ 175 fF with the degenerated pai
 * fast common-mode error pair
 * the reference half drives the first-stage outputs directly, so outputs that start at vdd
 * still pull those nodes up and recover
-Xmerrtailsense errtailsense ibias vdd vdd sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  $ one unit, 2.5 uA a side, the 200 kohm sets the gain
-Xmerrtailref errtailref ibias vdd vdd sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  $ one unit, 2.5 uA a side, the 200 kohm sets the gain
-* 200 kohm holds the fast cm loop crossing near 20 MHz, drawn as eight segments
+Xmerrtailsense errtailsense ibias vdd vdd sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  $ one unit, 2.5 uA a side, the 250 kohm sets the gain
+Xmerrtailref errtailref ibias vdd vdd sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  $ one unit, 2.5 uA a side, the 250 kohm sets the gain
+* 250 kohm holds the fast cm loop crossing near 15 MHz, drawn as ten segments
 Xrerror0 errtailsense rerror1 vss rppd w=0.5u l=48.44u
 Xrerror1 rerror1 rerror2 vss rppd w=0.5u l=48.44u
 Xrerror2 rerror2 rerror3 vss rppd w=0.5u l=48.44u
@@ -52,18 +52,23 @@ Xrerror3 rerror3 rerror4 vss rppd w=0.5u l=48.44u
 Xrerror4 rerror4 rerror5 vss rppd w=0.5u l=48.44u
 Xrerror5 rerror5 rerror6 vss rppd w=0.5u l=48.44u
 Xrerror6 rerror6 rerror7 vss rppd w=0.5u l=48.44u
-Xrerror7 rerror7 errtailref vss rppd w=0.5u l=48.44u
+Xrerror7 rerror7 rerror8 vss rppd w=0.5u l=48.44u
+Xrerror8 rerror8 rerror9 vss rppd w=0.5u l=48.44u
+Xrerror9 rerror9 errtailref vss rppd w=0.5u l=48.44u
 Xmsense cmfb cmsense errtailsense errtailsense sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ 10/0.5 keeps the error tail drain near the pair tail drain
 Xmrefp xp vcm errtailref errtailref sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  $ half of the sense device, 1.25 uA into each first-stage output
 Xmrefn xn vcm errtailref errtailref sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  $ half of the sense device, 1.25 uA into each first-stage output
 
 * slow common-mode error pair
-* left undegenerated to hold the output common mode within a few mV of vcm against mirror mismatch,
-* and the rc on its sense gate hands the loop to the fast pair well below the crossing
-Xmslowtail slowtail ibias vdd vdd sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ four units, 10 uA
-Xmslowsense cmfb slowgate slowtail slowtail sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ 40/1 in weak inversion for gm and a low offset
-Xmslowrefp xp vcm slowtail slowtail sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  $ half of the sense device, 2.5 uA into each first-stage output
-Xmslowrefn xn vcm slowtail slowtail sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  $ half of the sense device, 2.5 uA into each first-stage output
+* split tails and a light degeneration hold the output common mode within about 10 mV of vcm against
+* mirror mismatch, and the rc on its sense gate hands the loop to the fast pair; the lag of that path at
+* the crossing grows with the ratio of the slow pair's gm to the fast pair's, which the degeneration holds to 9
+Xmslowtailsense slowtailsense ibias vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  $ two units, 5 uA a side
+Xmslowtailref slowtailref ibias vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  $ two units, 5 uA a side
+Xrslowdegen slowtailsense slowtailref vss rppd w=0.5u l=27.3u  $ 14 kohm beside 18 kohm of 1/gm at typical, a little over half the gm left
+Xmslowsense cmfb slowgate slowtailsense slowtailsense sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ 40/1 in weak inversion for gm and a low offset
+Xmslowrefp xp vcm slowtailref slowtailref sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  $ half of the sense device, 2.5 uA into each first-stage output
+Xmslowrefn xn vcm slowtailref slowtailref sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  $ half of the sense device, 2.5 uA into each first-stage output
 * 400 kohm with 2 pF, 200 kHz corner, drawn as sixteen segments
 Xrslow0 cmsense rslow1 vss rppd w=0.5u l=48.315u
 Xrslow1 rslow1 rslow2 vss rppd w=0.5u l=48.315u
@@ -105,6 +110,6 @@ Xrsensen0 outn rsensen1 vss rppd w=0.5u l=48.38u
 Xrsensen1 rsensen1 rsensen2 vss rppd w=0.5u l=48.38u
 Xrsensen2 rsensen2 rsensen3 vss rppd w=0.5u l=48.38u
 Xrsensen3 rsensen3 cmsense vss rppd w=0.5u l=48.38u
-Xcsensep outp cmsense cap_cmim w=9.947u l=9.947u  $ 150 fF lead holds 66 degrees of cm margin at fast_cold
-Xcsensen outn cmsense cap_cmim w=9.947u l=9.947u  $ 150 fF lead holds 66 degrees of cm margin at fast_cold
+Xcsensep outp cmsense cap_cmim w=9.947u l=9.947u  $ 150 fF lead, its zero with the 100 kohm near 10 MHz, below the cm crossing
+Xcsensen outn cmsense cap_cmim w=9.947u l=9.947u  $ 150 fF lead, its zero with the 100 kohm near 10 MHz, below the cm crossing
 .ends ota5_sense

@@ -413,20 +413,24 @@ Twelve OTAs in 3.6 mA leave 0.28 mA each, so the fifth-order version has an OTA 
 0.25 mA. It keeps the topology of ota with a PMOS cascode on each input device (gate at vss, body at vdd,
 so it needs no bias line), 6 kOhm of rppd between the split tails against about 2.6 kOhm of 1/gm a side,
 175 fF of Miller capacitance with 6.9 kOhm of nulling resistance, 80 uA in each second-stage branch and
-common-mode pairs scaled down (200 kOhm fast error resistor, 2 x 100 kOhm sense with 150 fF leads).
+common-mode pairs scaled down (250 kOhm fast error resistor, 2 x 100 kOhm sense with 150 fF leads).
+The slow common-mode pair sits on split tails with 14 kOhm between them, about 0.8 of its own 1/gm, so
+its gm is about 9 times the fast pair's at typical. Its path through the 400 kOhm and 2 pF on its sense gate
+lags the fast one by atan(gm_s/(gm_f w tau)) at the loop's crossing, and the fast pair's 250 kOhm holds the
+crossing at 8.6 to 17 MHz, below the poles that fall at fast transistors and 85 C.
 The driver's gate, the first-stage output, sits at only 0.32 V at fast transistors and 85 C, and the NMOS
 load and its cascode share it. A 1.5/3 diode at 5 uA sets the cascode gate so that each load's drain sits
 within 5 mV of its saturation voltage at every corner, and the cascode keeps the rest (0.17 V there).
 
 Two properties of ota5 set the fifth-order ripple. The first is the ratio of its in-place gain-bandwidth
 to the leads' own corner frequency. The gain-bandwidth, taken from the integrator's phase lag at
-4.092 MHz with the lead capacitors off, is 116.9 MHz at typical and runs from 89.9 MHz (slow_hot) to
+4.092 MHz with the lead capacitors off, is 116.8 MHz at typical and runs from 89.9 MHz (slow_hot) to
 151.0 MHz (fast_cold). The lead capacitors are cap_cmim on rppd and move with the same corners (94 to
-143 MHz), so the ratio stays within 0.954 (slow_hot) and 1.120 (slow_cold). The degenerated pair makes
+143 MHz), so the ratio stays within 0.953 (slow_hot) and 1.120 (slow_cold). The degenerated pair makes
 the OTA follow 1/(R C) of the kit's rppd and cap_cmim, which is what lets the lead capacitors track it.
 The second is the open-loop gain A0. Its finite value adds a phase lead of about G_sum/(w C A0) to every
 integrator, which falls as 1/f and which no lead capacitor cancels, so the ratio alone is no guide where
-A0 drops. ota5's A0 is 50.5 dB (slow_hot) to 56.1 dB (fast_cold), 54.0 dB at typical, and 49.3 dB at fast
+A0 drops. ota5's A0 is 50.6 dB (slow_hot) to 56.1 dB (fast_cold), 54.0 dB at typical, and 49.3 dB at fast
 transistors with bcs passives, 1.08 V and 85 C.
 
 That crossing is where the fifth-order version misses its ripple limit. Its own row,
@@ -448,7 +452,7 @@ and 1.15 to 1.21 dB at fast transistors with bcs passives, 1.08 V and 85 C, wher
    * - Block
      - Design
    * - ota5
-     - The scaled OTA above, 0.25 mA at typical, A0 50.5 to 56.1 dB.
+     - The scaled OTA above, 0.25 mA at typical, A0 50.6 to 56.1 dB.
    * - stage5first, stage5middle, stage5last
      - Two integrators each (integrator5: ota5 and two bank halves on each side), with every input resistor
        R' and its lead capacitor (leadr5). stage5middle is used three times with its resistors as
@@ -490,7 +494,7 @@ rows hold with these figures, but the margins they leave are smaller than planne
        NMOS has little output resistance at the 0.2 to 0.35 V drain voltages of both stages
    * - ota5 open-loop gain A0
      - at least 55 dB
-     - 50.5 dB (slow_hot) to 56.1 dB (fast_cold), 54.0 dB at typical (``make blocks``), and 49.3 dB at
+     - 50.6 dB (slow_hot) to 56.1 dB (fast_cold), 54.0 dB at typical (``make blocks``), and 49.3 dB at
        the crossing of fast transistors, 1.08 V and 85 C, where the NMOS load and cascode share 0.32 V
    * - GBW_eff spread over the corners
      - 0.8 to 1.35 of typical

@@ -549,6 +549,40 @@ Ripple of 1.57 to 1.64 dB at fast transistors and 85 C
    resistors over temperature would narrow that spread, and ota5 takes a fixed current from the bias
    tree. The row stays in signoff/pending with its figure.
 
+Common-mode margin of 51.0 to 52.1 degrees at fast transistors and 85 C
+   With the 1.5/3 cascode diode the first stage kept its common-mode gain at fast transistors and 85 C as
+   well as its differential gain, and ota5's common-mode loop crossed at 16.7 MHz with 51.0 degrees at
+   1.08 V and 52.1 at 1.32 V (rows ota_phase_margin5_fast_hot and cmfb_phase_margin5_fast_hot, loops5
+   with bcs passives, worst at code 0 on stage 5). The loop's error signal is gm_f + gm_s/(1 + s tau):
+   the degenerated fast pair and the slow pair behind the 400 kOhm and 2 pF of its sense gate. Above
+   1/tau the slow path lags by atan(gm_s/(gm_f w tau)), which is 8 degrees at 16.7 MHz for the ratio of 12
+   that the two pairs had there, and the loop's higher poles, lower at 85 C, took more as the crossing
+   rose. Each change below was run through loops5 on the I side of every stage at the four corners and at
+   85 C, 1.08 and 1.32 V with fast transistors and bcs passives (the Q side mirrors it without mismatch):
+
+   * a 250 kOhm fast error resistor alone: the crossing fell to 14.3 MHz and the margin there rose to
+     55.6 degrees, but slow_cold fell to 54.3, where the slow path's lag grows as the crossing falls.
+     Left out.
+   * the slow pair's tail at 5 uA, alone and with 250 kOhm: 61.4 degrees or more everywhere, but the
+     cmfb diode then carries 5 uA against the 7.5 uA that its 1:4.5 mirror into the loads needs, and the
+     output common mode sat 50 to 70 mV from vcm. Start-up did not settle, the whole circuit stopped on
+     a time step at two corners and the ripple read 2.1 to 2.6 dB. Left out.
+   * the slow gate's resistor at 800 kOhm with 250 kOhm: 63.8 degrees or more, but start-up at
+     slow_cold took 2.79 us (1.45 before) with a second excursion of 0.73 V after the first release;
+     600 kOhm gave 60.3 degrees and 2.35 us with the same excursion. Left out.
+   * the slow pair on split 5 uA tails with 14 kOhm between them, beside about 18 kOhm of 1/gm, and
+     250 kOhm in the fast pair, which is kept. The ratio of the pairs' gm is 9 at typical, the loop crosses
+     at 8.6 to 17 MHz, and the margin is 59.9 degrees at 1.08 V, 61.6 at 1.32 V and 63.8 to 68.3 at the
+     four corners. The currents of both pairs, the start-up (1.08 to 1.45 us) and the supply current are
+     unchanged, and the output common mode stays within 10.1 mV of vcm over the 20 runs of calibrated5
+     (7.8 mV with the slow pair undegenerated). With 225 kOhm in place of 250 the crossing read 57.3
+     degrees.
+
+   With the kept change row ripple5_fast_hot_low reads 1.125 to 1.191 dB (1.146 to 1.215 before) and the
+   ripple at the four corners 0.41 to 0.66 dB, from calibrated5 with four seeds. The added devices move
+   the order of the mismatch draws, so a seed is not the same draw as before, and the image rejection at
+   the worst seed moved from 52.7 to 59.0 dB.
+
 Bias tree and block benches
 ---------------------------
 

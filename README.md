@@ -106,8 +106,8 @@ Two properties of ota5 set the fifth-order ripple: its gain-bandwidth over the c
 capacitors, and its open-loop gain, whose phase lead falls as 1/f and is cancelled by no lead capacitor.
 The phasor model of both ladders (`make phasor`, doc/results/phasor.txt, a model, not a circuit simulation)
 gives the fifth-order ladder 0.34 dB at its design point and 1.0 dB with the OTA's gain-bandwidth at 0.8 of
-the value its lead capacitors are sized for. ota5 keeps that ratio within 0.954 to 1.120 and its open-loop
-gain within 50.5 to 56.1 dB over the corners (`make blocks`), for which the model gives 0.37 to 0.67 dB at
+the value its lead capacitors are sized for. ota5 keeps that ratio within 0.953 to 1.120 and its open-loop
+gain within 50.6 to 56.1 dB over the corners (`make blocks`), for which the model gives 0.37 to 0.67 dB at
 a fixed 52 dB. At fast transistors with bcs passives, 1.08 V and 85 C the ratio falls to 0.91 and the gain
 to 49.3 dB (`make crossed`), and the fifth-order ripple there is 1.15 to 1.21 dB over the four seeds,
 against the 1.0 dB limit (row ripple5_fast_hot_low, in signoff/pending; doc/failures.rst).
@@ -133,8 +133,8 @@ specification's ranges (`make crossed`, doc/results/crossed.txt: nominal models,
 extracted in the calibrated and start-up benches) every row that was run is met; the ripple at fast
 transistors, 1.08 V, 85 C and bcs passives reads 0.69 dB, outside the 0.5 dB stretch only. The OTA's
 open-loop gain budget of 55 dB is missed at every crossing (44.8 to 54.3 dB) and at the locked corners
-(50.2 to 54.4 dB) without a row failing, and ota5's at three crossings (49.3 to 54.6 dB) and three corners
-(50.5 to 54.0 dB) (doc/design.rst).
+(50.2 to 54.4 dB) without a row failing, and ota5's at three crossings (49.3 to 54.7 dB) and three corners
+(50.6 to 54.0 dB) (doc/design.rst).
 
 ![stage2 layout](doc/stage2_layout.png)
 
