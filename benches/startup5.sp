@@ -26,8 +26,9 @@ vlclk lclk 0 0
 xloadi outip outin lclk loadip loadin vdd 0 slicer
 xloadq outqp outqn lclk loadqp loadqn vdd 0 slicer
 
-* the operating point with the outputs held at vdd needs more iterations than the default at slow_cold
-.options itl1=1000
+* the operating point with the outputs held at vdd needs more iterations than the default at slow_cold,
+* and 1 tohm from every node to ground lets gmin stepping find it there instead of minutes of source stepping
+.options itl1=1000 rshunt=1e12
 * a large-signal settling to 50 mv: a tolerance of 1e-3 and a 10 ns step limit are enough for it
 .options reltol=1e-3
 * the latch-up state: all twenty-four ota outputs and virtual grounds at vdd

@@ -331,7 +331,7 @@ complexfilter5 (cells/complexfilter5.spice) has the pins and the operating condi
 filter. Each path is a fifth-order 0.25 dB Chebyshev-I ladder with the same 1.3 MHz ripple corner, shifted
 to 4.092 MHz, followed by an IF gain stage, so the outputs carry 12 dB of passband gain. Ten integrators on
 the same bank share the calibrated code. Its twelve OTAs are ota5 (0.25 mA each). The figures below come
-from the CI run of commit fe77076, on the version's schematic with estimated wire loads, with four
+from the CI run of commit c49b21a, on the version's schematic with estimated wire loads, with four
 mismatch seeds for the calibrated response and two for THD.
 
 .. list-table::
@@ -344,47 +344,47 @@ mismatch seeds for the calibrated response and two for THD.
      - Source
    * - passband ripple, 3.092 to 5.092 MHz, after calibration
      - at most 1.0 dB (0.5 stretch)
-     - 0.645 dB (0.41 to 0.46 dB at typical)
-     - slow_cold, seed 4
+     - 0.659 dB (0.41 to 0.44 dB at typical)
+     - slow_cold, seed 3
      - schematic
    * - passband ripple at fast transistors with bcs passives, 1.08 V and 85 C (own row)
      - at most 1.0 dB
-     - 1.215 dB, fails
-     - seed 3
+     - 1.191 dB, fails
+     - seed 4
      - schematic
    * - centre frequency error after calibration, comparator offset included
      - at most 4 %
-     - 1.46 %
-     - typical, seed 2
+     - 1.34 %
+     - slow_cold, seed 3
      - schematic
    * - centre frequency error before calibration (code 10000)
      - reported
-     - 2.9 to 20.6 %
+     - 2.8 to 20.6 %
      - over the corners
      - schematic
    * - image rejection at -4.092 MHz
      - at least 30 dB (40 stretch)
-     - 52.70 dB
-     - slow_hot, seed 3
+     - 59.04 dB
+     - fast_cold, seed 1
      - schematic
    * - attenuation at 12.276 MHz below the centre
      - at least 35 dB
-     - 90.06 dB
+     - 90.08 dB
      - fast_cold, seed 3
      - schematic
    * - THD, 4.092 MHz tone at 600 mV differential peak-to-peak at the IF stage's output
      - at most -40 dBc
-     - -61.8 dBc
+     - -60.3 dBc
      - slow_hot, seed 2
      - schematic
    * - passband gain at 4.092 MHz, design 12 dB
      - 11 to 13 dB (own row)
-     - 11.42 dB (11.42 to 12.10 dB)
-     - slow_cold, seed 4
+     - 11.39 dB (11.39 to 12.10 dB)
+     - slow_cold, seed 3
      - schematic
    * - whole circuit: image rejection of its own tones after its own calibration
      - at least 30 dB
-     - 53.80 dB (55.53 dB at typical)
+     - 53.88 dB (55.49 dB at typical)
      - slow_hot
      - schematic
    * - calibration done after reset release
@@ -402,10 +402,20 @@ mismatch seeds for the calibrated response and two for THD.
      - 64.8 deg
      - fast_cold
      - schematic
-   * - common-mode loop phase margin, worst of twelve OTAs
+   * - common-mode loop phase margin, worst of twelve OTAs, codes 0 and 31
      - at least 55 deg
-     - 56.4 deg
-     - fast_cold
+     - 63.8 deg
+     - slow_cold
+     - schematic
+   * - differential loop phase margin at fast transistors with bcs passives, 85 C, 1.08 and 1.32 V (own row)
+     - at least 55 deg
+     - 64.6 deg
+     - 1.32 V
+     - schematic
+   * - common-mode loop phase margin there, codes 0 and 31 (own row)
+     - at least 55 deg
+     - 59.9 deg
+     - 1.08 V
      - schematic
    * - start-up from every output and virtual ground at vdd, within 50 mV of vcm
      - at most 3 us
@@ -414,17 +424,17 @@ mismatch seeds for the calibrated response and two for THD.
      - schematic
    * - output noise over the band at the IF stage's output, an estimate from .noise
      - reported
-     - 1209 to 1619 uVrms
+     - 1209 to 1616 uVrms
      - over the corners
      - schematic
    * - input-referred noise density at 4.092 MHz, an estimate from .noise
      - reported
-     - 219 to 286 nV/rtHz
+     - 219 to 285 nV/rtHz
      - over the corners
      - schematic
 
-The passband ripple fails at fast transistors and 85 C. With bcs passives at 1.08 V and 85 C it reads 1.15
-to 1.21 dB over four seeds, above the 1.0 dB limit, because ota5's gain-bandwidth falls by about 16 % from
+The passband ripple fails at fast transistors and 85 C. With bcs passives at 1.08 V and 85 C it reads 1.12
+to 1.19 dB over four seeds, above the 1.0 dB limit, because ota5's gain-bandwidth falls by about 16 % from
 -20 to 85 C while the corner frequency of the lead capacitors moves by 2 %, and the passband tilts up
 towards 5.092 MHz. At the four corners of the table the ripple holds.
 
@@ -436,7 +446,7 @@ typical, 29 or 30 at fast_cold).
 .. figure:: passband_orders.png
 
    The calibrated response and the image response of both versions at typical, first mismatch seed (CI
-   run of commit fe77076; third order with stage2 extracted, fifth order on its schematic).
+   run of commit c49b21a; third order with stage2 extracted, fifth order on its schematic).
 
 Calibration
 -----------

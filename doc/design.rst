@@ -442,9 +442,9 @@ gain into the 12 kOhm load, while the leads' corner moves by 2 %. At bcs passive
 The phasor model of model/phasor.py (``make phasor``, doc/results/phasor.txt) solves both ladders with a
 single-pole OTA at a given ratio of its gain-bandwidth to the one the leads are sized for. It gives the
 fifth-order ladder 0.34 dB at the design point, 1.0 dB at 0.8 and 1.05 dB at 1.28 of it, and 0.37 to
-0.67 dB at ota5's ratios of the four corners, with a fixed A0 of 52 dB. The filter measured 0.41 to 0.64 dB
-on its schematic in the clean-clone CI run of commit fe77076, worst at slow_cold, where the ratio is highest,
-and 1.15 to 1.21 dB at fast transistors with bcs passives, 1.08 V and 85 C, where the row fails.
+0.67 dB at ota5's ratios of the four corners, with a fixed A0 of 52 dB. The filter measured 0.41 to 0.66 dB
+on its schematic in the clean-clone CI run of commit c49b21a, worst at slow_cold, where the ratio is highest,
+and 1.12 to 1.19 dB at fast transistors with bcs passives, 1.08 V and 85 C, where the row fails.
 
 .. list-table:: Blocks of the fifth-order version
    :header-rows: 1
@@ -465,12 +465,12 @@ and 1.15 to 1.21 dB at fast transistors with bcs passives, 1.08 V and 85 C, wher
      - The five stages and the IF stage with their wire loads, and the same calibrator.
 
 The fifth-order version is simulated on its schematic with estimated wire loads. Only stage2 of the
-third-order filter is drawn, so no fifth-order figure is an extracted one. In the CI run of commit fe77076 it
+third-order filter is drawn, so no fifth-order figure is an extracted one. In the CI run of commit c49b21a it
 draws 3.082 mA at typical, its worst differential loop margin is 64.8 degrees (fast_cold) and its worst
-common-mode margin 56.4 degrees (fast_cold), against 60 planned at typical and 55 at every corner, and it
-starts from every output at vdd within 1.45 us. Its image rejection reads 52.7 dB (slow_hot, seed 3), where
-the run of 992abe4 gave 56.9 dB before the bias repair. It stays above the 30 dB limit and the 40 dB stretch,
-and the change was not traced to its cause. The vcm line of bias5 carries 16 pF, four times the
+common-mode margin 63.8 degrees (slow_cold), against 60 planned at typical and 55 at every corner, 59.9 degrees
+at fast transistors with bcs passives, 1.08 V and 85 C, and it starts from every output at vdd within 1.45 us.
+Its image rejection reads 59.0 dB at the worst seed (fast_cold, seed 1); the mismatch draws of a seed follow
+the order of the netlist's devices, so they moved with the slow pair's added devices. The vcm line of bias5 carries 16 pF, four times the
 third-order filter's, because at start-up the falling error-pair tails of twelve OTAs couple onto it
 (doc/failures.rst). ota5's in-place gain-bandwidth, A0 and HD3 at each corner are in doc/results/blocks.txt,
 and its loop margins at both codes in doc/results/loops_codes.txt.

@@ -583,6 +583,12 @@ Common-mode margin of 51.0 to 52.1 degrees at fast transistors and 85 C
    the order of the mismatch draws, so a seed is not the same draw as before, and the image rejection at
    the worst seed moved from 52.7 to 59.0 dB.
 
+Start-up bench at slow_cold for 6.7 minutes
+   With the slow pairs on split tails, the start-up bench's operating point with every output held at vdd
+   failed dynamic and true gmin stepping at slow_cold and fell to source stepping, and the run took
+   6.7 minutes against the bench's limit of 10 in the CI run of c49b21a (1.8 before). 1 TOhm from every node to ground (rshunt) lets dynamic
+   gmin stepping find it; the run takes 1.5 minutes on an idle machine and settles at the same 1.445 us.
+
 Bias tree and block benches
 ---------------------------
 

@@ -39,7 +39,7 @@ cap_cmim of the lead capacitors over the corners, and is simulated on its schema
 ## Results
 
 The figures come from `signoff run signoff/complexfilter.toml` in .ci/run's clean-clone run of commit
-fe77076, at the four corners of the locked limits (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V,
+c49b21a, at the four corners of the locked limits (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V,
 -20 C; slow_hot: ss, 1.08 V, 85 C; fast_cold: ff, 1.32 V, -20 C) with ten mismatch seeds for the
 calibrated response and four for THD. stage2 is drawn and its extraction (capacitance only) is in every
 row of the third-order filter. The other cells are schematics with estimated wire loads, and every OTA
@@ -82,23 +82,25 @@ them). Its outputs are the IF stage's, with 12 dB of passband gain.
 
 | Row | Limit | Schematic |
 |---|---|---|
-| Passband ripple, 3.092 to 5.092 MHz, after calibration | at most 1.0 dB (stretch 0.5) | 0.645 dB, slow_cold seed 4; the stretch is missed at slow_cold and slow_hot |
-| Passband ripple at fast transistors, bcs passives, 1.08 V, 85 C (own row) | at most 1.0 dB | 1.215 dB, seed 3: fails, in signoff/pending |
-| Centre frequency error after calibration | at most 4 % | 1.46 %, typical seed 2 |
-| Centre frequency error before calibration (code 10000) | reported | 2.9 to 20.6 % |
-| Image rejection at -4.092 MHz | at least 30 dB (stretch 40) | 52.70 dB, slow_hot seed 3 |
-| Attenuation at 12.276 MHz below the centre | at least 35 dB | 90.06 dB, fast_cold seed 3 |
-| THD, 4.092 MHz at 600 mV differential peak-to-peak at the IF stage's output | at most -40 dBc | -61.8 dBc, slow_hot seed 2 |
-| Passband gain at 4.092 MHz, design 12 dB | 11 to 13 dB (own row) | 11.42 dB, slow_cold seed 4 (11.42 to 12.10 dB) |
-| Whole circuit at typical, image rejection of its own tones | at least 30 dB | 55.53 dB |
-| Whole circuit at every corner | at least 30 dB | 53.80 dB, slow_hot |
+| Passband ripple, 3.092 to 5.092 MHz, after calibration | at most 1.0 dB (stretch 0.5) | 0.659 dB, slow_cold seed 3; the stretch is missed at slow_cold and slow_hot |
+| Passband ripple at fast transistors, bcs passives, 1.08 V, 85 C (own row) | at most 1.0 dB | 1.191 dB, seed 4: fails, in signoff/pending |
+| Centre frequency error after calibration | at most 4 % | 1.34 %, slow_cold seed 3 |
+| Centre frequency error before calibration (code 10000) | reported | 2.8 to 20.6 % |
+| Image rejection at -4.092 MHz | at least 30 dB (stretch 40) | 59.04 dB, fast_cold seed 1 |
+| Attenuation at 12.276 MHz below the centre | at least 35 dB | 90.08 dB, fast_cold seed 3 |
+| THD, 4.092 MHz at 600 mV differential peak-to-peak at the IF stage's output | at most -40 dBc | -60.3 dBc, slow_hot seed 2 |
+| Passband gain at 4.092 MHz, design 12 dB | 11 to 13 dB (own row) | 11.39 dB, slow_cold seed 3 (11.39 to 12.10 dB) |
+| Whole circuit at typical, image rejection of its own tones | at least 30 dB | 55.49 dB |
+| Whole circuit at every corner | at least 30 dB | 53.88 dB, slow_hot |
 | Calibration time after reset release | at most 10 us | 6.41 us |
 | Supply current, 1.2 V, 27 C, typical, replica off | at most 3.6 mA | 3.082 mA |
 | Differential loop phase margin, worst of twelve OTAs (IF stage included) | at least 55 deg | 64.8 deg, fast_cold |
-| Common-mode loop phase margin, worst of twelve OTAs | at least 55 deg | 56.4 deg, fast_cold |
+| Common-mode loop phase margin, worst of twelve OTAs | at least 55 deg | 63.8 deg, slow_cold |
+| Differential loop phase margin at fast transistors, bcs passives, 85 C, 1.08 and 1.32 V (own row) | at least 55 deg | 64.6 deg, 1.32 V |
+| Common-mode loop phase margin there, codes 0 and 31 (own row) | at least 55 deg | 59.9 deg, 1.08 V |
 | Start-up from every output at vdd, settled within 50 mV | at most 3 us (own row) | 1.45 us, slow_cold |
-| Output noise over the band at the IF stage's output, estimate from .noise | reported | 1209 to 1619 uVrms |
-| Input-referred noise density at 4.092 MHz, estimate from .noise | reported | 219 to 286 nV/rtHz |
+| Output noise over the band at the IF stage's output, estimate from .noise | reported | 1209 to 1616 uVrms |
+| Input-referred noise density at 4.092 MHz, estimate from .noise | reported | 219 to 285 nV/rtHz |
 
 ![passbands and image responses of both versions](doc/passband_orders.png)
 
@@ -109,7 +111,7 @@ gives the fifth-order ladder 0.34 dB at its design point and 1.0 dB with the OTA
 the value its lead capacitors are sized for. ota5 keeps that ratio within 0.953 to 1.120 and its open-loop
 gain within 50.6 to 56.1 dB over the corners (`make blocks`), for which the model gives 0.37 to 0.67 dB at
 a fixed 52 dB. At fast transistors with bcs passives, 1.08 V and 85 C the ratio falls to 0.91 and the gain
-to 49.3 dB (`make crossed`), and the fifth-order ripple there is 1.15 to 1.21 dB over the four seeds,
+to 49.3 dB (`make crossed`), and the fifth-order ripple there is 1.12 to 1.19 dB over the four seeds,
 against the 1.0 dB limit (row ripple5_fast_hot_low, in signoff/pending; doc/failures.rst).
 
 The model, logic and flow rows, from the same run:
@@ -204,7 +206,7 @@ install the Python packages of requirements.txt before anything runs.
 
 Every row of the specification is built and met at the locked corners. One row of the project's own is
 not: ripple5_fast_hot_low, the fifth-order ripple at fast transistors with bcs passives, 1.08 V and 85 C,
-reads 1.15 to 1.21 dB against 1.0 dB. It stands in signoff/pending with that figure, so
+reads 1.12 to 1.19 dB against 1.0 dB. It stands in signoff/pending with that figure, so
 `signoff run signoff/complexfilter.toml` ends with SIGNOFF OPEN, and `signoff run signoff/stage2.toml`
 with SIGNOFF PASS. signoff/pending, which CI prints, also holds the five configurations of the hard macro
 whose locked limits are copied but not built yet (stage1, stage3, the calibrator, the bias tree and the
