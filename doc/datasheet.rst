@@ -331,7 +331,7 @@ complexfilter5 (cells/complexfilter5.spice) has the pins and the operating condi
 filter. Each path is a fifth-order 0.25 dB Chebyshev-I ladder with the same 1.3 MHz ripple corner, shifted
 to 4.092 MHz, followed by an IF gain stage, so the outputs carry 12 dB of passband gain. Ten integrators on
 the same bank share the calibrated code. Its twelve OTAs are ota5 (0.25 mA each). The figures below come
-from the CI run of commit c49b21a, on the version's schematic with estimated wire loads, with four
+from the CI run of commit 7c79f64, on the version's schematic with estimated wire loads, with four
 mismatch seeds for the calibrated response and two for THD.
 
 .. list-table::
@@ -446,7 +446,7 @@ typical, 29 or 30 at fast_cold).
 .. figure:: passband_orders.png
 
    The calibrated response and the image response of both versions at typical, first mismatch seed (CI
-   run of commit c49b21a; third order with stage2 extracted, fifth order on its schematic).
+   run of commit 7c79f64; third order with stage2 extracted, fifth order on its schematic).
 
 Calibration
 -----------

@@ -443,7 +443,7 @@ The phasor model of model/phasor.py (``make phasor``, doc/results/phasor.txt) so
 single-pole OTA at a given ratio of its gain-bandwidth to the one the leads are sized for. It gives the
 fifth-order ladder 0.34 dB at the design point, 1.0 dB at 0.8 and 1.05 dB at 1.28 of it, and 0.37 to
 0.67 dB at ota5's ratios of the four corners, with a fixed A0 of 52 dB. The filter measured 0.41 to 0.66 dB
-on its schematic in the clean-clone CI run of commit c49b21a, worst at slow_cold, where the ratio is highest,
+on its schematic in the clean-clone CI run of commit 7c79f64, worst at slow_cold, where the ratio is highest,
 and 1.12 to 1.19 dB at fast transistors with bcs passives, 1.08 V and 85 C, where the row fails.
 
 .. list-table:: Blocks of the fifth-order version
@@ -465,7 +465,7 @@ and 1.12 to 1.19 dB at fast transistors with bcs passives, 1.08 V and 85 C, wher
      - The five stages and the IF stage with their wire loads, and the same calibrator.
 
 The fifth-order version is simulated on its schematic with estimated wire loads. Only stage2 of the
-third-order filter is drawn, so no fifth-order figure is an extracted one. In the CI run of commit c49b21a it
+third-order filter is drawn, so no fifth-order figure is an extracted one. In the CI run of commit 7c79f64 it
 draws 3.082 mA at typical, its worst differential loop margin is 64.8 degrees (fast_cold) and its worst
 common-mode margin 63.8 degrees (slow_cold), against 60 planned at typical and 55 at every corner, 59.9 degrees
 at fast transistors with bcs passives, 1.08 V and 85 C, and it starts from every output at vdd within 1.45 us.

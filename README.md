@@ -39,14 +39,14 @@ cap_cmim of the lead capacitors over the corners, and is simulated on its schema
 ## Results
 
 The figures come from `signoff run signoff/complexfilter.toml` in .ci/run's clean-clone run of commit
-c49b21a, at the four corners of the locked limits (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V,
+7c79f64, at the four corners of the locked limits (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V,
 -20 C; slow_hot: ss, 1.08 V, 85 C; fast_cold: ff, 1.32 V, -20 C) with ten mismatch seeds for the
 calibrated response and four for THD. stage2 is drawn and its extraction (capacitance only) is in every
 row of the third-order filter. The other cells are schematics with estimated wire loads, and every OTA
 takes its bias from the cascoded mirrors of the bias tree. The run ended SIGNOFF OPEN on the filter's
 configuration, whose one failing row, the fifth-order ripple at fast transistors and 85 C, stands in
 signoff/pending (Open items), and SIGNOFF PASS on the stage's. doc/results/signoff.md is its table, with
-the calibrated figures of every seed, and doc/results/runtimes.txt its run time (198.8 CPU minutes, 27.6
+the calibrated figures of every seed, and doc/results/runtimes.txt its run time (217.7 CPU minutes, 29.9
 minutes on 8 cores).
 
 The worst value over corners and seeds is given, with where it falls.
